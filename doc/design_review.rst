@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+This table lists every finding of the design review of the first-release plan (R1 to R12) and of a
+second review of the plan (C1 and C2). Each row gives the case that would fail, how much it would
+cost, the fix, and the test or run that covers it. Where the part that a finding concerns is not
+built yet, the row names the line of ``signoff/pending`` that holds it open. You can look up a row
+there by its key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With standard-threshold pairs at ``ss`` and -40 °C, the N pair's VGS, the P pair's VSG and
+       both tails need more than the supply, so neither pair conducts in the middle of the
+       common-mode range although each stack fits alone.
+     - high
+     - Both pairs and the rail-current sensing devices are low-threshold. The sizer checks the sum
+       of both pairs and both tails against the supply with 50 mV to spare.
+     - Pending row ``release:cell:input_stage``, until the input stage and its sizer test exist.
+   * - R2
+     - A bias word written in a transient is lost before ``op`` and ``ac``, so every code measures
+       the same and a stuck bit goes unseen.
+     - high
+     - The codes bench reads the register's outputs after the transient and alters the DC sources
+       of B0 to B3 and PD before ``op`` and ``ac``.
+     - Pending rows ``release:bench:codes`` and ``release:rtl:bias_register``.
+   * - R3
+     - A self-biased reference left at zero current by power-down stays there after PD is
+       released, and no bench that starts from ``op`` sees it.
+     - high
+     - A start-up branch in the bias converter, and the binding row pd_wake measured in a
+       transient.
+     - Pending rows ``release:cell:bias_dac`` and ``r2r_opamp:spec:pd_wake*``.
+   * - R4
+     - An operating-point gm read through ``@m...[gm]`` names devices that the extracted netlist
+       has renumbered, so ngspice stops and every signed-off run is void.
+     - high
+     - The signed-off gm sweep reads gm from ``.ac`` only. A separate bench compares it with the
+       operating-point gm on the schematic.
+     - Pending rows ``release:bench:gm_cm`` and ``release:bench:gm_cm_op``.
+   * - R5
+     - A selector mirror at 1:2 changes gm only inside takeover regions 30 to 75 mV wide, which a
+       coarse common-mode sweep steps over.
+     - medium
+     - Two fault entries, one judged by minsel_err and one by gm_flat, and a gm sweep in steps of
+       10 mV or less.
+     - Pending rows ``release:fault:selector_mirror_1to2_gm`` and ``release:bench:gm_cm``.
+   * - R6
+     - One L grid for every SKY130 device asks for ``pfet_01v8_lvt`` below 0.35 µm, which has no
+       model, and the table deck stops.
+     - medium
+     - Each device has its own least L and W in ``wingspan.kits``, and a lookup below the least L
+       raises an error.
+     - Pending row ``release:tables:sky130``.
+   * - R7
+     - The SG13G2 start-up file finds the PSP library through ``$PDK``, and with ``PDK=sky130A``
+       exported a ``sg13_lv_nmos`` run stops with a fatal error.
+     - medium
+     - Every SG13G2 run sets ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in its own environment and gets
+       the kit's ``.spiceinit`` beside its deck.
+     - ``tests/test_kits.py`` runs one ``sg13_lv_nmos`` operating point with ``PDK=sky130A``
+       exported and expects a drain current.
+   * - R8
+     - Rows are judged on the extracted layout, so a fault patched into a committed netlist alone
+       never reaches them and every fault passes.
+     - high
+     - Each fault patches the generator's source, and its ``build`` regenerates the cells and the
+       layout.
+     - The ``selector_mirror_1to2`` fault of the sign-off configuration, which must be caught in
+       the single ``signoff run`` of CI. Until that fault is listed, pending row
+       ``release:fault:selector_mirror_1to2`` holds it.
+   * - R9
+     - At ``ff_hot`` the low-threshold output PMOS leaves the summing stage's source and cascode
+       about 0.14 V each, and the DC gain falls well under its limit.
+     - high
+     - The headroom check covers both ends of the corner range, and the output PMOS keeps L of
+       1 µm or more.
+     - Pending rows ``release:cell:class_ab_output`` and ``release:cell:summing_stage``.
+   * - R10
+     - Parsing the slower SKY130 model set in every run, and a second sign-off run in CI, take CI
+       past its 60 minutes on two cores.
+     - medium
+     - CI runs ``signoff run`` once, the models come from the combined set, and CI prints each
+       stage's minutes.
+     - ``.ci/run``, which calls ``signoff run signoff/r2r_opamp.toml`` once and prints the time
+       of every stage.
+   * - R11
+     - A converter with a current range of 31 gives only about 18 in UGF, because gm/ID falls
+       with current and the output pole pulls the top codes down.
+     - medium
+     - The tail current is I_U times (code + 1/4), a range of 61, and the sizer keeps every
+       predicted neighbour ratio at 1.04 or more.
+     - Pending rows ``release:cell:bias_dac`` and ``release:bench:codes``.
+   * - R12
+     - Tables made from the ``libs.tech/ngspice`` SKY130 set give drain currents about 3% away
+       from the set that ``signoff`` simulates, which biases every prediction.
+     - medium
+     - Tables and proofs load ``libs.tech/combined/sky130.lib.spice``.
+     - ``tests/test_kits.py`` checks the model lines and runs one ``nfet_01v8`` operating point
+       against 32.89 µA within 1%.
+   * - C1
+     - The wake-up time could pass on a current that overshoots to 160% and settles inside 110%
+       only at 30 µs, and on a reference that never starts and settles at its leakage.
+     - high
+     - The codes bench prints the last time at which the supply current lies outside ±10% of the
+       live operating-point current of the same code. It prints no figure, and so fails, if the
+       current never enters that band or leaves it again.
+     - Pending row ``release:bench:codes``.
+   * - C2
+     - The mismatch bench's pass could be read at one common-mode point against the nominal gm.
+     - medium
+     - A sample passes only if gm_dev_pct over the full rail-to-rail sweep in 10 mV steps is at
+       most 15 and the phase margin is at least 50° at all five common-mode points of the pm row
+       (0.1, 0.3, 0.5, 0.7 and 0.9 of vdd).
+     - Pending row ``release:bench:mc``.

@@ -1,0 +1,5 @@
+"""wingspan-sizer"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]

@@ -1,0 +1,28 @@
+* {{ generated }}
+* Minimum-current selector: OUT sinks min(I(IN1), I(IN2)).
+* IN1 takes a current fed in, IN2 gives a current drawn out. IBN and IBC take the bias currents.
+.subckt minsel IN1 IN2 OUT VDD VSS IBN IBC
+* bias generator
+XMVB IBN IBN VSS VSS {{ d.MVB }}
+XMVC IBC IBC VSS VSS {{ d.MVC }}
+XMNB VBP IBN VSS VSS {{ d.MNB }}
+XMPB VBP VBP VDD VDD {{ d.MPB }}
+* translinear loop
+XM1 D1 G1 IN2 VSS {{ d.M1 }}
+XM2 D2 IBN VB VSS {{ d.M2 }}
+XM3 D3 IBN IN2 VSS {{ d.M3 }}
+XM4 D4 G1 VB VSS {{ d.M4 }}
+* cascodes that hold the loop's drains equal
+XMC1 P1 IBC D1 VSS {{ d.MC1 }}
+XMC2 IN1 IBC D2 VSS {{ d.MC2 }}
+XMC3 OUT IBC D3 VSS {{ d.MC3 }}
+XMC4 G1 IBC D4 VSS {{ d.MC4 }}
+* cascoded 1:1 mirror from M1 to M4
+XM5 A5 P1 VDD VDD {{ d.M5 }}
+XM5C P1 VBP A5 VDD {{ d.M5C }}
+XM6 A6 P1 VDD VDD {{ d.M6 }}
+XM6C G1 VBP A6 VDD {{ d.M6C }}
+* VB loop and speed-up device
+XM7 VB IN1 VSS VSS {{ d.M7 }}
+XM8 VDD IBN G1 VSS {{ d.M8 }}
+.ends minsel

@@ -1,0 +1,12 @@
+* Ideal minimum-current selector
+* OUT sinks 1.03 times the smaller input, so the bench reads 3 % error everywhere.
+.subckt minsel IN1 IN2 OUT VDD VSS IBN IBC
+* input sensors at 0.5 V
+VS1 IN1 VSS 0.5
+VS2 IN2 VSS 0.5
+* output
+BOUT OUT VSS I = 1.03 * min(i(VS1), -i(VS2))
+* bias loads
+RBN IBN VSS 100k
+RBC IBC VSS 100k
+.ends minsel

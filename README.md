@@ -1,0 +1,49 @@
+# wingspan-sizer
+
+wingspan-sizer sizes amplifiers from gm/ID tables of the SKY130 and IHP SG13G2 kits. It proves every sizing in batch ngspice, lays out the SKY130 cells in Magic and leaves the verdict to `signoff`.
+
+## Set-up
+
+On a fresh machine you need only two commands, run from the repository's root.
+
+    make
+    make test
+
+`make` installs the package and its Python dependencies into `.venv`, writes the cell netlists, builds the layout and runs `signoff run signoff/r2r_opamp.toml`. `make test` installs into `.venv` in the same way when `pyproject.toml` has changed, and runs the tests with pytest. CI runs the same `make test`.
+
+## Tools
+
+You need these tools on PATH and these kits under `$PDK_ROOT` (by default `/opt/pdk`).
+
+| tool or kit | used for |
+|---|---|
+| `signoff` | the verdict on netlists, layouts and benches |
+| ngspice 45 | every simulation |
+| Magic 8.3 | layout, DRC and extraction |
+| netgen | LVS |
+| KLayout | DRC and GDS checks |
+| Python 3.11 or later | the `wingspan` package and its tests |
+| kit `sky130A` under `$PDK_ROOT` | SKY130 models and device generators |
+| kit `ihp-sg13g2` under `$PDK_ROOT` | SG13G2 models and the PSP library |
+
+Only a last line `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed as open.
+
+## Normal operation
+
+You can run each stage alone, because each one reads only what the stage before it left on disk.
+
+| target | what it does |
+|---|---|
+| `make netlist` | writes `cells/sky130/*.spice` from `blocks/r2r_opamp.toml` |
+| `make layout` | builds `build/layout/` with Magic |
+| `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
+| `make test` | runs the tests |
+| `make clean` | removes `build/` |
+
+## Package substitutions
+
+No package or tool has been replaced by another so far.
+
+## Open items
+
+Everything that is not built or not met yet is listed in `signoff/pending`, a row for each item. CI prints that file at the end of every run.
