@@ -73,9 +73,10 @@ there by its key.
      - high
      - Each fault patches the generator's source, and its ``build`` regenerates the cells and the
        layout.
-     - The ``selector_mirror_1to2`` fault of the sign-off configuration, which must be caught in
-       the single ``signoff run`` of CI. Until that fault is listed, pending row
-       ``release:fault:selector_mirror_1to2`` holds it.
+     - The ``selector_mirror_1to2`` fault of the sign-off configuration, whose ``build`` runs
+       ``make netlist layout`` on the patched copy. The single ``signoff run`` of CI must catch it
+       through minsel_err. The faults that reach other parts are held by the pending rows
+       ``release:fault:*``.
    * - R9
      - At ``ff_hot`` the low-threshold output PMOS leaves the summing stage's source and cascode
        about 0.14 V each, and the DC gain falls well under its limit.

@@ -10,6 +10,7 @@ def main(argv=None):
     commands.add_parser("netlist", help="render cells/sky130/*.spice from blocks/r2r_opamp.toml")
     layout = commands.add_parser("layout", help="write layout/*.tcl and build build/layout/ with Magic")
     layout.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
+    commands.add_parser("study-minsel", help="run the selector wiring candidates of doc/studies/minsel through the minsel_dc bench")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "netlist":
@@ -18,6 +19,9 @@ def main(argv=None):
     elif arguments.command == "layout":
         from wingspan import layout
         layout.build(run_magic=not arguments.tcl_only)
+    elif arguments.command == "study-minsel":
+        from wingspan.studies import minsel
+        minsel.run()
     return 0
 
 

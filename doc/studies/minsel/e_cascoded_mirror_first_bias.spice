@@ -1,0 +1,21 @@
+* Candidate E: as D with a cascoded mirror, its gate bias VBP from a long PMOS diode, M8 gated by VBC.
+.subckt minsel IN1 IN2 OUT VDD VSS IBN IBC
+XMVB IBN IBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+XMVC IBC IBC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12
+XMNB VBP IBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XM2 D2 IBN VB VSS sky130_fd_pr__nfet_01v8 w=20 l=2
+XMC2 IN1 IBC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XM7 VB IN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+XM3 D3 IBN IN2 VSS sky130_fd_pr__nfet_01v8 w=20 l=2
+XMC3 OUT IBC D3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XM1 D1 G1 IN2 VSS sky130_fd_pr__nfet_01v8 w=20 l=2
+XMC1 P1 IBC D1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XM5 A5 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2
+XM5C P1 VBP A5 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XM6 A6 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2
+XM6C G1 VBP A6 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1
+XMC4 G1 IBC D4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XM4 D4 G1 VB VSS sky130_fd_pr__nfet_01v8 w=20 l=2
+XM8 VDD IBC G1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
+.ends minsel
