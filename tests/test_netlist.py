@@ -74,3 +74,8 @@ def test_study_deck_holds_models_cell_and_bench_once():
     assert ".temp -40" in text and f".include {cell}" in text
     assert text.count("XDUT in1 in2 out vdd 0 ibn ibc minsel") == 1
     assert text.lower().count("\n.end\n") == 1 and text.rstrip().endswith(".end")
+
+
+def test_study_runs_the_seven_corners_of_the_selector_rows():
+    print(f"study corners: {', '.join(study.CORNERS)}")
+    assert study.CORNERS == ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")

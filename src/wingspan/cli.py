@@ -21,7 +21,9 @@ def main(argv=None):
         layout.build(run_magic=not arguments.tcl_only)
     elif arguments.command == "study-minsel":
         from wingspan.studies import minsel
-        minsel.run()
+        rows = minsel.run()
+        if any(not row["err_pct"] for row in rows):
+            return 1
     return 0
 
 

@@ -14,7 +14,8 @@ CANDIDATES = ROOT / "doc/studies/minsel"
 BENCH = ROOT / "benches/minsel_dc.spice"
 MEASURE = ROOT / "benches/minsel_dc.py"
 REPORT = ROOT / "reports/studies/minsel_candidates.csv"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")
+# Take the corners at the nominal supply, the ones the selector rows name
+CORNERS = tuple(name for name, corner in kits.SKY130.corners.items() if corner.vdd == kits.SKY130.vdd)
 FIGURE = re.compile(r"^(err_pct|cross_pct) = (\S+)$", re.M)
 
 
@@ -47,6 +48,7 @@ def run_one(name, cell, corner, folder):
     note = f"{fallbacks} transient operating points" if fallbacks else ""
     if simulated.returncode or measured.returncode or len(figures) != 2:
         reason = (measured.stderr.strip() or f"ngspice exit {simulated.returncode}").splitlines()[-1]
+        print(f"study: {name} {corner} gave no figure: {reason}")
         return {"candidate": name, "corner": corner, "err_pct": "", "cross_pct": "", "note": f"no figure: {reason}"}
     print(f"study: {name} {corner} err_pct={figures['err_pct']} cross_pct={figures['cross_pct']} {note}".rstrip())
     return {"candidate": name, "corner": corner, **figures, "note": note}
@@ -63,5 +65,6 @@ def run(workers=None):
         writer = csv.DictWriter(stream, ["candidate", "corner", "err_pct", "cross_pct", "note"])
         writer.writeheader()
         writer.writerows(rows)
-    print(f"study: wrote {REPORT.relative_to(ROOT)}, {len(rows)} runs")
+    failed = sum(not row["err_pct"] for row in rows)
+    print(f"study: wrote {REPORT.relative_to(ROOT)}, {len(rows)} runs, {failed} without a figure")
     return rows
