@@ -6,10 +6,10 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 WINGSPAN := PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
-.PHONY: all install test netlist layout signoff clean
+.PHONY: all install test tables bench-tables plots netlist layout signoff clean
 .NOTPARALLEL:
 
-all: install netlist layout signoff
+all: install tables netlist layout signoff
 
 install: $(STAMP)
 
@@ -21,6 +21,17 @@ $(STAMP): pyproject.toml
 
 test: $(STAMP)
 	$(VENV)/bin/python -m pytest
+
+# Build and check every table of both kits; only tables whose inputs changed are rebuilt
+tables: $(STAMP)
+	$(WINGSPAN) tables
+
+bench-tables: $(STAMP)
+	$(WINGSPAN) bench-tables --kit sky130 --corner tt
+
+plots: $(STAMP)
+	for device in nfet pfet nfet_lvt pfet_lvt; do $(WINGSPAN) plot-gmid --kit sky130 --device $$device || exit 1; done
+	for device in nfet pfet; do $(WINGSPAN) plot-gmid --kit sg13g2 --device $$device || exit 1; done
 
 netlist:
 	$(WINGSPAN) netlist

@@ -58,7 +58,10 @@ there by its key.
      - medium
      - Each device has its own least L and W in ``wingspan.kits``, and a lookup below the least L
        raises an error.
-     - Pending row ``release:tables:sky130``.
+     - ``make tables`` builds every device of both kits from its own L grid, which starts at its
+       least L. ``tests/test_gmid_sweep.py`` refuses a grid under the least L, and
+       ``tests/test_gmid_tables.py`` expects a ``pfet_01v8_lvt`` lookup at L = 0.349 µm to raise
+       and one at 0.35 µm to answer.
    * - R7
      - The SG13G2 start-up file finds the PSP library through ``$PDK``, and with ``PDK=sky130A``
        exported a ``sg13_lv_nmos`` run stops with a fatal error.
@@ -66,7 +69,9 @@ there by its key.
      - Every SG13G2 run sets ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in its own environment and gets
        the kit's ``.spiceinit`` beside its deck.
      - ``tests/test_kits.py`` runs one ``sg13_lv_nmos`` operating point with ``PDK=sky130A``
-       exported and expects a drain current.
+       exported and expects a drain current. ``tests/test_gmid_tables.py`` checks the
+       ``sg13_lv_nmos`` table at three points against an operating point run with
+       ``PDK=sky130A`` exported.
    * - R8
      - Rows are judged on the extracted layout, so a fault patched into a committed netlist alone
        never reaches them and every fault passes.
@@ -91,7 +96,9 @@ there by its key.
      - CI runs ``signoff run`` once, the models come from the combined set, and CI prints each
        stage's minutes.
      - ``.ci/run``, which calls ``signoff run signoff/r2r_opamp.toml`` once and prints the time
-       of every stage.
+       of every stage. ``reports/ci_time.md`` holds the minutes of the table build pinned to two
+       cores. The other stages are not timed on two cores yet, and ``make ci-time`` is not
+       written.
    * - R11
      - A converter with a current range of 31 gives only about 18 in UGF, because gm/ID falls
        with current and the output pole pulls the top codes down.
@@ -105,19 +112,23 @@ there by its key.
      - medium
      - Tables and proofs load ``libs.tech/combined/sky130.lib.spice``.
      - ``tests/test_kits.py`` checks the model lines and runs one ``nfet_01v8`` operating point
-       against 32.89 µA within 1%.
+       against 32.89 µA within 1%. ``tests/test_gmid_tables.py`` runs one ``nfet_01v8`` point
+       between grid points through ``signoff sim --schematic`` and holds the table's drain
+       current, gm and gds within 1% of it.
    * - C1
      - The wake-up time could pass on a current that overshoots to 160% and settles inside 110%
        only at 30 µs, and on a reference that never starts and settles at its leakage.
      - high
-     - The codes bench prints the last time at which the supply current lies outside ±10% of the
-       live operating-point current of the same code. It prints no figure, and so fails, if the
-       current never enters that band or leaves it again.
+     - The codes bench prints the time after which the supply current stays inside ±10% of the
+       live operating-point current of the same code until the end of a window of at least
+       40 µs. It prints no figure, and so fails, if the current is outside the band at the
+       window's end or never inside it.
      - Pending row ``release:bench:codes``.
    * - C2
      - The mismatch bench's pass could be read at one common-mode point against the nominal gm.
      - medium
-     - A sample passes only if gm_dev_pct over the full rail-to-rail sweep in 10 mV steps is at
+     - A sample passes only if gm_dev_pct over the full rail-to-rail sweep in 5 mV steps is at
        most 15 and the phase margin is at least 50° at all five common-mode points of the pm row
-       (0.1, 0.3, 0.5, 0.7 and 0.9 of vdd).
+       (0.1, 0.3, 0.5, 0.7 and 0.9 of vdd). The bench reads gm from two continued ``.dc`` sweeps
+       at plus and minus a small differential input, checked against ``.ac`` at three points.
      - Pending row ``release:bench:mc``.

@@ -3,6 +3,8 @@
 import argparse
 import sys
 
+from wingspan import kits
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wingspan", description="Sizes amplifiers from gm/ID tables and proves them in ngspice.")
@@ -11,6 +13,23 @@ def main(argv=None):
     layout = commands.add_parser("layout", help="write layout/*.tcl and build build/layout/ with Magic")
     layout.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
     commands.add_parser("study-minsel", help="run the selector wiring candidates of doc/studies/minsel through the minsel_dc bench")
+    tables = commands.add_parser("tables", help="build the gm/ID tables and check each against single ngspice .op runs")
+    tables.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); repeat it for several; default every kit")
+    tables.add_argument("--corner", action="append", help="a corner of the kit; repeat it for several; default every corner")
+    tables.add_argument("--device", action="append", help="a device key of the kit (nfet, pfet, ...); default every device")
+    tables.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
+    tables.add_argument("--force", action="store_true", help="rebuild tables whose inputs have not changed")
+    tables.add_argument("--no-check", action="store_true", help="build only, without the .op comparison")
+    plot = commands.add_parser("plot-gmid", help="draw gm/ID against ID/W and gm/gds against gm/ID into build/plots")
+    plot.add_argument("--kit", required=True)
+    plot.add_argument("--corner", default="tt")
+    plot.add_argument("--device", required=True, help="a device key (nfet, pfet, ...) or the model's name")
+    plot.add_argument("--length", type=float, action="append", help="an L in um; repeat it; default a spread of the grid")
+    plot.add_argument("--vds", type=float, help="VDS in volts; default half the supply")
+    plot.add_argument("--vsb", type=float, default=0.0)
+    bench = commands.add_parser("bench-tables", help="time one table build against a reference sweep and write reports/tables/benchmark.md")
+    bench.add_argument("--kit", default="sky130")
+    bench.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "netlist":
@@ -24,6 +43,21 @@ def main(argv=None):
         rows = minsel.run()
         if any(not row["err_pct"] for row in rows):
             return 1
+    elif arguments.command == "tables":
+        from wingspan.gmid import command
+        return command.tables(arguments.kit or list(kits.KITS), arguments.corner, arguments.device, arguments.jobs,
+                              arguments.force, not arguments.no_check)
+    elif arguments.command == "plot-gmid":
+        from wingspan.gmid import plot, TableError
+        try:
+            path = plot.plot(arguments.kit, arguments.corner, arguments.device, arguments.length, arguments.vds, arguments.vsb)
+        except (TableError, kits.KitError) as error:
+            print(f"plot-gmid: {error}")
+            return 1
+        print(f"plot-gmid: wrote {path}")
+    elif arguments.command == "bench-tables":
+        from wingspan.gmid import benchmark
+        return benchmark.run(arguments.kit, arguments.corner)
     return 0
 
 

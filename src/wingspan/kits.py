@@ -16,6 +16,41 @@ class Device:
     least_l: float
     least_w: float
     l_grid: tuple = ()
+    table_w: float = 5.0
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """The bias grid of a kit's gm/ID tables, in volts."""
+    vgs_step: float
+    vds_start: float
+    vds_step: float
+    vsb_step: float
+    vsb_stop: float
+
+    def vgs(self, vdd):
+        return _grid(0.0, vdd, self.vgs_step)
+
+    def vds(self, vdd):
+        return _grid(self.vds_start, vdd, self.vds_step)
+
+    def vsb(self):
+        return _grid(0.0, self.vsb_stop, self.vsb_step)
+
+
+def _grid(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return tuple(round(start + index * step, 6) for index in range(count))
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """How a kit's device model names its operating-point values."""
+    prefix: str
+    names: dict
+    # Negate these, because the model reports them as dQg/dV, and add these overlap terms
+    negate: tuple = ()
+    overlap: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -38,11 +73,24 @@ class Kit:
     environment: dict = field(default_factory=dict)
     init: tuple = ()
     init_file: str = ""
+    sweep: Sweep = None
+    operating_point: OperatingPoint = None
+    length_unit: str = ""
+    model_files: tuple = ()
 
     def device(self, key):
         if key not in self.devices:
             raise KitError(f"kit {self.name} has no device {key!r}; it has {', '.join(sorted(self.devices))}")
         return self.devices[key]
+
+    def device_key(self, name):
+        """The key of a device given by key or by model name."""
+        if name in self.devices:
+            return name
+        for key, device in self.devices.items():
+            if device.name == name:
+                return key
+        raise KitError(f"kit {self.name} has no device {name!r}; it has {', '.join(sorted(self.devices))}")
 
     def corner(self, name):
         if name not in self.corners:
@@ -58,6 +106,33 @@ class Kit:
             return [f".lib {library} {corner.process}"]
         folder = root / "ihp-sg13g2/libs.tech/ngspice/models"
         return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}"]
+
+    def table_corner(self, corner_name):
+        """The corner whose table serves this one: the first with the same model corner and temperature."""
+        corner = self.corner(corner_name)
+        for name, other in self.corners.items():
+            if (other.process, other.temp) == (corner.process, corner.temp):
+                return name
+        return corner_name
+
+    def table_corners(self):
+        """The corners that need a table of their own."""
+        return tuple(name for name in self.corners if self.table_corner(name) == name)
+
+    def op_vector(self, device_key, instance, quantity):
+        """The ngspice vector of one operating-point value of a device instance inside its subcircuit."""
+        device = self.device(device_key)
+        return f"@{self.operating_point.prefix}.{instance}.{self.operating_point.prefix}{device.name}[{quantity}]"
+
+    def model_paths(self):
+        """The model and library files whose contents decide a table."""
+        root = pdk_root()
+        found = []
+        for pattern in self.model_files:
+            found += sorted(path for path in root.glob(pattern) if path.is_file())
+        if not found:
+            raise KitError(f"kit {self.name} finds no model files under {root}; PDK_ROOT must name the folder that holds the kits")
+        return found
 
     def run_environment(self):
         """The environment of every ngspice run of this kit."""
@@ -98,19 +173,32 @@ def _corners(vdd, low_name, vdd_low, passive):
     return found
 
 
+# Take each L grid from the model bins' edges and a point inside each bin
+SKY130_L = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+SG13G2_L = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+
 SKY130 = Kit(
     name="sky130",
     vdd=1.8,
     vdd_low=1.62,
     devices={
-        "nfet": Device("sky130_fd_pr__nfet_01v8", "n", 0.15, 0.42),
-        "pfet": Device("sky130_fd_pr__pfet_01v8", "p", 0.15, 0.42),
-        "nfet_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42),
-        "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42),
+        "nfet": Device("sky130_fd_pr__nfet_01v8", "n", 0.15, 0.42, SKY130_L),
+        "pfet": Device("sky130_fd_pr__pfet_01v8", "p", 0.15, 0.42, SKY130_L),
+        "nfet_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42, SKY130_L),
+        "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42, SKY130_L[3:]),
     },
     corners=_corners(1.8, "slow_1v62", 1.62, {"typ": "typ", "high": "high", "low": "low"}),
     environment={"PDK": "sky130A"},
     init=("set ngbehavior=hsa",),
+    sweep=Sweep(vgs_step=0.025, vds_start=0.05, vds_step=0.05, vsb_step=0.2, vsb_stop=1.2),
+    operating_point=OperatingPoint(
+        prefix="m",
+        names={"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
+               "cdd": "cdd", "vth": "vth", "vdsat": "vdsat"},
+        negate=("cgs", "cgd"),
+        overlap={"cgg": ("cgso", "cgdo", "cgbo"), "cgs": ("cgso",), "cgd": ("cgdo",)},
+    ),
+    model_files=("sky130A/libs.tech/combined/**/*.spice",),
 )
 
 SG13G2 = Kit(
@@ -118,14 +206,24 @@ SG13G2 = Kit(
     vdd=1.2,
     vdd_low=1.08,
     devices={
-        "nfet": Device("sg13_lv_nmos", "n", 0.13, 0.15),
-        "pfet": Device("sg13_lv_pmos", "p", 0.13, 0.15),
+        "nfet": Device("sg13_lv_nmos", "n", 0.13, 0.15, SG13G2_L),
+        "pfet": Device("sg13_lv_pmos", "p", 0.13, 0.15, SG13G2_L),
     },
     corners=_corners(1.2, "slow_1v08", 1.08, {"typ": "typ", "high": "wcs", "low": "bcs"}),
     # The kit's .spiceinit finds the PSP library through $PDK, and this machine exports PDK=sky130A.
     environment={"PDK": "ihp-sg13g2"},
     # Copy the kit's own .spiceinit beside each deck, because only it loads the PSP models (OSDI).
     init_file="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    sweep=Sweep(vgs_step=0.02, vds_start=0.04, vds_step=0.04, vsb_step=0.1, vsb_stop=0.8),
+    # PSP reports the gate transcapacitances as -dQg/dV, overlap included
+    operating_point=OperatingPoint(
+        prefix="n",
+        names={"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
+               "cdd": "cdd", "vth": "vth", "vdsat": "vdss"},
+    ),
+    length_unit="u",
+    model_files=("ihp-sg13g2/libs.tech/ngspice/models/*", "ihp-sg13g2/libs.tech/ngspice/osdi/psp103*.osdi",
+                 "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
 )
 
 KITS = {"sky130": SKY130, "sg13g2": SG13G2}

@@ -1,0 +1,79 @@
+"""Table build and check commands"""
+
+import csv
+from concurrent.futures import ThreadPoolExecutor
+
+from wingspan import kits
+from wingspan.gmid import check, sweep
+from wingspan.gmid.table import TableError
+
+
+def merge_report(kit_name, rows):
+    """Replace the rows of the checked corners in the kit's report and keep the others."""
+    path = check.REPORT / f"op_check_{kit_name}.csv"
+    corners = {row["corner"] for row in rows}
+    kept = []
+    if path.is_file():
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        kept = [row for row in csv.DictReader(lines) if row.get("corner") not in corners]
+    order = list(kits.kit(kit_name).table_corners())
+    regions = [name for name, _ in check.REGIONS]
+
+    def place(row):
+        return (order.index(row["corner"]) if row["corner"] in order else len(order), row["device"],
+                regions.index(row["region"]) if row["region"] in regions else len(regions),
+                check.COMPARED.index(row["quantity"]) if row["quantity"] in check.COMPARED else len(check.COMPARED))
+
+    merged = sorted(kept + rows, key=place)
+    return check.write_report(kit_name, merged)
+
+
+def run_checks(pairs, jobs):
+    """Check every table of each (kit, corner) against one .op run; returns all rows."""
+    rows = []
+
+    def one(pair):
+        kit, corner = pair
+        return check.check_corner(kit, corner)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        for (kit, corner), found in zip(pairs, pool.map(one, pairs)):
+            worst = check.worst(found)
+            print(f"tables: check {kit.name}/{corner}: {len(found)} values, worst {worst['device']} {worst['region']} "
+                  f"{worst['quantity']} {float(worst['error_pct']):+.3f}% (limit {check.LIMIT_PCT}%)", flush=True)
+            rows += found
+    return rows
+
+
+def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True):
+    """Build the tables, check them and report; returns the exit code."""
+    try:
+        results, _ = sweep.build(kit_names, corners, devices, jobs=jobs, force=force)
+    except (TableError, kits.KitError) as error:
+        print(f"tables: {error}")
+        return 1
+    if not verify:
+        return 0
+    pairs = []
+    for result in results:
+        pair = (result["plan"].kit, result["plan"].corner)
+        if pair not in pairs:
+            pairs.append(pair)
+    try:
+        rows = run_checks(pairs, jobs or sweep.workers())
+    except TableError as error:
+        print(f"tables: check failed: {error}")
+        return 1
+    for kit_name in sorted({row["kit"] for row in rows}):
+        path = merge_report(kit_name, [row for row in rows if row["kit"] == kit_name])
+        print(f"tables: wrote {path}")
+    failed = [row for row in rows if row["verdict"] != "pass"]
+    listed = check.listed_misses()
+    unlisted = [row for row in failed if check.miss_key(row) not in listed]
+    for row in failed:
+        state = "listed miss" if row not in unlisted else "not listed"
+        print(f"tables: {row['kit']}/{row['corner']} {row['device']} {row['region']} {row['quantity']} "
+              f"off by {row['error_pct']}% ({state}: {check.miss_key(row)})")
+    print(f"tables: {len(rows) - len(failed)} of {len(rows)} checked values within {check.LIMIT_PCT}% of .op, "
+          f"{len(failed) - len(unlisted)} listed misses")
+    return 1 if unlisted else 0

@@ -1,0 +1,283 @@
+"""gm/ID table sweeps"""
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from wingspan import ROOT, kits
+from wingspan.gmid.table import QUANTITIES, TableError, table_path
+
+TEMPLATE = "gmid_sweep.spice.j2"
+RUNS = ROOT / "build/tables/runs"
+FORMAT = 1
+
+
+def ngspice_version():
+    """The first line in which ngspice names its version."""
+    try:
+        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError as error:
+        raise TableError("ngspice is not on PATH") from error
+    for line in done.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise TableError(f"ngspice --version names no version:\n{done.stdout}{done.stderr}")
+
+
+def model_hash(kit):
+    """One digest over the names and contents of the kit's model files."""
+    digest = hashlib.sha256()
+    root = kits.pdk_root()
+    for path in kit.model_paths():
+        digest.update(str(path.relative_to(root)).encode())
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def raw_name(index):
+    return f"sweep_vsb{index}.raw"
+
+
+class Plan:
+    """One sweep run: a device of a kit at one corner, every L of its grid."""
+
+    def __init__(self, kit, corner, device_key, lengths=None, vsb=None):
+        self.kit = kit
+        self.corner = kit.table_corner(corner)
+        self.device_key = kit.device_key(device_key)
+        self.device = kit.device(self.device_key)
+        self.sign = 1 if self.device.polarity == "n" else -1
+        sweep = kit.sweep
+        self.vgs = np.array(sweep.vgs(kit.vdd))
+        self.vds = np.array(sweep.vds(kit.vdd))
+        self.vsb = np.array(vsb if vsb is not None else sweep.vsb())
+        self.lengths = np.array(lengths if lengths is not None else self.device.l_grid)
+        self.width = self.device.table_w
+        if not len(self.lengths) or self.lengths.min() < self.device.least_l:
+            raise TableError(f"{kit.name} {self.device.name}: L grid {list(self.lengths)} must start at or above its "
+                             f"least L of {self.device.least_l} um")
+
+    @property
+    def name(self):
+        return f"{self.kit.name}/{self.corner}/{self.device_key}"
+
+    def instances(self):
+        return [f"xl{index}" for index in range(len(self.lengths))]
+
+    def vectors(self):
+        """The saved vector of every quantity and instance, with the overlap terms to add."""
+        names = self.kit.operating_point.names
+        overlap = self.kit.operating_point.overlap
+        found = {}
+        for instance in self.instances():
+            for quantity in QUANTITIES:
+                found[(instance, quantity)] = self.kit.op_vector(self.device_key, instance, names[quantity])
+            for terms in overlap.values():
+                for term in terms:
+                    found[(instance, term)] = self.kit.op_vector(self.device_key, instance, term)
+        return found
+
+    def deck(self):
+        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        corner = self.kit.corner(self.corner)
+        return environment.get_template(TEMPLATE).render(
+            title=f"gm/ID sweep of {self.device.name} on {self.kit.name} at {self.corner}, rendered from templates/{TEMPLATE}",
+            model_lines=self.kit.model_lines(self.corner), temp=corner.temp, lengths=[f"{length:g}" for length in self.lengths],
+            device=self.device.name, width=f"{self.width:g}", unit=self.kit.length_unit, sign=self.sign,
+            vgs=list(self.vgs), vds=list(self.vds), vsbs=list(self.vsb), vgs_step=self.kit.sweep.vgs_step,
+            vds_step=self.kit.sweep.vds_step, saves=sorted(set(self.vectors().values())), raw_name=raw_name)
+
+    def header(self, deck, models, version):
+        inputs = hashlib.sha256("\n".join([deck, *self.kit.spiceinit(), models, version, str(FORMAT)]).encode()).hexdigest()
+        return {
+            "kit": self.kit.name, "corner": self.corner, "device": self.device.name, "device_key": self.device_key,
+            "polarity": self.device.polarity, "w_um": self.width, "least_l_um": self.device.least_l,
+            "temp": self.kit.corner(self.corner).temp,
+            "grids": {"l_um": self.lengths.tolist(), "vsb": self.vsb.tolist(), "vds": self.vds.tolist(), "vgs": self.vgs.tolist()},
+            "model_lines": self.kit.model_lines(self.corner), "model_hash": models, "ngspice": version,
+            "spiceinit": self.kit.spiceinit(), "inputs": inputs, "format": FORMAT,
+            "command": f"wingspan tables --kit {self.kit.name} --corner {self.corner}",
+        }
+
+
+def read_raw(path, expected_rows):
+    """The traces of one binary raw file, checked for its row count."""
+    from spicelib import RawRead
+
+    if not path.is_file():
+        raise TableError(f"raw file {path} is missing")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0), dtype=float) for name in raw.get_trace_names()}
+    except Exception as error:  # spicelib raises many kinds on a cut or garbled file
+        raise TableError(f"raw file {path} is unreadable: {type(error).__name__}: {error}") from error
+    for name, values in traces.items():
+        if values.shape != (expected_rows,):
+            raise TableError(f"raw file {path}: trace {name} has {values.size} points, the grid needs {expected_rows}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"raw file {path}: trace {name} holds values that are not finite")
+    return traces
+
+
+def _trace(traces, vector, path):
+    for name in (vector, f"i({vector})", f"v({vector})"):
+        if name.lower() in traces:
+            return traces[name.lower()]
+    raise TableError(f"raw file {path} has no trace {vector}")
+
+
+def parse(plan, folder):
+    """The table arrays of one finished run, shaped (L, VSB, VDS, VGS)."""
+    shape = (len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs))
+    arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    rows = len(plan.vds) * len(plan.vgs)
+    operating_point = plan.kit.operating_point
+    vectors = plan.vectors()
+    expected_vgs = np.tile(plan.vgs, len(plan.vds)) * plan.sign
+    expected_vds = np.repeat(plan.vds, len(plan.vgs)) * plan.sign
+    for step in range(len(plan.vsb)):
+        path = folder / raw_name(step)
+        traces = read_raw(path, rows)
+        # Check the sweep order against the grid, because a mismatch would silently scramble the table
+        for node, expected in (("v(g)", expected_vgs), ("v(d)", expected_vds)):
+            if node not in traces or not np.allclose(traces[node], expected, atol=1e-6):
+                raise TableError(f"raw file {path}: {node} does not follow the grid of VGS inside VDS")
+        for index, instance in enumerate(plan.instances()):
+            for quantity in QUANTITIES:
+                values = _trace(traces, vectors[(instance, quantity)], path).copy()
+                if quantity in operating_point.negate:
+                    values = -values
+                for term in operating_point.overlap.get(quantity, ()):
+                    values = values + _trace(traces, vectors[(instance, term)], path)
+                # Keep magnitudes, so that both polarities read alike
+                if quantity in ("id", "vth", "vdsat"):
+                    values = np.abs(values)
+                arrays[quantity][index, step] = values.reshape(len(plan.vds), len(plan.vgs))
+    return arrays
+
+
+def write_table(path, header, arrays):
+    """Write the table through a temporary file, so that a failed write leaves nothing."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".npz.part")
+    os.close(handle)
+    try:
+        with open(temporary, "wb") as stream:
+            np.savez_compressed(stream, header=np.array(json.dumps(header)), **arrays)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def current_header(path):
+    """The header of an existing table, or None where there is none or it is unreadable."""
+    if not path.is_file():
+        return None
+    try:
+        with np.load(path) as data:
+            return json.loads(str(data["header"]))
+    except Exception:
+        return None
+
+
+def run_ngspice(plan, folder, deck):
+    """Run one deck in a fresh folder and return the log."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(plan.kit.spiceinit()) + "\n")
+    (folder / "sweep.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=plan.kit.run_environment(),
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "sweep.log").write_text(log)
+    if done.returncode != 0 or "sweep done" not in done.stdout:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise TableError(f"{plan.name}: ngspice exited with {done.returncode} in {folder}:\n{tail}")
+    return log
+
+
+def build_one(plan, models, version, root=None, runs=None, force=False, simulate=None):
+    """Build one table unless it is current; returns (status, path, points, seconds)."""
+    deck = plan.deck()
+    header = plan.header(deck, models, version)
+    path = table_path(plan.kit.name, plan.corner, plan.device_key, root)
+    points = int(np.prod([len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs)]))
+    old = current_header(path)
+    if not force and old is not None and old.get("inputs") == header["inputs"]:
+        return "current", path, points, 0.0
+    started = time.perf_counter()
+    folder = (runs or RUNS) / plan.kit.name / plan.corner / plan.device_key
+    (simulate or run_ngspice)(plan, folder, deck)
+    arrays = parse(plan, folder)
+    seconds = time.perf_counter() - started
+    header["build_seconds"] = round(seconds, 2)
+    write_table(path, header, arrays)
+    return "built", path, points, seconds
+
+
+def plans(kit_names, corners=None, devices=None):
+    """Every sweep of the named kits, at the named corners or every table corner."""
+    found = []
+    for kit_name in kit_names:
+        kit = kits.kit(kit_name)
+        names = corners or kit.table_corners()
+        table_corners = []
+        for name in names:
+            corner = kit.table_corner(name)
+            if corner not in table_corners:
+                table_corners.append(corner)
+        for corner in table_corners:
+            for key in devices or kit.devices:
+                found.append(Plan(kit, corner, key))
+    return found
+
+
+def workers():
+    """As many workers as cores that this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def build(kit_names, corners=None, devices=None, jobs=None, root=None, runs=None, force=False):
+    """Build the tables of the named kits in parallel, one ngspice thread a run; returns the results."""
+    todo = plans(kit_names, corners, devices)
+    version = ngspice_version()
+    models = {plan.kit.name: model_hash(plan.kit) for plan in todo}
+    jobs = jobs or workers()
+    print(f"tables: {len(todo)} tables, {jobs} workers, {version}", flush=True)
+    results = []
+    failures = []
+    started = time.perf_counter()
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {pool.submit(build_one, plan, models[plan.kit.name], version, root, runs, force): plan for plan in todo}
+        for future in as_completed(futures):
+            plan = futures[future]
+            try:
+                status, path, points, seconds = future.result()
+            except TableError as error:
+                failures.append(str(error))
+                print(f"tables: {plan.name} failed: {error}", flush=True)
+                continue
+            rate = f", {points / seconds:,.0f} points/s" if seconds else ""
+            print(f"tables: [{len(results) + len(failures) + 1}/{len(todo)}] {plan.name} {status} "
+                  f"({points:,} points, {seconds:.1f} s{rate})", flush=True)
+            results.append({"plan": plan, "status": status, "path": path, "points": points, "seconds": seconds})
+    wall = time.perf_counter() - started
+    print(f"tables: {len(results)} of {len(todo)} tables ready in {wall:.1f} s", flush=True)
+    if failures:
+        raise TableError(f"{len(failures)} of {len(todo)} tables failed:\n" + "\n".join(failures))
+    return results, wall

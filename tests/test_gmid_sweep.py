@@ -1,0 +1,135 @@
+"""gm/ID sweep runs and raw files"""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from wingspan import kits
+from wingspan.gmid import Table, TableError, sweep
+from wingspan.gmid.table import table_path
+
+
+def small_plan(corner="tt"):
+    """An SG13G2 sweep at two L and two VSB, because its models load in a fraction of a second."""
+    return sweep.Plan(kits.SG13G2, corner, "nfet", lengths=(1.0, 2.0), vsb=(0.0, 0.1))
+
+
+@pytest.fixture(scope="module")
+def finished(tmp_path_factory):
+    """One finished small sweep: its plan and run folder."""
+    plan = small_plan()
+    folder = tmp_path_factory.mktemp("sweep") / "run"
+    print(f"run {plan.name} at two L in {folder}")
+    sweep.run_ngspice(plan, folder, plan.deck())
+    return plan, folder
+
+
+def test_small_sweep_parses_into_the_grid(finished):
+    plan, folder = finished
+    arrays = sweep.parse(plan, folder)
+    shape = (2, 2, len(plan.vds), len(plan.vgs))
+    print(f"shape {arrays['id'].shape}, id at VGS = VDS = 0.6 V: {arrays['id'][0, 0, 14, 30]:.4g} A")
+    assert all(values.shape == shape for values in arrays.values())
+    assert np.all(arrays["id"] > 0)
+    # Check the sense of each axis: current rises with VGS and VDS and falls with VSB
+    assert arrays["id"][0, 0, 14, 30] > arrays["id"][0, 0, 14, 29]
+    assert arrays["id"][0, 0, 14, 30] > arrays["id"][0, 0, 2, 30]
+    assert arrays["id"][0, 0, 14, 30] > arrays["id"][0, 1, 14, 30]
+    assert np.all(arrays["cgs"][0, 0, 14, 25:] > 0), "cgs is stored positive, as -dQg/dVs"
+
+
+@pytest.mark.parametrize("damage", ["cut", "garbled", "missing", "empty"])
+def test_damaged_raw_file_fails(finished, tmp_path, damage):
+    plan, folder = finished
+    copy = tmp_path / "run"
+    shutil.copytree(folder, copy)
+    raw = copy / sweep.raw_name(1)
+    if damage == "cut":
+        raw.write_bytes(raw.read_bytes()[: raw.stat().st_size * 2 // 3])
+    elif damage == "garbled":
+        data = bytearray(raw.read_bytes())
+        data[:200] = b"x" * 200
+        raw.write_bytes(bytes(data))
+    elif damage == "missing":
+        raw.unlink()
+    else:
+        raw.write_bytes(b"")
+    with pytest.raises(TableError) as error:
+        sweep.parse(plan, copy)
+    print(error.value)
+
+
+def test_sweep_in_the_wrong_order_fails(finished, tmp_path):
+    plan, folder = finished
+    swapped = small_plan()
+    swapped.vgs, swapped.vds = swapped.vds, swapped.vgs
+    with pytest.raises(TableError, match="does not follow the grid"):
+        sweep.parse(swapped, folder)
+
+
+def test_cut_raw_file_writes_no_table(tmp_path):
+    plan = small_plan()
+
+    def simulate_and_cut(plan, folder, deck):
+        sweep.run_ngspice(plan, folder, deck)
+        raw = folder / sweep.raw_name(0)
+        raw.write_bytes(raw.read_bytes()[:4000])
+
+    root = tmp_path / "tables"
+    with pytest.raises(TableError) as error:
+        sweep.build_one(plan, "models", "ngspice-45", root=root, runs=tmp_path / "runs", simulate=simulate_and_cut)
+    print(error.value)
+    assert not table_path("sg13g2", "tt", "nfet", root).exists()
+    assert not list(root.rglob("*.npz*"))
+
+
+def test_table_is_rebuilt_only_when_its_inputs_change(tmp_path):
+    plan = small_plan()
+    root = tmp_path / "tables"
+    runs = tmp_path / "runs"
+    first = sweep.build_one(plan, "models-a", "ngspice-45", root=root, runs=runs)
+    again = sweep.build_one(plan, "models-a", "ngspice-45", root=root, runs=runs)
+    changed = sweep.build_one(plan, "models-b", "ngspice-45", root=root, runs=runs)
+    print(f"first {first[0]}, same inputs {again[0]}, other model hash {changed[0]}")
+    assert (first[0], again[0], changed[0]) == ("built", "current", "built")
+    table = Table.load(first[1])
+    assert table.header["model_hash"] == "models-b"
+    assert table.header["kit"] == "sg13g2" and table.header["device"] == "sg13_lv_nmos"
+    assert table.header["w_um"] == 5.0 and table.header["ngspice"] == "ngspice-45"
+
+
+def test_slow_low_supply_corner_shares_the_cold_slow_table():
+    for kit in kits.KITS.values():
+        low = next(name for name, corner in kit.corners.items() if corner.vdd < kit.vdd)
+        print(f"{kit.name}: {low} uses the table of {kit.table_corner(low)}")
+        assert kit.table_corner(low) == "ss_cold"
+        assert low not in kit.table_corners()
+        assert len(kit.table_corners()) == 7
+
+
+def test_every_device_grid_starts_at_its_least_length():
+    for kit in kits.KITS.values():
+        for key, device in kit.devices.items():
+            print(f"{kit.name} {device.name}: L from {device.l_grid[0]} um, least {device.least_l} um")
+            assert device.l_grid[0] == device.least_l
+            assert sweep.Plan(kit, "tt", key).lengths.min() >= device.least_l
+
+
+def test_grid_below_least_length_is_refused():
+    with pytest.raises(TableError, match="least L of 0.35"):
+        sweep.Plan(kits.SKY130, "tt", "pfet_lvt", lengths=(0.25, 0.35))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["tables", "--kit", "nokit"], "no kit 'nokit'; the kits are sky130, sg13g2"),
+    (["tables", "--kit", "sky130", "--corner", "typical"], "kit sky130 has no corner 'typical'; it has tt"),
+    (["tables", "--kit", "sg13g2", "--device", "nfet_lvt"], "kit sg13g2 has no device 'nfet_lvt'; it has nfet, pfet"),
+])
+def test_command_names_what_exists(arguments, message, capsys):
+    from wingspan import cli
+
+    assert cli.main(arguments) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert message in printed

@@ -9,7 +9,7 @@ On a fresh machine you need only two commands, run from the repository's root.
     make
     make test
 
-`make` installs the package and its Python dependencies into `.venv`, writes the cell netlists, builds the layout and runs `signoff run signoff/r2r_opamp.toml`. `make test` installs into `.venv` in the same way when `pyproject.toml` has changed, and runs the tests with pytest. CI runs the same `make test`.
+`make` installs the package and its Python dependencies into `.venv`, builds and checks the gm/ID tables of both kits, writes the cell netlists, builds the layout and runs `signoff run signoff/r2r_opamp.toml`. `make test` installs into `.venv` in the same way when `pyproject.toml` has changed, and runs the tests with pytest. CI runs the same `make test`.
 
 ## Tools
 
@@ -34,11 +34,16 @@ You can run each stage alone, because each one reads only what the stage before 
 
 | target | what it does |
 |---|---|
+| `make tables` | builds the gm/ID tables of both kits at every corner into `build/tables/` and checks each against single ngspice operating points |
+| `make bench-tables` | times one kit and corner of the table build and writes `reports/tables/benchmark.md` |
+| `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID of every device at `tt` into `build/plots/` |
 | `make netlist` | writes `cells/sky130/*.spice` from `blocks/r2r_opamp.toml` |
 | `make layout` | builds `build/layout/` with Magic |
 | `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
 | `make test` | runs the tests |
 | `make clean` | removes `build/` |
+
+The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup.
 
 ## Package substitutions
 
