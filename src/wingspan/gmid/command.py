@@ -8,9 +8,9 @@ from wingspan.gmid import check, sweep
 from wingspan.gmid.table import TableError
 
 
-def merge_report(kit_name, rows):
+def merge_report(kit_name, rows, out=None):
     """Replace the rows of the checked corners in the kit's report and keep the others."""
-    path = check.REPORT / f"op_check_{kit_name}.csv"
+    path = (out or check.REPORT) / f"op_check_{kit_name}.csv"
     corners = {row["corner"] for row in rows}
     kept = []
     if path.is_file():
@@ -25,7 +25,7 @@ def merge_report(kit_name, rows):
                 check.COMPARED.index(row["quantity"]) if row["quantity"] in check.COMPARED else len(check.COMPARED))
 
     merged = sorted(kept + rows, key=place)
-    return check.write_report(kit_name, merged)
+    return check.write_report(kit_name, merged, out)
 
 
 def run_checks(pairs, jobs):
@@ -45,7 +45,7 @@ def run_checks(pairs, jobs):
     return rows
 
 
-def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True):
+def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True, pending=None, out=None):
     """Build the tables, check them and report; returns the exit code."""
     try:
         results, _ = sweep.build(kit_names, corners, devices, jobs=jobs, force=force)
@@ -65,10 +65,10 @@ def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify
         print(f"tables: check failed: {error}")
         return 1
     for kit_name in sorted({row["kit"] for row in rows}):
-        path = merge_report(kit_name, [row for row in rows if row["kit"] == kit_name])
+        path = merge_report(kit_name, [row for row in rows if row["kit"] == kit_name], out)
         print(f"tables: wrote {path}")
     failed = [row for row in rows if row["verdict"] != "pass"]
-    listed = check.listed_misses()
+    listed = check.listed_misses(pending)
     unlisted = [row for row in failed if check.miss_key(row) not in listed]
     for row in failed:
         state = "listed miss" if row not in unlisted else "not listed"
