@@ -133,3 +133,13 @@ def test_command_names_what_exists(arguments, message, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert message in printed
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(TableError, match="ngspice is not on PATH"):
+        sweep.ngspice_version()
+    from wingspan import spice
+
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run(kits.SG13G2, tmp_path / "run", "deck", "* empty\n.end\n")

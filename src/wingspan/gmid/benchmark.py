@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from wingspan import ROOT, kits
+from wingspan import ROOT, kits, spice
 from wingspan.gmid import sweep
 from wingspan.gmid.table import TableError
 
@@ -45,13 +45,8 @@ def reference_deck(plan, points):
 def time_reference(plan, folder, points=None):
     """Seconds and points of the loop of single .op runs."""
     points = [(vgs, value) for value in plan.vds for vgs in plan.vgs] if points is None else points
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(plan.kit.spiceinit()) + "\n")
-    (folder / "loop.sp").write_text(reference_deck(plan, points))
-    started = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=plan.kit.run_environment(), capture_output=True, text=True)
-    seconds = time.perf_counter() - started
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
+    done = spice.run(plan.kit, folder, "loop", reference_deck(plan, points))
+    seconds = done.seconds
     printed = len(re.findall(r"\[gm\]\s*=", done.stdout))
     if done.returncode or "loop done" not in done.stdout or printed != len(points):
         raise TableError(f"reference loop failed in {folder}: exit {done.returncode}, {printed} of {len(points)} points printed")

@@ -2,12 +2,11 @@
 
 import csv
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from wingspan import ROOT, kits
+from wingspan import ROOT, kits, spice
 from wingspan.gmid.table import TableError, load
 
 COMPARED = ("id", "gm", "gds")
@@ -65,18 +64,10 @@ def deck(kit, corner, cases):
 
 def simulate(kit, corner, cases, folder, environment=None):
     """The id, gm and gds of every case from one ngspice .op."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
-    (folder / "check.sp").write_text(deck(kit, corner, cases))
-    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=environment or kit.run_environment(),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "check.log").write_text(log)
+    done = spice.run(kit, folder, "check", deck(kit, corner, cases), environment)
     if done.returncode != 0 or "check done" not in done.stdout:
-        tail = "\n".join(log.splitlines()[-15:])
-        raise TableError(f"operating-point check on {kit.name} at {corner} failed in {folder}:\n{tail}")
-    return read_values(log, len(cases))
+        raise TableError(f"operating-point check on {kit.name} at {corner} failed in {folder}:\n{spice.tail(done.log)}")
+    return read_values(done.log, len(cases))
 
 
 def read_values(log, count):

@@ -3,7 +3,7 @@
 import csv
 from concurrent.futures import ThreadPoolExecutor
 
-from wingspan import kits
+from wingspan import kits, spice
 from wingspan.gmid import check, sweep
 from wingspan.gmid.table import TableError
 
@@ -61,7 +61,7 @@ def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify
             pairs.append(pair)
     try:
         rows = run_checks(pairs, jobs or sweep.workers())
-    except TableError as error:
+    except (TableError, spice.SpiceError) as error:
         print(f"tables: check failed: {error}")
         return 1
     for kit_name in sorted({row["kit"] for row in rows}):

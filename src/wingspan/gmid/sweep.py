@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from wingspan import ROOT, kits
+from wingspan import ROOT, kits, spice
 from wingspan.gmid.table import QUANTITIES, TableError, table_path
 
 TEMPLATE = "gmid_sweep.spice.j2"
@@ -195,17 +195,10 @@ def run_ngspice(plan, folder, deck):
     """Run one deck in a fresh folder and return the log."""
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(plan.kit.spiceinit()) + "\n")
-    (folder / "sweep.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=plan.kit.run_environment(),
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "sweep.log").write_text(log)
+    done = spice.run(plan.kit, folder, "sweep", deck)
     if done.returncode != 0 or "sweep done" not in done.stdout:
-        tail = "\n".join(log.splitlines()[-15:])
-        raise TableError(f"{plan.name}: ngspice exited with {done.returncode} in {folder}:\n{tail}")
-    return log
+        raise TableError(f"{plan.name}: ngspice exited with {done.returncode} in {folder}:\n{spice.tail(done.log)}")
+    return done.log
 
 
 def build_one(plan, models, version, root=None, runs=None, force=False, simulate=None):
@@ -268,7 +261,7 @@ def build(kit_names, corners=None, devices=None, jobs=None, root=None, runs=None
             plan = futures[future]
             try:
                 status, path, points, seconds = future.result()
-            except TableError as error:
+            except (TableError, spice.SpiceError) as error:
                 failures.append(str(error))
                 print(f"tables: {plan.name} failed: {error}", flush=True)
                 continue
