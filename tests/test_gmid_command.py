@@ -60,7 +60,7 @@ def test_missing_pending_list_fails(faked, tmp_path):
 
 def test_reference_loop_counts_its_points(tmp_path):
     plan = sweep.Plan(kits.SG13G2, "tt", "nfet", lengths=(1.0, 2.0), vsb=(0.0, 0.1))
-    points = [(0.3, 0.6), (0.5, 0.6), (0.7, 1.2)]
+    points = [(0.3, 0.6, 0.0), (0.5, 0.6, 0.1), (0.7, 1.2, 0.0)]
     seconds, count = benchmark.time_reference(plan, tmp_path / "loop", points)
     print(f"{count} single .op runs in {seconds:.2f} s")
     assert count == 3 and seconds > 0
@@ -71,5 +71,5 @@ def test_reference_loop_that_fails_raises(tmp_path):
     broken = sweep.Plan(kits.SG13G2, "tt", "nfet", lengths=(1.0, 2.0), vsb=(0.0, 0.1))
     broken.device = kits.Device("nokit_nmos", "n", 0.13, 0.15)
     with pytest.raises(Exception, match="reference loop failed") as error:
-        benchmark.time_reference(broken, tmp_path / "loop", [(0.5, 0.6)])
+        benchmark.time_reference(broken, tmp_path / "loop", [(0.5, 0.6, 0.0)])
     print(error.value)

@@ -12,7 +12,6 @@ from wingspan.gmid import sweep
 from wingspan.gmid.table import TableError
 
 REPORT = ROOT / "reports/tables/benchmark.md"
-# Points of the reference loop: the whole VGS and VDS grid at one L and VSB 0
 
 
 def describe_run():
@@ -34,8 +33,9 @@ def reference_deck(plan, points):
              f".temp {kit.corner(plan.corner).temp}",
              f"xl0 d g 0 b {device.name} w={plan.width:g}{kit.length_unit} l={plan.lengths[0]:g}{kit.length_unit}",
              "vd d 0 0", "vg g 0 0", "vb b 0 0", ".control"]
-    for vgs, vds in points:
-        lines += [f"alter vg dc = {plan.sign * vgs:.6g}", f"alter vd dc = {plan.sign * vds:.6g}", "op"]
+    for vgs, vds, vsb in points:
+        lines += [f"alter vg dc = {plan.sign * vgs:.6g}", f"alter vd dc = {plan.sign * vds:.6g}",
+                  f"alter vb dc = {-plan.sign * vsb:.6g}", "op"]
         lines += [f"print {kit.op_vector(plan.device_key, 'xl0', names[quantity])}" for quantity in ("id", "gm", "gds")]
         lines.append("destroy all")
     lines += ["echo loop done", ".endc", ".end"]
@@ -43,8 +43,9 @@ def reference_deck(plan, points):
 
 
 def time_reference(plan, folder, points=None):
-    """Seconds and points of the loop of single .op runs."""
-    points = [(vgs, value) for value in plan.vds for vgs in plan.vgs] if points is None else points
+    """Seconds and points of the loop of single .op runs, by default over the whole grid at the first L."""
+    if points is None:
+        points = [(vgs, vds, vsb) for vsb in plan.vsb for vds in plan.vds for vgs in plan.vgs]
     done = spice.run(plan.kit, folder, "loop", reference_deck(plan, points))
     seconds = done.seconds
     printed = len(re.findall(r"\[gm\]\s*=", done.stdout))
@@ -97,7 +98,7 @@ def run(kit_name, corner):
         print("bench-tables: timing the reference loop of single .op runs", flush=True)
         loop_seconds, loop_points = time_reference(first, scratch / "loop")
         # Take one point as the load alone, because ngspice in batch fails on a deck with no analysis
-        load_seconds, _ = time_reference(first, scratch / "load", points=[(first.vgs[0], first.vds[0])])
+        load_seconds, _ = time_reference(first, scratch / "load", points=[(first.vgs[0], first.vds[0], 0.0)])
         lookups = time_lookups(single["path"])
     sweep_rate = single["points"] / single["seconds"]
     loop_rate = loop_points / loop_seconds
