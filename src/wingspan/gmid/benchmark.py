@@ -118,7 +118,7 @@ def run(kit_name, corner):
         "",
         "The table build sweeps each device in one ngspice process: one instance an L, a nested `.dc` of VGS inside VDS, "
         "stepped over VSB. The reference runs a single `.op` a point in a control loop of one ngspice process, which "
-        "is what a script that calls the simulator point by point does at best.",
+        "is how a script that asks the simulator for one point at a time works.",
         "",
         "| method | runs | points | seconds | points per second |",
         "|---|---|---|---|---|",
