@@ -1,9 +1,10 @@
 # wingspan-sizer build
 VENV := .venv
 STAMP := $(VENV)/.installed
-# Run the package from this tree's src, so that a copy of the tree (a planted fault) builds from its own sources
-PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-WINGSPAN := PYTHONPATH=src $(PYTHON) -m wingspan.cli
+# Run the package from this tree's src, so that a copy of the tree (a planted fault) builds from its own sources.
+# Expand these at recipe time, because the venv may be made by an earlier target of the same make.
+PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+WINGSPAN = PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
 .PHONY: all install test tables bench-tables plots netlist layout signoff clean
