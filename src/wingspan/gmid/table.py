@@ -122,24 +122,13 @@ class Table:
         if np.any(outside):
             raise LookupRangeError(f"{self.header['device']} at {self.header['corner']}: {axis} = {values[outside].flat[0]:g} "
                                    f"is outside the table's grid of {grid[0]:g} to {grid[-1]:g}")
-        index = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
-        fraction = np.clip((values - grid[index]) / (grid[index + 1] - grid[index]), 0.0, 1.0)
-        return index, fraction
+        return np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
 
     def _stencil(self, axis, values, nodes):
         """Lagrange weights of the nodes around each value: (start index, weights of shape (N, nodes))."""
         grid = self.grids[axis]
-        index, _ = self._locate(axis, values)
-        nodes = min(nodes, len(grid))
-        start = np.clip(index - (nodes // 2 - 1), 0, len(grid) - nodes)
-        points = grid[start[:, None] + np.arange(nodes)[None, :]]
-        values = np.asarray(values, dtype=float).reshape(-1)
-        weights = np.ones((len(values), nodes))
-        for node in range(nodes):
-            for other in range(nodes):
-                if other != node:
-                    weights[:, node] *= (values - points[:, other]) / (points[:, node] - points[:, other])
-        return start, weights
+        start, points = _nodes(grid, self._locate(axis, values), nodes)
+        return start, _lagrange(points, np.asarray(values, dtype=float).reshape(-1))
 
     def _combined(self, located):
         """Flat indices and weights of every combination of the given axis stencils: arrays of shape (N, K)."""
@@ -212,33 +201,25 @@ class Table:
         if not np.all(found):
             row = int(np.flatnonzero(~found)[0])
             reach = ratio[row, peak[row]:]
+            reach = reach[np.isfinite(reach)]
             raise LookupRangeError(f"{self.header['device']} at {self.header['corner']}: GM_ID = {target[row]:g} is outside "
                                    f"the reach of {np.exp(reach.min()):.3g} to {np.exp(reach.max()):.3g} at this L, VDS and VSB")
         index = np.argmax(crossing, axis=1)
         grid = self.grids["VGS"]
-        count = len(grid)
         # Bisect inside the grid cell on the same cubic that answers a VGS lookup, so both agree
         low = grid[index].copy()
         high = grid[index + 1].copy()
-        nodes = min(4, count)
-        start = np.clip(index - (nodes // 2 - 1), 0, count - nodes)
-        rows = np.arange(len(index))[:, None]
-        columns = start[:, None] + np.arange(nodes)[None, :]
-        points = grid[columns]
-        values = ratio[rows, columns]
+        start, points = _nodes(grid, index, 4)
+        values = ratio[np.arange(len(index))[:, None], start[:, None] + np.arange(points.shape[1])[None, :]]
         # Fall back to a straight line in a cell whose stencil holds a masked point
         straight = ~np.all(np.isfinite(values), axis=1)
-        ends = ratio[rows[:, 0], index], ratio[rows[:, 0], index + 1]
+        ends = ratio[np.arange(len(index)), index], ratio[np.arange(len(index)), index + 1]
         values = np.where(np.isfinite(values), values, 0.0)
         for _ in range(30):
             middle = (low + high) / 2
-            weights = np.ones_like(points)
-            for node in range(nodes):
-                for other in range(nodes):
-                    if other != node:
-                        weights[:, node] *= (middle - points[:, other]) / (points[:, node] - points[:, other])
             fraction = (middle - grid[index]) / (grid[index + 1] - grid[index])
-            estimate = np.where(straight, ends[0] + fraction * (ends[1] - ends[0]), np.einsum("nk,nk->n", weights, values))
+            cubic = np.einsum("nk,nk->n", _lagrange(points, middle), values)
+            estimate = np.where(straight, ends[0] + fraction * (ends[1] - ends[0]), cubic)
             above = estimate > wanted
             low = np.where(above, middle, low)
             high = np.where(above, high, middle)
@@ -279,6 +260,23 @@ class Table:
         if len(terms) == 2:
             result = result / known[terms[1]]
         return result.reshape(shape) if shape else float(result[0])
+
+
+def _nodes(grid, index, nodes):
+    """The first node and the node positions of the stencil around each grid cell."""
+    nodes = min(nodes, len(grid))
+    start = np.clip(index - (nodes // 2 - 1), 0, len(grid) - nodes)
+    return start, grid[start[:, None] + np.arange(nodes)[None, :]]
+
+
+def _lagrange(points, at):
+    """Lagrange weights of each row's nodes at one position a row: shape (N, nodes)."""
+    weights = np.ones_like(points)
+    for node in range(points.shape[1]):
+        for other in range(points.shape[1]):
+            if other != node:
+                weights[:, node] *= (at - points[:, other]) / (points[:, node] - points[:, other])
+    return weights
 
 
 NAMES = {name.upper() for name in QUANTITIES} | {"FT", "VGS", "VDS", "VSB", "W", "L"}

@@ -80,6 +80,6 @@ The results go to `reports/tables/op_check_sky130.csv` and `reports/tables/op_ch
 - A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`. So does an L under the device's least L, or a gm/ID that the device cannot reach at that bias.
 - A kit, corner or device that does not exist raises `kits.KitError`, which names the ones that exist. A missing table tells you the command that builds it.
 - A raw file that is missing, cut or garbled, or whose sweep does not follow the grid, stops the build of that table with `gmid.TableError` and writes no table. A table file that is cut, garbled or lacks a quantity fails to load with the same error.
-- Where an off device's leakage turns gm negative (SG13G2 PMOS near VGS = 0 at high VDS and VSB), the lookup holds gm at 1% of the drain current, so that gm/ID stays defined there.
+- Where gm falls under 1% of the drain current, the lookup holds it at 1% of the drain current, so that gm/ID stays defined. This happens only where the device is off, for example where leakage turns the SG13G2 PMOS's gm negative near VGS = 0 at high VDS and VSB.
 - No device can exceed gm/ID = 1/UT. Points above that bound come from leakage at very low VGS, and the peak search and the gm/ID lookup leave them out.
 - `wingspan plot-gmid --kit sky130 --device nfet` draws gm/ID against ID/W and gm/gds against gm/ID at several L into `build/plots/`. `make plots` draws every device at `tt`.
