@@ -7,7 +7,7 @@ PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 WINGSPAN = PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
-.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt layout signoff clean
+.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin layout signoff clean
 .NOTPARALLEL:
 
 all: install tables netlist prove layout signoff
@@ -44,6 +44,10 @@ prove:
 # Prove both kits at tt only, as CI does
 prove-tt:
 	for kit in sky130 sg13g2; do $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --out build/sizing/miller_$${kit}_tt || exit 1; done
+
+# Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
+margin: $(STAMP)
+	$(WINGSPAN) margin
 
 bench-sizing: $(STAMP)
 	$(WINGSPAN) bench-sizing

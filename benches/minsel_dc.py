@@ -6,41 +6,28 @@ import re
 import sys
 from pathlib import Path
 
-DECK = Path(__file__).with_suffix(".spice")
 INPUTS = ("in1", "in2")
 HELD_PERCENT = (25, 50, 100)
 GRID_PERCENT = tuple(range(10, 121))
-COLUMNS = ("v-sweep", "i1", "i2", "iout")
+COLUMNS = ("time", "percent", "i1", "i2", "iout", "tail")
+# The ramp starts at the first grid point and moves 1 % a second
+START_PERCENT = GRID_PERCENT[0]
 RATIO = 1.2
 RATIO_TOLERANCE = 1e-9
 EQUAL_TOLERANCE = 1e-6
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# Allow 1e-4 between an input current and its grid value, because ngspice's gmin across the sense devices'
+# junctions takes about 1 pA, 3e-5 of the smallest input at code 0. Clamp current is far larger.
+CURRENT_TOLERANCE = 1e-4
+TAIL_TOLERANCE = 1e-6
+LOG = "run.log"
+SWEEPS = tuple(f"sweep {swept} held {held}" for swept in INPUTS for held in HELD_PERCENT)
+FALLBACK = "Transient op started"
+ESCAPE = re.compile(r"\x1b(?:\[[0-?]*[ -/]*[@-~]|[@-Z\\-_])")
+ECHO = re.compile(r"minsel_dc: (sweep .*)")
 
 
 class MeasurementError(Exception):
     pass
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
-    if not match:
-        raise MeasurementError(f"not a SPICE number: {text!r}")
-    value, suffix = match.groups()
-    if suffix.startswith("meg"):
-        return float(value) * SCALES["meg"]
-    return float(value) * SCALES.get(suffix[:1], 1.0)
-
-
-def read_tail(deck=DECK):
-    """Return the full scale in amperes from the deck's `.param tail=` line."""
-    try:
-        text = Path(deck).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read the deck {deck}: {error.strerror}") from None
-    match = re.search(r"^\s*\.param\b.*?\btail\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasurementError(f"the deck {deck} sets no tail parameter")
-    return spice_number(match.group(1))
 
 
 def sweep_file(swept, held):
@@ -48,7 +35,7 @@ def sweep_file(swept, held):
 
 
 def read_sweep(path):
-    """Return the rows (percent, i1, i2, iout) of one wrdata file."""
+    """Return the rows of one wrdata file as (line number, (time, percent, i1, i2, iout, tail))."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -74,12 +61,29 @@ def read_sweep(path):
             raise MeasurementError(f"{path} line {number}: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in row):
             raise MeasurementError(f"{path} line {number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
+        rows.append((number, row))
+    if not rows:
+        raise MeasurementError(f"{path} holds a header and no rows")
     return rows
 
 
 def close(value, expected, tolerance):
     return abs(value - expected) <= tolerance * abs(expected)
+
+
+def read_tail(tables):
+    """Return the tail current in amperes that every row of every sweep file carries."""
+    first = next(iter(tables))
+    first_number, first_row = tables[first][0]
+    tail = first_row[5]
+    if tail <= 0:
+        raise MeasurementError(f"{first} line {first_number}: tail {tail:.10g} A is not a positive current")
+    for name, rows in tables.items():
+        for number, row in rows:
+            if not close(row[5], tail, TAIL_TOLERANCE):
+                raise MeasurementError(f"{name} line {number}: tail {row[5]:.10g} A differs from the "
+                                       f"{tail:.10g} A of {first} line {first_number}")
+    return tail
 
 
 def check_sweep(rows, swept, held, tail, name):
@@ -88,27 +92,75 @@ def check_sweep(rows, swept, held, tail, name):
         raise MeasurementError(f"{name}: {len(rows)} points, expected {len(GRID_PERCENT)}")
     held_current = held / 100 * tail
     checked = []
-    for (percent, i1, i2, iout), grid in zip(rows, GRID_PERCENT):
+    for (number, (time, percent, i1, i2, iout, _)), grid in zip(rows, GRID_PERCENT):
         swept_current, held_value = (i1, i2) if swept == "in1" else (i2, i1)
         if abs(percent - grid) > EQUAL_TOLERANCE:
-            raise MeasurementError(f"{name}: sweep point {percent:g} %, expected {grid} %")
-        if not close(swept_current, grid / 100 * tail, EQUAL_TOLERANCE):
-            raise MeasurementError(f"{name}: swept input {swept_current:.6g} A at {grid} %, expected {grid / 100 * tail:.6g} A")
-        if not close(held_value, held_current, EQUAL_TOLERANCE):
-            raise MeasurementError(f"{name}: held input {held_value:.6g} A, expected {held_current:.6g} A")
+            raise MeasurementError(f"{name} line {number}: sweep point {percent:g} %, expected {grid} %")
+        if abs(time - (grid - START_PERCENT)) > EQUAL_TOLERANCE:
+            raise MeasurementError(f"{name} line {number}: time {time:g} s at {grid} %, expected {grid - START_PERCENT} s")
+        if not close(swept_current, grid / 100 * tail, CURRENT_TOLERANCE):
+            raise MeasurementError(f"{name} line {number}: swept input {swept_current:.6g} A at {grid} %, "
+                                   f"expected {grid / 100 * tail:.6g} A")
+        if not close(held_value, held_current, CURRENT_TOLERANCE):
+            raise MeasurementError(f"{name} line {number}: held input {held_value:.6g} A, expected {held_current:.6g} A")
         checked.append((i1, i2, iout))
     return checked
 
 
-def read_sweeps(folder, tail):
+def read_sweeps(folder):
     """Read and check all six sweeps, keyed by (swept input, held percent)."""
+    tables = {}
+    for swept in INPUTS:
+        for held in HELD_PERCENT:
+            name = sweep_file(swept, held)
+            tables[name] = read_sweep(Path(folder) / name)
+    tail = read_tail(tables)
     sweeps = {}
     for swept in INPUTS:
         for held in HELD_PERCENT:
             name = sweep_file(swept, held)
-            rows = read_sweep(Path(folder) / name)
-            sweeps[swept, held] = check_sweep(rows, swept, held, tail, name)
+            sweeps[swept, held] = check_sweep(tables[name], swept, held, tail, name)
     return sweeps
+
+
+def read_log(folder):
+    """Return the lines of run.log without escape sequences, split into sections by the deck's echo lines."""
+    path = Path(folder) / LOG
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    sections = {None: []}
+    title = None
+    for number, line in enumerate(ESCAPE.sub("", text).splitlines(), 1):
+        echo = ECHO.fullmatch(line.strip())
+        if echo:
+            title = echo[1]
+            if title not in SWEEPS:
+                raise MeasurementError(f"{LOG} line {number}: unknown sweep {title!r}, so the log is garbled")
+            if title in sections:
+                raise MeasurementError(f"{LOG} line {number}: {title} starts a second time, so the log is garbled")
+            sections[title] = []
+            continue
+        sections[title].append((number, line))
+    missing = [title for title in SWEEPS if title not in sections]
+    if missing:
+        raise MeasurementError(f"{LOG} has no {', '.join(missing)}, so ngspice stopped early or the log was cut short")
+    return sections
+
+
+def fallback_points(sections):
+    """Return (sweep, percent) for each sweep whose starting point ngspice solved only through its transient
+    operating point. Each ramp solves an operating point at its start alone, so the fallback belongs there."""
+    points = []
+    for title, lines in sections.items():
+        for number, line in lines:
+            if FALLBACK in line:
+                if title is None:
+                    raise MeasurementError(f"{LOG} line {number}: a transient operating point comes before the first sweep")
+                points.append((title, START_PERCENT))
+                break
+    return points
 
 
 def error_pct(sweeps):
@@ -126,7 +178,7 @@ def cross_pct(sweeps):
     """Worst output error where the inputs are equal, one point a sweep."""
     worst = 0.0
     for key, rows in sweeps.items():
-        equal = [(i1, iout) for i1, i2, iout in rows if close(i1, i2, EQUAL_TOLERANCE)]
+        equal = [(i1, iout) for i1, i2, iout in rows if close(i1, i2, CURRENT_TOLERANCE)]
         if len(equal) != 1:
             raise MeasurementError(f"sweep {key}: {len(equal)} points with equal inputs, expected 1")
         i1, iout = equal[0]
@@ -140,10 +192,19 @@ def main(argv):
         print("minsel_dc: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        sweeps = read_sweeps(folder, read_tail())
-        figures = {"err_pct": error_pct(sweeps), "cross_pct": cross_pct(sweeps)}
+        # Check the log first, because a fallback point can also leave an input off its grid.
+        points = fallback_points(read_log(folder))
+        if not points:
+            sweeps = read_sweeps(folder)
+            figures = {"err_pct": error_pct(sweeps), "cross_pct": cross_pct(sweeps)}
     except MeasurementError as error:
         print(f"minsel_dc: {error}", file=sys.stderr)
+        return 1
+    # Refuse the run on any fallback point, because its transient operating point can land on a dead selector.
+    if points:
+        for title, percent in points:
+            print(f"minsel_dc: {title} at {percent:g} %: ngspice solved this point only through its transient "
+                  f"operating point", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

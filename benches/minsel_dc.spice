@@ -1,30 +1,64 @@
 minsel_dc: DC transfer of the minimum-current selector
-.param tail=9.9u ibn=2u ibc=2u
-* Give Newton more iterations before ngspice falls back to gmin and source stepping, because a
-* fallback that ends in its transient operating point can land one sweep point on a dead selector.
-.option itl1=500 itl2=500
+* The bias code sets every current by the converter's law I_U (code + 1/4). A row's `at` overrides code.
+.param code=8
+.param unit=1.2u
+.param tail={unit*(code+0.25)}
+* Bias currents into IBN and IBC per ampere of tail current
+.param ibn_ratio=0.2 ibc_ratio=0.2
+* Give Newton more iterations at each sweep's starting operating point before ngspice falls back to
+* gmin and source stepping, because a fallback that ends in its transient operating point can land on
+* a dead selector.
+.option itl1=500
 
-* supply and output level
 VDD vdd 0 {vdd}
-VOUT out 0 {vdd-0.6}
+* Carry the tail current as a node voltage, so that every sweep file records the current it was judged at
+VTAIL tail 0 {tail}
+
+* bias: converter outputs, standard PMOS mirrors from reference diodes
+IREFN refn 0 {ibn_ratio*tail}
+XMREFN refn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+XMOBN ibn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+IREFC refc 0 {ibc_ratio*tail}
+XMREFC refc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+XMOBC ibc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 
 * input currents
-* VP1 and VP2 set each input in percent of tail, so that the control section sweeps and holds whole
-* numbers and the held value lands exactly on a point of the swept grid.
-VP1 p1 0 25
-VP2 p2 0 25
+* VP1 and VP2 set each input in percent of tail. ER1 and ER2 add the ramp to the input that a sweep
+* moves, so that each sweep is a slow transient from 10 % to 120 %, 1 % a second. A corner at every
+* whole second makes ngspice solve each grid point itself, and the held value lands on a point of the grid.
+VP1 p1a 0 25
+ER1 p1 p1a ramp 0 0
+VP2 p2a 0 25
+ER2 p2 p2a ramp 0 0
+VRAMP ramp 0 PWL(0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11
++ 12 12 13 13 14 14 15 15 16 16 17 17 18 18 19 19 20 20 21 21 22 22 23 23
++ 24 24 25 25 26 26 27 27 28 28 29 29 30 30 31 31 32 32 33 33 34 34 35 35
++ 36 36 37 37 38 38 39 39 40 40 41 41 42 42 43 43 44 44 45 45 46 46 47 47
++ 48 48 49 49 50 50 51 51 52 52 53 53 54 54 55 55 56 56 57 57 58 58 59 59
++ 60 60 61 61 62 62 63 63 64 64 65 65 66 66 67 67 68 68 69 69 70 70 71 71
++ 72 72 73 73 74 74 75 75 76 76 77 77 78 78 79 79 80 80 81 81 82 82 83 83
++ 84 84 85 85 86 86 87 87 88 88 89 89 90 90 91 91 92 92 93 93 94 94 95 95
++ 96 96 97 97 98 98 99 99 100 100 101 101 102 102 103 103 104 104 105 105 106 106 107 107
++ 108 108 109 109 110 110)
+* IN1 is fed through a low-threshold PMOS sense device, as the input stage feeds it. Its gate sits on a
+* diode copy carrying the same current, so its source stays near VDD as a current source's would.
+G1D s1 0 p1 0 {tail/100}
+XS1D s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 G1 vdd m1 p1 0 {tail/100}
-VM1 m1 in1 0
-* Clamp the feed of IN1 at the supply, as a real current source would be, because a DC sweep can
-* otherwise step to a solution with IN1 hundreds of volts above the rails. The clamp sits ahead of
-* VM1, so clamp current shows as an input off its grid value and fails the measurement.
-BCLAMP m1 vdd i = {1m}*max(v(m1,vdd)-0.3, 0)
-VM2 in2 m2 0
+XS1 a1 s1 m1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+VM1 a1 in1 0
+* IN2 is drawn through a low-threshold NMOS sense device in the same way.
+G2D vdd s2 p2 0 {tail/100}
+XS2D s2 s2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 G2 m2 0 p2 0 {tail/100}
+XS2 a2 s2 m2 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+VM2 in2 a2 0
+* The sense devices' source junctions bound each ideal feed about 0.5 V beyond its rail. Their
+* current leaves the input off its grid value, which fails the measurement.
 
-* bias currents
-IBN vdd ibn {ibn}
-IBC vdd ibc {ibc}
+* output: a low-threshold PMOS diode, as the summing stage presents
+XOUT od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+VOUT od out 0
 
 XDUT in1 in2 out vdd 0 ibn ibc minsel
 
@@ -32,24 +66,41 @@ XDUT in1 in2 out vdd 0 ibn ibc minsel
 * write one sweep column and a header
 set wr_singlescale
 set wr_vecnames
-* OUT sinks current, and ngspice counts a source's current into its positive node, so iout negates it.
+* Sweep each input as a slow transient ramp rather than a .dc sweep. Each point then starts from the
+* point before it with the node capacitances in the matrix, which converges where .dc needed gmin
+* stepping at nearly every point. The ramp and the .dc form of this bench agree within ngspice's reltol,
+* which a test holds at tt.
 * I1 swept against I2 held
 foreach held 25 50 100
+  alter VP1 dc = 10
+  alter @ER1[gain] = 1
   alter VP2 dc = $held
-  dc VP1 10 120 1
+  alter @ER2[gain] = 0
+  echo minsel_dc: sweep in1 held $held
+  tran 1 110 0 1
+  linearize
+  let percent = v(p1)
   let i1 = i(VM1)
   let i2 = i(VM2)
-  let iout = -i(VOUT)
-  wrdata sweep_in1_held_{$held}.txt i1 i2 iout
+  let iout = i(VOUT)
+  let tail = v(tail)
+  wrdata sweep_in1_held_{$held}.txt percent i1 i2 iout tail
 end
 * I2 swept against I1 held
 foreach held 25 50 100
   alter VP1 dc = $held
-  dc VP2 10 120 1
+  alter @ER1[gain] = 0
+  alter VP2 dc = 10
+  alter @ER2[gain] = 1
+  echo minsel_dc: sweep in2 held $held
+  tran 1 110 0 1
+  linearize
+  let percent = v(p2)
   let i1 = i(VM1)
   let i2 = i(VM2)
-  let iout = -i(VOUT)
-  wrdata sweep_in2_held_{$held}.txt i1 i2 iout
+  let iout = i(VOUT)
+  let tail = v(tail)
+  wrdata sweep_in2_held_{$held}.txt percent i1 i2 iout tail
 end
 .endc
 .end

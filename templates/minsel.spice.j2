@@ -4,7 +4,9 @@
 .subckt minsel IN1 IN2 OUT VDD VSS IBN IBC
 * bias generator
 XMVB IBN IBN VSS VSS {{ d.MVB }}
-XMVC IBC IBC VSS VSS {{ d.MVC }}
+* cascode bias from a replica: a diode copy of the cascodes over a diode copy of M2
+XMRC IBC IBC RC VSS {{ d.MRC }}
+XMRL RC RC VSS VSS {{ d.MRL }}
 XMNB VBP IBN VSS VSS {{ d.MNB }}
 XMPB VBP VBP VDD VDD {{ d.MPB }}
 * translinear loop

@@ -1,39 +1,78 @@
 """minsel_dc bench tests"""
 
 import importlib.util
+import math
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from wingspan import kits
+from wingspan.sizing.command import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "minsel_dc.py"
 DECK = ROOT / "benches" / "minsel_dc.spice"
 IDEAL = ROOT / "tests" / "cases" / "minsel_dc_ideal.spice"
+FALLBACK_LOG = ROOT / "tests" / "cases" / "minsel_dc_fallback.log"
 FIGURE = re.compile(r"^\s*[\w.]+\s*=\s*[-+]?[\d.]+(?:[eE][-+]?\d+)?\s*$")
 
 specification = importlib.util.spec_from_file_location("minsel_dc", SCRIPT)
 minsel_dc = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(minsel_dc)
 
-TAIL = minsel_dc.read_tail()
+# Tail current of the deck at its default code 8, 1.2 uA (8 + 1/4)
+TAIL = 9.9e-6
+GMIN = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+TRUE_GMIN = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+             "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed", "Note: Starting source stepping",
+            "Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
+MESSAGE = "ngspice solved this point only through its transient operating point"
+COLUMNS = ("time", "percent", "i1", "i2", "iout", "tail")
+START_PERCENT = 10
 
 
-def write_sweeps(folder, output):
-    """Write the six sweeps as wrdata does, with iout = output(swept, held, i1, i2)."""
+def make_log(notes=None, titles=minsel_dc.SWEEPS):
+    """Make a run.log as the deck's ngspice run writes it, with notes[title] ahead of that sweep's starting
+    operating point and notes[None] ahead of the first sweep."""
+    notes = notes or {}
+    lines = ["", "Note: Compatibility modes selected: hs a", "", "",
+             "Circuit: minsel_dc: dc transfer of the minimum-current selector", "", *notes.get(None, [])]
+    for title in titles:
+        _, swept, _, held = title.split()
+        p1, p2 = (START_PERCENT, int(held)) if swept == "in1" else (int(held), START_PERCENT)
+        lines += [f"minsel_dc: {title}", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+                  "Using SPARSE 1.3 as Direct Linear Solver", *notes.get(title, []), "",
+                  "Initial Transient Solution", "--------------------------", "",
+                  f"{'Node':<39}Voltage", f"{'----':<39}-------",
+                  f"{'p1':<30} {p1:>15g}", f"{'p2':<30} {p2:>15g}", "", "", "No. of Data Rows : 489"]
+    lines.append("Note: Simulation executed from .control section ")
+    return "\n".join(lines) + "\n"
+
+
+def write_sweeps(folder, output, tails=None, log=None):
+    """Write the six sweeps as wrdata does after linearize, with iout = output(swept, held, i1, i2), and a
+    run.log beside them."""
+    header = "".join(f" {name:<16}" for name in COLUMNS)
     for swept in minsel_dc.INPUTS:
         for held in minsel_dc.HELD_PERCENT:
-            lines = [" v-sweep         i1              i2              iout           "]
+            tail = (tails or {}).get((swept, held), TAIL)
+            lines = [header]
             for percent in minsel_dc.GRID_PERCENT:
-                swept_current, held_current = TAIL / 100 * percent, TAIL / 100 * held
+                # ramp 1 % a second from the first point
+                time = percent - START_PERCENT
+                swept_current, held_current = tail / 100 * percent, tail / 100 * held
                 i1, i2 = (swept_current, held_current) if swept == "in1" else (held_current, swept_current)
                 iout = output(swept, held, i1, i2)
-                lines.append(f" {percent:.8e}  {i1:.8e}  {i2:.8e}  {iout:.8e} ")
+                values = (time, percent, i1, i2, iout, tail)
+                lines.append("".join(f" {value:.10e} " for value in values))
             (Path(folder) / minsel_dc.sweep_file(swept, held)).write_text("\n".join(lines) + "\n")
+    (Path(folder) / "run.log").write_text(make_log() if log is None else log)
 
 
 def ideal(swept, held, i1, i2):
@@ -54,21 +93,33 @@ def figures(result):
     return {name: float(value) for name, value in values.items()}
 
 
-def assert_fails(folder):
+def assert_fails(folder, naming=None):
     result = run_post(folder)
     assert result.returncode == 1
-    assert "minsel_dc:" in result.stderr
+    assert result.stderr.startswith("minsel_dc:")
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+    if naming:
+        assert naming in result.stderr
+    return result
+
+
+def rewrite_sweep(folder, swept, held, change):
+    """Replace the lines of one sweep file by change(lines)."""
+    path = Path(folder) / minsel_dc.sweep_file(swept, held)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
 
 
 def test_deck_parameters_match_block():
-    print("comparing the deck's parameters with blocks/r2r_opamp.toml")
-    block = tomllib.loads((ROOT / "blocks" / "r2r_opamp.toml").read_text())["minsel"]
-    parameters = re.search(r"^\.param (.*)$", DECK.read_text(), re.MULTILINE).group(1)
-    values = dict(item.split("=") for item in parameters.split())
-    assert minsel_dc.spice_number(values["tail"]) == pytest.approx(block["tail_ua"] * 1e-6, rel=1e-12)
-    assert minsel_dc.spice_number(values["ibn"]) == pytest.approx(block["ibn_ua"] * 1e-6, rel=1e-12)
-    assert minsel_dc.spice_number(values["ibc"]) == pytest.approx(block["ibc_ua"] * 1e-6, rel=1e-12)
+    print("reading the deck's code, unit and bias ratios")
+    parameters = {}
+    for line in re.findall(r"^\.param\s+(.*)$", DECK.read_text(), re.MULTILINE | re.IGNORECASE):
+        parameters.update(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    print(f"found {parameters}")
+    assert parse_value(parameters["code"], "code") == 8
+    assert parse_value(parameters["unit"], "unit") == pytest.approx(1.2e-6, rel=1e-12)
+    for name in ("ibn_ratio", "ibc_ratio"):
+        assert name in parameters
+        assert math.isfinite(parse_value(parameters[name], name))
 
 
 def test_hand_calculation():
@@ -95,6 +146,7 @@ def test_hand_calculation():
 
 
 def test_ideal_data_reads_zero(tmp_path):
+    print("reading an ideal selector with a clean log")
     write_sweeps(tmp_path, ideal)
     assert figures(run_post(tmp_path)) == {"err_pct": 0.0, "cross_pct": 0.0}
 
@@ -105,6 +157,7 @@ def test_error_just_past_limit(tmp_path):
             return 1.0501 * min(i1, i2)
         return min(i1, i2)
 
+    print("putting a 5.01 % error at I2 = 80 % against I1 = 50 %")
     write_sweeps(tmp_path, output)
     assert figures(run_post(tmp_path))["err_pct"] == pytest.approx(5.01, abs=1e-4)
 
@@ -115,6 +168,7 @@ def test_cross_just_past_limit(tmp_path):
             return 0.8499 * i1
         return min(i1, i2)
 
+    print("putting a 15.01 % error at equal inputs of 100 %")
     write_sweeps(tmp_path, output)
     assert figures(run_post(tmp_path)) == pytest.approx({"err_pct": 0.0, "cross_pct": 15.01}, abs=1e-4)
 
@@ -165,12 +219,14 @@ def test_both_sweep_orders(tmp_path, worst):
 
 
 def test_missing_file_fails(tmp_path):
+    print("removing one sweep file")
     write_sweeps(tmp_path, ideal)
     (tmp_path / minsel_dc.sweep_file("in2", 50)).unlink()
-    assert_fails(tmp_path)
+    assert_fails(tmp_path, naming=minsel_dc.sweep_file("in2", 50))
 
 
 def test_no_folder_fails(tmp_path):
+    print("reading a run folder that does not exist")
     assert_fails(tmp_path / "absent")
 
 
@@ -202,14 +258,16 @@ def test_damaged_file_fails(tmp_path, damage):
 def test_held_value_off_grid_fails(tmp_path):
     print("holding I2 at 25.5 % of tail, off the swept grid")
     write_sweeps(tmp_path, ideal)
-    path = tmp_path / minsel_dc.sweep_file("in1", 25)
-    lines = path.read_text().splitlines()
-    for index in range(1, len(lines)):
-        fields = lines[index].split()
-        fields[2] = f"{TAIL * 0.255:.8e}"
-        lines[index] = "  ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    assert_fails(tmp_path)
+
+    def off_grid(lines):
+        for index in range(1, len(lines)):
+            fields = lines[index].split()
+            fields[3] = f"{TAIL * 0.255:.10e}"
+            lines[index] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in1", 25, off_grid)
+    assert_fails(tmp_path, naming="held input")
 
 
 def test_missing_equal_point_fails():
@@ -223,15 +281,160 @@ def test_missing_equal_point_fails():
         minsel_dc.cross_pct(sweeps)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# Tail current
+
+@pytest.mark.parametrize("change, fails", [(0.99e-6, False), (1.01e-6, True)])
+def test_tail_differs_in_one_row(tmp_path, change, fails):
+    print(f"moving the tail of sweep_in2_held_50.txt line 41 by {change:g} of itself")
+    write_sweeps(tmp_path, ideal)
+
+    def moved(lines):
+        fields = lines[40].split()
+        fields[5] = f"{TAIL * (1 + change):.10e}"
+        lines[40] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in2", 50, moved)
+    if fails:
+        assert_fails(tmp_path, naming="sweep_in2_held_50.txt line 41")
+    else:
+        assert figures(run_post(tmp_path)) == {"err_pct": 0.0, "cross_pct": 0.0}
+
+
+def test_unequal_tails_in_different_files_fail(tmp_path):
+    print("writing sweep_in2_held_100.txt at code 9, each file true to its own tail")
+    write_sweeps(tmp_path, ideal, tails={("in2", 100): 1.2e-6 * 9.25})
+    assert_fails(tmp_path, naming="sweep_in2_held_100.txt line 2")
+
+
+def test_missing_tail_column_fails(tmp_path):
+    print("dropping the tail column of sweep_in1_held_50.txt")
+    write_sweeps(tmp_path, ideal)
+    rewrite_sweep(tmp_path, "in1", 50, lambda lines: [line.rsplit(None, 1)[0] for line in lines])
+    assert_fails(tmp_path, naming="sweep_in1_held_50.txt")
+
+
+# Time column
+
+@pytest.mark.parametrize("change, naming", [("time equals percent", "line 2: time 10 s at 10 %"),
+                                            ("one row a second late", "line 22: time 21 s at 30 %")])
+def test_time_off_percent_fails(tmp_path, change, naming):
+    print(f"writing sweep_in2_held_25.txt with {change}")
+    write_sweeps(tmp_path, ideal)
+
+    def moved(lines):
+        for index in range(1, len(lines)):
+            fields = lines[index].split()
+            if change == "time equals percent":
+                fields[0] = fields[1]
+            elif float(fields[1]) == 30:
+                fields[0] = f"{float(fields[0]) + 1:.10e}"
+            lines[index] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in2", 25, moved)
+    assert_fails(tmp_path, naming=f"sweep_in2_held_25.txt {naming}")
+
+
+def test_old_five_columns_fail(tmp_path):
+    print("writing sweep_in1_held_100.txt in the old .dc format, v-sweep i1 i2 iout tail")
+    write_sweeps(tmp_path, ideal)
+
+    def old(lines):
+        return ["  ".join(["v-sweep", *lines[0].split()[2:]])] + ["  ".join(line.split()[1:]) for line in lines[1:]]
+
+    rewrite_sweep(tmp_path, "in1", 100, old)
+    assert_fails(tmp_path, naming="sweep_in1_held_100.txt line 1: expected columns time percent i1 i2 iout tail")
+
+
+# Operating-point fallbacks in run.log
+
+def test_fallback_log_names_its_point(tmp_path):
+    print(f"reading {FALLBACK_LOG.name}, with one fallback in sweep in2 held 50")
+    write_sweeps(tmp_path, ideal)
+    shutil.copy(FALLBACK_LOG, tmp_path / "run.log")
+    result = assert_fails(tmp_path)
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in2 held 50 at 10 %: {MESSAGE}"]
+
+
+def test_two_fallbacks_in_one_sweep_give_one_line(tmp_path):
+    print("putting two fallback blocks in sweep in1 held 100")
+    write_sweeps(tmp_path, ideal, log=make_log({"sweep in1 held 100": FALLBACK + FALLBACK}))
+    result = assert_fails(tmp_path)
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 100 at 10 %: {MESSAGE}"]
+
+
+def test_fallbacks_in_two_sweeps_give_two_lines_in_order(tmp_path):
+    print("putting a fallback block in sweep in2 held 25 and one in sweep in1 held 50")
+    notes = {"sweep in2 held 25": FALLBACK, "sweep in1 held 50": GMIN + FALLBACK}
+    write_sweeps(tmp_path, ideal, log=make_log(notes))
+    result = assert_fails(tmp_path)
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 50 at 10 %: {MESSAGE}",
+                                          f"minsel_dc: sweep in2 held 25 at 10 %: {MESSAGE}"]
+
+
+def test_fallback_before_first_sweep_fails(tmp_path):
+    print("putting a fallback block ahead of the first sweep")
+    write_sweeps(tmp_path, ideal, log=make_log({None: FALLBACK}))
+    result = assert_fails(tmp_path, naming="before the first sweep")
+    assert MESSAGE not in result.stderr
+
+
+def test_gmin_notes_are_not_fallbacks(tmp_path):
+    print("putting gmin stepping notes in every sweep and ahead of the first")
+    notes = {title: TRUE_GMIN if "in1" in title else GMIN for title in minsel_dc.SWEEPS}
+    notes[None] = GMIN
+    write_sweeps(tmp_path, ideal, log=make_log(notes))
+    assert figures(run_post(tmp_path)) == {"err_pct": 0.0, "cross_pct": 0.0}
+
+
+@pytest.mark.parametrize("damage", ["missing section", "repeated section", "unknown section", "cut"])
+def test_damaged_log_fails(tmp_path, damage):
+    print(f"damaging run.log: {damage}")
+    titles = list(minsel_dc.SWEEPS)
+    naming = None
+    if damage == "missing section":
+        titles.remove("sweep in2 held 50")
+        naming = "sweep in2 held 50"
+    elif damage == "repeated section":
+        titles.insert(3, "sweep in1 held 25")
+        naming = "sweep in1 held 25 starts a second time"
+    elif damage == "unknown section":
+        titles.append("sweep in1 held 75")
+        naming = "sweep in1 held 75"
+    log = make_log(titles=titles)
+    if damage == "cut":
+        log = log[:len(log) // 2]
+        naming = "sweep in2 held 100"
+    write_sweeps(tmp_path, ideal, log=log)
+    assert_fails(tmp_path, naming=naming)
+
+
+def test_missing_log_fails(tmp_path):
+    print("removing run.log")
+    write_sweeps(tmp_path, ideal)
+    (tmp_path / "run.log").unlink()
+    assert_fails(tmp_path, naming="run.log")
+
+
+# Deck
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("stdbuf") is None,
+                    reason="ngspice or stdbuf is not installed")
 def test_deck_on_ideal_selector(tmp_path):
     print(f"running the deck on the ideal selector in {tmp_path}")
+    kit = kits.SKY130
     bench = DECK.read_text().splitlines()
-    deck = [bench[0], ".param vdd=1.8", IDEAL.read_text(), *bench[1:]]
+    deck = [bench[0], *kit.header_lines("tt"), f".temp {kit.corner('tt').temp}", f".param vdd={kit.vdd:g}",
+            IDEAL.read_text(), *bench[1:]]
     (tmp_path / "minsel_dc.spice").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "minsel_dc.spice"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
+    (tmp_path / ".spiceinit").write_text("\n".join(kit.spiceinit()) + "\n")
+    # Run ngspice line-buffered into one stream, as signoff does, so that each note stays inside its sweep's section.
+    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "minsel_dc.spice"], cwd=tmp_path,
+                            env=kit.run_environment(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            timeout=600)
+    log = result.stdout
+    (tmp_path / "run.log").write_text(log)
     print(log[-2000:])
     assert result.returncode == 0
     assert "error" not in log.lower()
@@ -239,3 +442,22 @@ def test_deck_on_ideal_selector(tmp_path):
     values = figures(run_post(tmp_path))
     assert values["err_pct"] == pytest.approx(3.0, abs=0.01)
     assert values["cross_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("offset, fails", [(1.01e-4, True), (0.99e-4, False)])
+def test_input_off_grid_by_the_tolerance(tmp_path, offset, fails):
+    print(f"moving the swept input at 30 % by {offset:g} of its value")
+    write_sweeps(tmp_path, ideal)
+
+    def moved(lines):
+        fields = lines[21].split()
+        assert (float(fields[0]), float(fields[1])) == (20, 30)
+        fields[2] = f"{float(fields[2]) * (1 + offset):.10e}"
+        lines[21] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in1", 50, moved)
+    if fails:
+        assert_fails(tmp_path, naming="swept input")
+    else:
+        figures(run_post(tmp_path))

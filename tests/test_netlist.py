@@ -22,9 +22,10 @@ def test_netlist_says_it_is_generated():
 def test_units_become_m_on_kit_devices():
     block = sizing.load()
     text = netlist.render("minsel", block)
-    units = block["minsel"]["device"]["M1"]["units"]
-    width = block["minsel"]["device"]["M1"]["w"] / units
-    assert f"XM1 D1 G1 IN2 VSS sky130_fd_pr__nfet_01v8 w={width:g} l=2 m={units}" in text
+    device = block["minsel"]["device"]["M1"]
+    units = device["units"]
+    width = device["w"] / units
+    assert f"XM1 D1 G1 IN2 VSS sky130_fd_pr__nfet_01v8 w={width:g} l={device['l']:g} m={units}" in text
 
 
 def test_unknown_cell_names_the_cells():

@@ -14,7 +14,13 @@ def main(argv=None):
     netlist_command.add_argument("--cell", action="append", choices=["minsel", "miller"], help="a cell to write; default every cell")
     layout = commands.add_parser("layout", help="write layout/*.tcl and build build/layout/ with Magic")
     layout.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
-    commands.add_parser("study-minsel", help="run the selector wiring candidates of doc/studies/minsel through the minsel_dc bench")
+    margin = commands.add_parser("margin", help="check the VDS margins of the selector's loop at every corner and code and "
+                                 "write reports/studies/minsel_margin.csv")
+    margin.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
+    study = commands.add_parser("study-minsel", help="run the selector wiring candidates of doc/studies/minsel through the minsel_dc bench")
+    study.add_argument("--fallbacks", action="store_true", help="count the transient operating points of the bench and of "
+                       "its .dc form over mismatch samples instead")
+    study.add_argument("--samples", type=int, default=40, help="mismatch samples of --fallbacks")
     tables = commands.add_parser("tables", help="build the gm/ID tables and check each against single ngspice .op runs")
     tables.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); repeat it for several; default every kit")
     tables.add_argument("--corner", action="append", help="a corner of the kit; repeat it for several; default every corner")
@@ -66,8 +72,14 @@ def main(argv=None):
     elif arguments.command == "layout":
         from wingspan import layout
         layout.build(run_magic=not arguments.tcl_only)
+    elif arguments.command == "margin":
+        from wingspan import selector_margin
+        return selector_margin.main(arguments.jobs)
     elif arguments.command == "study-minsel":
         from wingspan.studies import minsel
+        if arguments.fallbacks:
+            minsel.fallbacks(arguments.samples)
+            return 0
         rows = minsel.run()
         if any(not row["err_pct"] for row in rows):
             return 1

@@ -40,13 +40,14 @@ You can run each stage alone, because each one reads only what the stage before 
 | `make netlist` | writes `cells/sky130/minsel.spice` from `blocks/r2r_opamp.toml`, and sizes the Miller amplifier of each kit from `blocks/miller_<kit>.toml` into `cells/<kit>/miller.spice` |
 | `make prove` | sizes the Miller amplifier of both kits, simulates it at every corner of its block file and writes `reports/sizing/` |
 | `make prove-tt` | the same proof at `tt` only, as CI runs it |
+| `make margin` | checks the VDS margins of the selector's loop at every corner and three bias codes and writes `reports/studies/minsel_margin.csv` |
 | `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
 | `make layout` | builds `build/layout/` with Magic |
 | `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
 | `make test` | runs the tests |
 | `make clean` | removes `build/` |
 
-The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the proofs and their results.
+The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the proofs and their results. The guide "Selector margin check" describes `wingspan margin` and its report.
 
 ## Package substitutions
 
