@@ -14,7 +14,8 @@ COLUMNS = ("time", "percent", "i1", "i2", "iout", "tail")
 START_PERCENT = GRID_PERCENT[0]
 RATIO = 1.2
 RATIO_TOLERANCE = 1e-9
-EQUAL_TOLERANCE = 1e-6
+# Allow 1e-4 % and 1e-4 s off the grid, because a hard-to-solve point can land 1e-6 off in ngspice's transient.
+GRID_TOLERANCE = 1e-4
 # Allow 1e-4 between an input current and its grid value, because ngspice's gmin across the sense devices'
 # junctions takes about 1 pA, 3e-5 of the smallest input at code 0. Clamp current is far larger.
 CURRENT_TOLERANCE = 1e-4
@@ -94,9 +95,9 @@ def check_sweep(rows, swept, held, tail, name):
     checked = []
     for (number, (time, percent, i1, i2, iout, _)), grid in zip(rows, GRID_PERCENT):
         swept_current, held_value = (i1, i2) if swept == "in1" else (i2, i1)
-        if abs(percent - grid) > EQUAL_TOLERANCE:
+        if abs(percent - grid) > GRID_TOLERANCE:
             raise MeasurementError(f"{name} line {number}: sweep point {percent:g} %, expected {grid} %")
-        if abs(time - (grid - START_PERCENT)) > EQUAL_TOLERANCE:
+        if abs(time - (grid - START_PERCENT)) > GRID_TOLERANCE:
             raise MeasurementError(f"{name} line {number}: time {time:g} s at {grid} %, expected {grid - START_PERCENT} s")
         if not close(swept_current, grid / 100 * tail, CURRENT_TOLERANCE):
             raise MeasurementError(f"{name} line {number}: swept input {swept_current:.6g} A at {grid} %, "

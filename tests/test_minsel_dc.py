@@ -461,3 +461,23 @@ def test_input_off_grid_by_the_tolerance(tmp_path, offset, fails):
         assert_fails(tmp_path, naming="swept input")
     else:
         figures(run_post(tmp_path))
+
+
+@pytest.mark.parametrize("column, offset, fails, naming", [(1, 1.01e-4, True, "sweep point"), (1, 0.99e-4, False, None),
+                                                           (0, 1.01e-4, True, "time"), (0, 0.99e-4, False, None)])
+def test_grid_point_off_by_the_tolerance(tmp_path, column, offset, fails, naming):
+    print(f"moving column {column} of the 30 % row by {offset:g}")
+    write_sweeps(tmp_path, ideal)
+
+    def moved(lines):
+        fields = lines[21].split()
+        assert (float(fields[0]), float(fields[1])) == (20, 30)
+        fields[column] = f"{float(fields[column]) + offset:.10e}"
+        lines[21] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in2", 50, moved)
+    if fails:
+        assert_fails(tmp_path, naming=naming)
+    else:
+        figures(run_post(tmp_path))

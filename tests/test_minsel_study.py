@@ -54,3 +54,10 @@ def test_ramp_agrees_with_dc_sweeps(tmp_path):
     print(f"largest difference {difference:.2e} at {where}")
     # Allow ngspice's own reltol of 1e-3, 2 % of the row's 5 % limit
     assert difference < 1e-3
+
+
+def test_at_revision_reads_a_committed_file_and_refuses_a_missing_one():
+    print("reading the bench as the first commit of this study holds it, and a file that no commit holds")
+    assert ".param code=8" in minsel.at_revision("7ddfff5", "benches/minsel_dc.spice")
+    with pytest.raises(minsel.StudyError, match="git has no"):
+        minsel.at_revision("7ddfff5", "benches/no_such_bench.spice")

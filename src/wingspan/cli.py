@@ -21,6 +21,7 @@ def main(argv=None):
     study.add_argument("--fallbacks", action="store_true", help="count the transient operating points of the bench and of "
                        "its .dc form over mismatch samples instead")
     study.add_argument("--samples", type=int, default=40, help="mismatch samples of --fallbacks")
+    study.add_argument("--revision", help="count the fallbacks of this commit's bench and cell instead")
     tables = commands.add_parser("tables", help="build the gm/ID tables and check each against single ngspice .op runs")
     tables.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); repeat it for several; default every kit")
     tables.add_argument("--corner", action="append", help="a corner of the kit; repeat it for several; default every corner")
@@ -78,7 +79,7 @@ def main(argv=None):
     elif arguments.command == "study-minsel":
         from wingspan.studies import minsel
         if arguments.fallbacks:
-            minsel.fallbacks(arguments.samples)
+            minsel.fallbacks(arguments.samples, revision=arguments.revision)
             return 0
         rows = minsel.run()
         if any(not row["err_pct"] for row in rows):

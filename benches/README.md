@@ -53,13 +53,15 @@ code that the run used. It checks each file against the grid before it computes 
 
 | check | tolerance |
 |---|---|
-| `percent` lies on its grid value | 1e-6 % |
-| `time` equals the grid value less 10, in seconds | 1e-6 s |
+| `percent` lies on its grid value | 1e-4 % |
+| `time` equals the grid value less 10, in seconds | 1e-4 s |
 | every row of the six files carries the tail current of the first row of `sweep_in1_held_25.txt` | one part per million |
 | each input lies on its grid value | one part in 10,000 |
 
-The input tolerance is wider than the others because ngspice's gmin across the junctions of the sense devices
-takes about 1 pA from each input. That is 3e-5 of the smallest input at code 0.
+The input tolerance allows for ngspice's gmin across the junctions of the sense devices, which takes about 1 pA
+from each input, 3e-5 of the smallest input at code 0. The grid tolerances allow for a point that ngspice solves
+only loosely: with the planted fault `selector_mirror_1to2` at ff_cold, one row read 29.0000013 % where the grid
+has 29 %.
 
 | figure | what it is |
 |---|---|
