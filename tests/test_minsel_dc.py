@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "minsel_dc.py"
 DECK = ROOT / "benches" / "minsel_dc.spice"
 IDEAL = ROOT / "tests" / "cases" / "minsel_dc_ideal.spice"
-FALLBACK_LOG = ROOT / "tests" / "cases" / "minsel_dc_fallback.log"
+FALLBACK_LOG = ROOT / "tests" / "cases" / "minsel_dc_fallback_run_log.txt"
 FIGURE = re.compile(r"^\s*[\w.]+\s*=\s*[-+]?[\d.]+(?:[eE][-+]?\d+)?\s*$")
 
 specification = importlib.util.spec_from_file_location("minsel_dc", SCRIPT)

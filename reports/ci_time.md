@@ -8,5 +8,10 @@ This record gives the minutes of the stages of CI on a machine pinned to two cor
 | tests | `taskset -c 0,1 make test` | 0.8 | none of its own | commit 8066444, 2026-12-25, ngspice-45 |
 | netlists, with both Miller sizings, and layouts | `taskset -c 0,1 make netlist layout` | 0.7 | none of its own | commit 8066444, 2026-12-25, ngspice-45 |
 | Miller proofs at tt, both kits, each sized again | `taskset -c 0,1 make prove-tt` | 0.6 | 30 s a sizing and its proof | commit 8066444, 2026-12-25, ngspice-45 |
+| tests | `taskset -c 0,1 make test` | 2.0 | none of its own | commit 6aaba73, 2026-12-25, ngspice-45 |
+| sign-off: lock, DRC, LVS and RC extraction of the selector | `taskset -c 0,1 signoff run signoff/r2r_opamp.toml` | 0.4 | none of its own | commit 6aaba73, 2026-12-25, ngspice-45 |
+| sign-off: the selector's bench, 7 corners at code 8 and codes 0 and 15 at 3 corners, on the RC-extracted layout | same run | 10.6 | none of its own | commit 6aaba73, 2026-12-25, ngspice-45 |
+| sign-off: the fault `selector_mirror_1to2`, rebuilt and run at 7 corners | same run | 7.5 | none of its own | commit 6aaba73, 2026-12-25, ngspice-45 |
+| sign-off, whole run | same run | 18.1 | none of its own | commit 6aaba73, 2026-12-25, ngspice-45 |
 
-The table stage took 2.8 minutes at commit ce53e6c, before the tables kept the whole capacitance matrix. `signoff run` has not been timed on two cores at this commit. The architecture records 10.7 minutes for the selector's bench and fault at a0e70d1. `make ci-time`, which would time every stage in one run, is not written.
+The table stage took 2.8 minutes at commit ce53e6c, before the tables kept the whole capacitance matrix. The sign-off rows come from the seconds of each check in the run's `report.json`. The tests took 2.0 minutes at 6aaba73 against 0.8 at 8066444. The selector's margin check and the test that runs its bench both as ramps and as `.dc` sweeps are new, and the latter took 36 s in a run of its own. The stages timed here add up to 26.0 minutes, inside the budget of 50. The architecture records 10.7 minutes for the selector's bench and fault at a0e70d1, when the cell was extracted with C only. `make ci-time`, which would time every stage in one run, is not written.
