@@ -17,7 +17,7 @@ RATIO_TOLERANCE = 1e-9
 # Allow 1e-4 % and 1e-4 s off the grid, because a hard-to-solve point can land 1e-6 off in ngspice's transient.
 GRID_TOLERANCE = 1e-4
 # Allow 1e-4 between an input current and its grid value, because ngspice's gmin across the sense devices'
-# junctions takes about 1 pA, 3e-5 of the smallest input at code 0. Clamp current is far larger.
+# junctions takes about 1 pA, 3e-5 of the smallest input at code 0. An input pushed past its rail loses far more.
 CURRENT_TOLERANCE = 1e-4
 TAIL_TOLERANCE = 1e-6
 LOG = "run.log"
