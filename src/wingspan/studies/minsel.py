@@ -26,13 +26,8 @@ def candidates():
 
 
 def deck(cell, corner):
-    kit = kits.SKY130
-    bench = BENCH.read_text().split("\n", 1)[1]
-    # Drop the bench's own end card, because the cell follows it
-    bench = re.sub(r"(?mi)^\.end\s*$", "", bench)
-    lines = [f"* minsel_dc on {cell.name} at {corner}", *kit.model_lines(corner), f".temp {kit.corner(corner).temp}",
-             f".param vdd={kit.corner(corner).vdd}", f".include {cell}", bench, ".end"]
-    return "\n".join(lines) + "\n"
+    """The bench at its own code on a candidate's schematic, with the models that signoff loads."""
+    return sample_deck(BENCH.read_text(), cell, corner, 8, 1, mismatch=False)
 
 
 def run_one(name, cell, corner, folder):
