@@ -68,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 * Sweep each input as a slow transient ramp rather than a .dc sweep. Each point then starts from the
 * point before it with the node capacitances in the matrix, which converges where .dc needed gmin
-* stepping at nearly every point. The ramp and the .dc form of this bench agree within ngspice's reltol,
+* stepping at most points. The ramp and the .dc form of this bench agree within ngspice's reltol,
 * which a test holds at tt.
 * I1 swept against I2 held
 foreach held 25 50 100

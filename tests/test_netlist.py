@@ -3,7 +3,7 @@
 import jinja2
 import pytest
 
-from wingspan import ROOT, netlist, sizing
+from wingspan import ROOT, netlist, sizing, kits
 from wingspan.kits import KitError
 from wingspan.studies import minsel as study
 
@@ -71,7 +71,9 @@ def test_study_deck_holds_models_cell_and_bench_once():
     cell = ROOT / "cells/sky130/minsel.spice"
     text = study.deck(cell, "ss_cold")
     print(text.split("\n")[0])
-    assert "libs.tech/combined/sky130.lib.spice ss" in text
+    # Load the models as signoff does, passives at the corner's speed and mismatch off
+    assert all(line in text.splitlines() for line in kits.SKY130.header_lines("ss_cold"))
+    assert ".param MC_MM_SWITCH=0" in text
     assert ".temp -40" in text and f".include {cell}" in text
     assert text.count("XDUT in1 in2 out vdd 0 ibn ibc minsel") == 1
     assert text.lower().count("\n.end\n") == 1 and text.rstrip().endswith(".end")

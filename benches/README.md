@@ -31,9 +31,10 @@ input rises 1% a second from 10% at 0 s to 120% at 110 s, and the ramp has a cor
 ngspice solves each point of the grid itself. The deck then runs `linearize`, which leaves one row a second.
 
 The deck uses a ramp because each point then starts from the point before it with the node capacitances in the
-matrix. That converges where `.dc` needed gmin stepping at nearly every point. On the extracted cell at tt the ramp
-bench ran in about 90 s, where the `.dc` form took about 10 s for each of its 666 points. The test `test_ramp_agrees_with_dc_sweeps` runs the same circuit as
-ramps and as `.dc` sweeps on the schematic at tt. The output currents of the two agree within 1.7e-4 at every
+matrix. That converges where `.dc` needed gmin stepping at most points. On the extracted cell at tt the ramp
+bench ran in about 90 s, where the `.dc` form took about 10 s for each of its 666 points (single trial runs of
+`signoff sim` during this work, not kept). The test `test_ramp_agrees_with_dc_sweeps` runs the same circuit as
+ramps and as `.dc` sweeps on the schematic at tt. In its run on the tree of commit 6aaba73 the output currents of the two agreed within 1.7e-4 at every
 point, inside ngspice's reltol of 1e-3.
 
 Each of the six sweeps goes to its own file, from `sweep_in1_held_25.txt` to `sweep_in2_held_100.txt`, which
