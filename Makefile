@@ -7,7 +7,7 @@ PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 WINGSPAN = PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
-.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin layout signoff clean
+.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin study-input-stage layout signoff clean
 .NOTPARALLEL:
 
 all: install tables netlist prove layout signoff
@@ -48,6 +48,12 @@ prove-tt:
 # Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
 margin: $(STAMP)
 	$(WINGSPAN) margin
+
+# Run the input stage's wirings through gm_stage at every corner and code, the mirror fault and one timed run
+study-input-stage: $(STAMP)
+	$(WINGSPAN) study-input-stage
+	$(WINGSPAN) study-input-stage --fault
+	$(WINGSPAN) study-input-stage --time
 
 bench-sizing: $(STAMP)
 	$(WINGSPAN) bench-sizing

@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-This table lists every finding of the design review of the first-release plan (R1 to R12) and of a
-second review of the plan (C1 and C2). Each row gives the case that would fail, how much it would
-cost, the fix, and the test or run that covers it. Where the part that a finding concerns is not
-built yet, the row names the line of ``signoff/pending`` that holds it open. You can look up a row
-there by its key.
+This table lists every finding of the design review of the first-release plan (R1 to R12), of a
+second review of the plan (C1 and C2), and of the review of the changed plan (T1 to T4). Each row
+gives the case that would fail, how much it would cost, the fix, and the test or run that covers
+it. Where the part that a finding concerns is not built yet, the row names the line of
+``signoff/pending`` that holds it open. You can look up a row there by its key.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,13 @@ there by its key.
      - high
      - Both pairs and the rail-current sensing devices are low-threshold. The sizer checks the sum
        of both pairs and both tails against the supply with 50 mV to spare.
-     - Pending row ``release:cell:input_stage``, until the input stage and its sizer test exist.
+     - ``tests/test_input_stage.py`` checks that the sizer's stack of the N pair's VGS, the P pair's
+       VSG and both tails' VDSAT fits the supply with 50 mV to spare at ``slow_1v62``, and at ``sf``
+       and ``fs`` at 1.62 V. A case 1 mV past the margin fails and one 1 mV inside it passes. The
+       check reads ``sf`` and ``fs`` from their tables at 27 °C, because the tables hold these two
+       corners at 27 °C only. The ``ss`` table at -40 °C bounds the sum from above, because both
+       kinds of device are slow there. The row gm_flat of the whole amplifier stays pending in
+       ``r2r_opamp:spec:gm_flat*``.
    * - R2
      - A bias word written in a transient is lost before ``op`` and ``ac``, so every code measures
        the same and a stuck bit goes unseen.
@@ -44,14 +50,23 @@ there by its key.
      - high
      - The signed-off gm sweep reads gm from ``.ac`` only. A separate bench compares it with the
        operating-point gm on the schematic.
-     - Pending rows ``release:bench:gm_cm`` and ``release:bench:gm_cm_op``.
+     - ``benches/gm_stage.spice`` reads the input stage's gm from ``.ac`` only, and
+       ``benches/gm_stage_op.spice`` reads the pairs' operating-point gm on the schematic.
+       ``tests/test_input_stage.py::test_ac_gm_agrees_with_operating_point_gm`` runs both through
+       ``signoff sim --schematic`` at tt and holds them within 2% of each other at five common
+       modes. The gm_cm and gm_cm_op benches of the whole amplifier are still pending in the rows
+       ``release:bench:gm_cm`` and ``release:bench:gm_cm_op``.
    * - R5
      - A selector mirror at 1:2 changes gm only inside takeover regions 30 to 75 mV wide, which a
        coarse common-mode sweep steps over.
      - medium
      - Two fault entries, one judged by minsel_err and one by gm_flat, and a gm sweep in steps of
        10 mV or less.
-     - Pending rows ``release:fault:selector_mirror_1to2_gm`` and ``release:bench:gm_cm``.
+     - ``benches/gm_stage.spice`` steps the common mode in 10 mV. The fault's patch was applied to
+       a copy, and gm_stage ran on that copy at tt in steps of 10 mV and of 50 mV. The study
+       "Rail-to-rail input stage", section "The selector mirror fault", records both figures. The
+       fault entry selector_mirror_1to2_gm stays pending with the gm_flat row in
+       ``release:fault:selector_mirror_1to2_gm``.
    * - R6
      - One L grid for every SKY130 device asks for ``pfet_01v8_lvt`` below 0.35 µm, which has no
        model, and the table deck stops.
@@ -132,3 +147,54 @@ there by its key.
        (0.1, 0.3, 0.5, 0.7 and 0.9 of vdd). The bench reads gm from two continued ``.dc`` sweeps
        at plus and minus a small differential input, checked against ``.ac`` at three points.
      - Pending row ``release:bench:mc``.
+   * - T1
+     - At code 0 the bias currents scale down with the code, so the diodes that set VBN and VBC fall
+       into weak inversion and VBC sits only a few tens of millivolts above VBN. The cascodes then
+       pull the drains of M1 to M4 almost onto their sources, and the output misses the smaller
+       input by about 11%, more than the 5% that minsel_err allows.
+     - high
+     - VBC comes from a replica stack in ``cells/sky130/minsel.spice``, MRC (a diode copy of the
+       loop cascodes) over MRL (a diode copy of M2), fed by IBC. The bias currents scale with the
+       code, so the drain voltage of the loop devices follows the loop's own current at every code.
+     - ``wingspan margin`` (``make margin``, ``src/wingspan/selector_margin.py`` and
+       ``tests/test_selector_margin.py``) checks at codes 0, 8 and 15 and at all eight corners that
+       each of M1 to M4 keeps at least 4 kT/q + 50 mV between drain and source wherever it must
+       conduct. The stretch row minsel_err_codes judges the error at codes 0 and 15. Its misses at
+       code 0 and 125 °C stay open in the pending row ``release:stretch:minsel_err_codes``.
+   * - T2
+     - The gm sweeps against the common mode, the new rows at the lowest and highest codes with
+       their fault, and the mismatch bench together need more simulation time on two cores than
+       the sign-off budget leaves them.
+     - medium
+     - The new stretch rows gm_flat_codes and minsel_err_codes run at three corners each. Each
+       bench is timed on two cores before it is adopted.
+     - ``reports/ci_time.md``, which records one gm_stage run on the schematic. The gm_cm bench of
+       the whole amplifier and the mismatch bench are not written, so their minutes are not
+       recorded yet. They stay in the pending rows ``release:bench:gm_cm`` and
+       ``release:bench:mc``.
+   * - T3
+     - At code 15, ``ss``, -40 °C and 1.62 V, VBC comes within a few tens of millivolts of the
+       supply. The converter that feeds IBC and the cascode MC1 are left little voltage, and the
+       output is about 7% off. A bench with ideal sources and a fixed output voltage does not show
+       it.
+     - high
+     - VBC comes from the replica generator of T1. The bench minsel_dc surrounds the cell with its
+       neighbours. It feeds IBN and IBC through PMOS mirrors as the converter's outputs do, feeds IN1
+       and IN2 through low-threshold sense devices, and loads OUT with a low-threshold PMOS diode as
+       the summing stage does. It runs at codes 0, 8 and 15. The bench still draws IN2 through an
+       ideal current sink under its sense device. The input stage's bench
+       ``benches/gm_stage.spice`` is the first to draw IN2 through a real device, and the study
+       "Rail-to-rail input stage" records what that showed.
+     - The margin check of T1, which also requires the converter output that feeds IBC to keep
+       50 mV above its VDSAT at code 15 and ``slow_1v62``. The stretch row minsel_err_codes at
+       ``slow_1v62``.
+   * - T4
+     - The wake-up time of a supply current that enters the ±10% band, overshoots out of it for a
+       moment and then settles inside it is refused by a rule that prints no figure once the
+       current leaves the band. A window that ends too early misses a reference that drifts out
+       later.
+     - medium
+     - Not built. The codes bench is to print the time after which the supply current stays inside
+       the band until the end of a window of at least 40 µs, as in C1, so that an early overshoot
+       that settles is accepted.
+     - Pending row ``release:bench:codes``, whose reason states the rule.

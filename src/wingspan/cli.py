@@ -9,9 +9,10 @@ from wingspan import kits
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wingspan", description="Sizes amplifiers from gm/ID tables and proves them in ngspice.")
     commands = parser.add_subparsers(dest="command", required=True)
-    netlist_command = commands.add_parser("netlist", help="render cells/sky130/minsel.spice from blocks/r2r_opamp.toml and "
-                                          "size cells/<kit>/miller.spice from blocks/miller_<kit>.toml")
-    netlist_command.add_argument("--cell", action="append", choices=["minsel", "miller"], help="a cell to write; default every cell")
+    netlist_command = commands.add_parser("netlist", help="render cells/sky130/minsel.spice and input_stage.spice from "
+                                          "blocks/r2r_opamp.toml and size cells/<kit>/miller.spice from blocks/miller_<kit>.toml")
+    netlist_command.add_argument("--cell", action="append", choices=["minsel", "input_stage", "miller"],
+                                 help="a cell to write; default every cell")
     layout = commands.add_parser("layout", help="write layout/*.tcl and build build/layout/ with Magic")
     layout.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
     margin = commands.add_parser("margin", help="check the VDS margins of the selector's loop at every corner and code and "
@@ -22,6 +23,12 @@ def main(argv=None):
                        "its .dc form over mismatch samples instead")
     study.add_argument("--samples", type=int, default=40, help="mismatch samples of --fallbacks")
     study.add_argument("--revision", help="count the fallbacks of this commit's bench and cell instead")
+    stage = commands.add_parser("study-input-stage", help="run the input stage's wirings through the gm_stage bench at every "
+                                "corner and code, and write reports/studies/input_stage_candidates.csv")
+    stage.add_argument("--fault", action="store_true", help="run the committed stage with the selector_mirror_1to2 patch "
+                       "at steps of 10 and 50 mV instead")
+    stage.add_argument("--time", action="store_true", help="time one gm_stage run at tt pinned to two cores instead")
+    stage.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
     tables = commands.add_parser("tables", help="build the gm/ID tables and check each against single ngspice .op runs")
     tables.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); repeat it for several; default every kit")
     tables.add_argument("--corner", action="append", help="a corner of the kit; repeat it for several; default every corner")
@@ -61,9 +68,14 @@ def main(argv=None):
     if arguments.command == "netlist":
         from wingspan import netlist
         from wingspan.sizing import SizingError
-        cells = arguments.cell or ["minsel", "miller"]
-        if "minsel" in cells:
-            netlist.write()
+        cells = arguments.cell or ["minsel", "input_stage", "miller"]
+        rail_to_rail = [cell for cell in cells if cell in netlist.CELLS]
+        if rail_to_rail:
+            try:
+                netlist.write(cells=rail_to_rail)
+            except (SizingError, kits.KitError) as error:
+                print(f"netlist: {error}")
+                return 1
         if "miller" in cells:
             try:
                 netlist.write_miller()
@@ -84,6 +96,16 @@ def main(argv=None):
         rows = minsel.run()
         if any(not row["err_pct"] for row in rows):
             return 1
+    elif arguments.command == "study-input-stage":
+        from wingspan.studies import input_stage
+        if arguments.fault:
+            input_stage.mirror_fault()
+        elif arguments.time:
+            input_stage.time_one()
+        else:
+            rows = input_stage.run(arguments.jobs)
+            if any(not row.get("simulated") for row in rows):
+                return 1
     elif arguments.command == "tables":
         from wingspan.gmid import command
         return command.tables(arguments.kit or list(kits.KITS), arguments.corner, arguments.device, arguments.jobs,

@@ -37,17 +37,18 @@ You can run each stage alone, because each one reads only what the stage before 
 | `make tables` | builds the gm/ID tables of both kits at every corner into `build/tables/` and checks each against single ngspice operating points |
 | `make bench-tables` | times one kit and corner of the table build and writes `reports/tables/benchmark.md` |
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID of every device at `tt` into `build/plots/` |
-| `make netlist` | writes `cells/sky130/minsel.spice` from `blocks/r2r_opamp.toml`, and sizes the Miller amplifier of each kit from `blocks/miller_<kit>.toml` into `cells/<kit>/miller.spice` |
+| `make netlist` | writes `cells/sky130/minsel.spice` from `blocks/r2r_opamp.toml`, sizes the input stage from the tables into `cells/sky130/input_stage.spice`, and sizes the Miller amplifier of each kit from `blocks/miller_<kit>.toml` into `cells/<kit>/miller.spice` |
 | `make prove` | sizes the Miller amplifier of both kits, simulates it at every corner of its block file and writes `reports/sizing/` |
 | `make prove-tt` | the same proof at `tt` only, as CI runs it |
 | `make margin` | checks the VDS margins of the selector's loop at every corner and three bias codes and writes `reports/studies/minsel_margin.csv` |
+| `make study-input-stage` | runs the input stage's three wirings through the `gm_stage` bench at every corner and at codes 0, 8 and 15, runs the selector mirror fault against the stage, times one run on two cores, and writes `reports/studies/input_stage_*.csv` and `reports/sizing/input_stage_sky130.csv` |
 | `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
 | `make layout` | builds `build/layout/` with Magic |
 | `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
 | `make test` | runs the tests |
 | `make clean` | removes `build/` |
 
-The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the proofs and their results. The guide "Selector margin check" describes `wingspan margin` and its report.
+The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the proofs and their results. The guide "Selector margin check" describes `wingspan margin` and its report. The study "Rail-to-rail input stage" describes the input stage, its wiring and its figures.
 
 ## Package substitutions
 

@@ -9,6 +9,8 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 | bench | cell | prints | rows |
 |---|---|---|---|
 | `minsel_dc` | `minsel` | `err_pct`, `cross_pct` | minsel_err, minsel_cross |
+| `gm_stage` | `input_stage` | `gm_dev_pct` | none; the study "Rail-to-rail input stage" and the stage's sizing record |
+| `gm_stage_op` | `input_stage` | `gm_op_us` at five common modes | none; the second reading of `gm_stage` in `tests/test_input_stage.py` |
 
 ### minsel_dc
 
@@ -105,6 +107,44 @@ show how ngspice reached the starting point.
 | `run.log` is missing, lacks one of the six sweeps, holds one twice or holds a sweep that the deck does not run | the log, or the sweeps and line |
 | a transient operating point comes before the first sweep | the line |
 | a sweep started from a transient operating point | each such sweep, at 10 % |
+
+### gm_stage
+
+The deck measures the transconductance of the input stage alone against the input common mode. The stage's
+summing nodes are held at their planned DC levels by voltage sources, `summing_margin` (0.2 V) under VDD for the
+N pair's drains NS1 and NS2 and over VSS for the P pair's drains PS1 and PS2. ITAIL, IBN and IBC come from
+standard PMOS mirrors, as the converter will feed them, at the tail current I_U (code + 1/4) and 0.2 times it.
+The deck sets `code=8`, which a row's `at` or `--at code=N` overrides.
+
+The common mode steps from 0 V to VDD in 10 mV. At each point the deck runs `.ac` at 1 kHz with 1 V of
+differential input, half on each input, and reads gm from `.ac` only, as the AC current into the summing-node
+sources per volt of differential input. The N pair's part is `i(VNS2) - i(VNS1)` and the P pair's is
+`i(VPS2) - i(VPS1)`, and gm is their sum, as the summing stage adds them. The deck reads no `@m` vector, so it
+runs on an extracted netlist too (design review, finding R4).
+
+The deck writes `gm_stage.txt` with a header and one row a point.
+
+| column | what it is |
+|---|---|
+| `cm` | the common mode in volts |
+| `gm` | the stage's gm in siemens |
+| `gn`, `gp` | the N pair's and the P pair's parts of gm |
+| `vdd` | the supply of the run, the same on every row |
+
+`gm_stage.py` checks the file and prints `gm_dev_pct`, 100 (max - min) / (max + min) of the gm column, and a
+line that names where the largest and the least gm lie. It prints no figure and exits 1, with a message that
+starts with `gm_stage:`, when the file is missing, empty or cut, a column is missing or named twice, a value is
+not a finite number, the common mode does not start at 0 V or end at the supply within 1 µV, its steps are
+uneven by more than 1 µV or longer than 10 mV, the supply changes between rows, or the least gm is zero or
+negative.
+
+### gm_stage_op
+
+The deck holds the same circuit at 0.1, 0.3, 0.5, 0.7 and 0.9 of the supply and reads the pairs' gm from the
+operating point, half the sum of the four devices' `@m...[gm]`, because each device sees half the differential
+input. It prints `gm_op_us` after a line that names the common mode. It runs on the schematic only, because an
+extracted netlist renumbers the devices. `tests/test_input_stage.py` runs both decks through
+`signoff sim --schematic` at tt and holds the two readings within 2% at the five common modes.
 
 ## Benches still to write
 
