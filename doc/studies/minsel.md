@@ -59,7 +59,8 @@ the schematic at in1 = 10% and in2 = 120%, run once and not kept, gave M5 124 mV
 `wingspan margin` checks at codes 0, 8 and 15 and all eight corners that each of M1 to M4 keeps at least
 4 kT/q + 50 mV between drain and source wherever it must conduct, and that the converter output feeding IBC keeps
 50 mV above its vdsat. The guide "Selector margin check" describes it. Its report on this design, written by
-`make margin` at commit 7ddfff5, has no failure.
+`make margin` at commit 7ddfff5, had no failure. The table below is from that report. The bias of commit
+54ad2e6 has failures at 125 C, listed in the section "Bias diodes raised for the input stage".
 
 | figure | least margin over codes and corners | where |
 |---|---|---|
@@ -76,6 +77,29 @@ leakage, so the output falls short of the smaller input by it. For 0.75 V at 20 
 for W/L of about 70, which would leak about 250 nA at ff_hot, a quarter of the smallest input at code 8. The
 mirror is W/L 2.5 instead. The margin check holds the requirement behind the 0.75 V, the drain-source voltage of
 M1 to M4, and it passes.
+
+## Bias diodes raised for the input stage
+
+The input stage draws IN2 through a real NMOS mirror output, which needs more drain voltage than IN2 had. The
+bias diodes MVB and MNB are therefore drawn at W 0.42 µm and L 2 µm instead of W 1.68 µm, which raises VBN and
+with it IN2, from 72 mV to 191 mV at tt and code 8 (study "Rail-to-rail input stage", section "The selector's IN2
+node"). The sign-off run of commit 54ad2e6 on the extracted layout read the figures below. The tables of the
+sections that follow come from commit 6aaba73, before the change, and were not rerun.
+
+| row | corners | least | greatest |
+|---|---|---|---|
+| minsel_err, code 8 | tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs | 0.57 % at fs | 0.81 % at ss_hot |
+| minsel_cross, code 8 | the same | 1.03 % at ss_cold | 3.55 % at ff_hot |
+| minsel_err_codes, codes 0 and 15 | ss_cold, ff_hot, slow_1v62 | 0.41 % at ss_cold, code 0 | 9.99 % at ff_hot, code 0 |
+
+At slow_1v62 and code 15 the row reads 4.46 %, against 2.42 % before the change.
+
+The higher VBN lifts the loop's sources, so M1, M2 and M4 keep less drain voltage. `make margin` at commit
+54ad2e6 finds 10 points at 125 C, at ss_hot and ff_hot and codes 0 and 15, where one of them keeps 5 to 47 mV
+less than 4 kT/q + 50 mV. Each is a miss row in `signoff/pending`. The selector's rows still hold at those
+corners on the extracted layout. Raising VBC by as much as VBN, through a narrower replica diode MRL, would give
+the margin back. A trial of that with MVB at L 4 µm left no room for the mirror cascode at slow_1v62 and code 15
+(study "Rail-to-rail input stage", section "The selector's IN2 node").
 
 ## Figures at every corner and code
 
