@@ -159,8 +159,10 @@ it. Where the part that a finding concerns is not built yet, the row names the l
      - ``wingspan margin`` (``make margin``, ``src/wingspan/selector_margin.py`` and
        ``tests/test_selector_margin.py``) checks at codes 0, 8 and 15 and at all eight corners that
        each of M1 to M4 keeps at least 4 kT/q + 50 mV between drain and source wherever it must
-       conduct. The stretch row minsel_err_codes judges the error at codes 0 and 15. Its misses at
-       code 0 and 125 °C stay open in the pending row ``release:stretch:minsel_err_codes``.
+       conduct. With the raised VBN of commit 54ad2e6 the check finds 10 points at 125 °C that keep
+       5 to 47 mV too little, each a ``miss:minsel_margin`` row of ``signoff/pending``. The stretch
+       row minsel_err_codes judges the error at codes 0 and 15. Its misses at code 0 and 125 °C stay
+       open in the pending row ``release:stretch:minsel_err_codes``.
    * - T2
      - The gm sweeps against the common mode, the new rows at the lowest and highest codes with
        their fault, and the mismatch bench together need more simulation time on two cores than
