@@ -7,7 +7,7 @@ PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 WINGSPAN = PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
-.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin study-input-stage layout signoff clean
+.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin study-input-stage layout signoff ci-time clean
 .NOTPARALLEL:
 
 all: install tables netlist prove layout signoff
@@ -63,6 +63,10 @@ layout:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Run CI on a clean clone of HEAD pinned to two cores and write reports/ci_time.md; not part of CI
+ci-time: $(STAMP)
+	$(WINGSPAN) ci-time
 
 clean:
 	rm -rf build

@@ -9,17 +9,15 @@ from pathlib import Path
 INPUTS = ("in1", "in2")
 HELD_PERCENT = (25, 50, 100)
 GRID_PERCENT = tuple(range(10, 121))
-COLUMNS = ("time", "percent", "i1", "i2", "iout", "tail")
-# The ramp starts at the first grid point and moves 1 % a second
-START_PERCENT = GRID_PERCENT[0]
+COLUMNS = ("time", "percent", "source1", "source2", "i1", "i2", "iout", "tail")
+# Each ramp solves its operating point one step below the grid and reaches the grid's first point at 1 s
+RAMP_START_PERCENT = GRID_PERCENT[0] - 1
 RATIO = 1.2
 RATIO_TOLERANCE = 1e-9
-# Allow 1e-4 % and 1e-4 s off the grid, because a hard-to-solve point can land 1e-6 off in ngspice's transient.
-GRID_TOLERANCE = 1e-4
-# Allow 1e-4 between an input current and its grid value, because ngspice's gmin across the sense devices'
-# junctions takes about 1 pA, 3e-5 of the smallest input at code 0. An input pushed past its rail loses far more.
-CURRENT_TOLERANCE = 1e-4
-TAIL_TOLERANCE = 1e-6
+# Percent, time, tail and the sources' currents are read where they are exact, so they hold to rounding
+GRID_TOLERANCE = 1e-6
+SOURCE_TOLERANCE = 1e-6
+TAIL_TOLERANCE = 1e-9
 LOG = "run.log"
 SWEEPS = tuple(f"sweep {swept} held {held}" for swept in INPUTS for held in HELD_PERCENT)
 FALLBACK = "Transient op started"
@@ -36,7 +34,7 @@ def sweep_file(swept, held):
 
 
 def read_sweep(path):
-    """Return the rows of one wrdata file as (line number, (time, percent, i1, i2, iout, tail))."""
+    """Return the rows of one wrdata file as (line number, (time, percent, source1, source2, i1, i2, iout, tail))."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -76,35 +74,48 @@ def read_tail(tables):
     """Return the tail current in amperes that every row of every sweep file carries."""
     first = next(iter(tables))
     first_number, first_row = tables[first][0]
-    tail = first_row[5]
+    tail = first_row[-1]
     if tail <= 0:
         raise MeasurementError(f"{first} line {first_number}: tail {tail:.10g} A is not a positive current")
     for name, rows in tables.items():
         for number, row in rows:
-            if not close(row[5], tail, TAIL_TOLERANCE):
-                raise MeasurementError(f"{name} line {number}: tail {row[5]:.10g} A differs from the "
+            if not close(row[-1], tail, TAIL_TOLERANCE):
+                raise MeasurementError(f"{name} line {number}: tail {row[-1]:.10g} A differs from the "
                                        f"{tail:.10g} A of {first} line {first_number}")
     return tail
 
 
+def grid_rows(rows, name):
+    """Return the solved point nearest each grid point's time, as (line number, row), one a grid point."""
+    # Allow equal times, because wrdata prints 11 digits and ngspice steps a few nanoseconds near a corner
+    for (_, (before, *_)), (number, (after, *_)) in zip(rows, rows[1:]):
+        if after < before:
+            raise MeasurementError(f"{name} line {number}: time {after:.10g} s comes before {before:.10g} s")
+    picked = []
+    for grid in GRID_PERCENT:
+        time = grid - RAMP_START_PERCENT
+        number, row = min(rows, key=lambda line: abs(line[1][0] - time))
+        if abs(row[0] - time) > GRID_TOLERANCE:
+            raise MeasurementError(f"{name}: no solved point at {time} s ({grid} %), the nearest is "
+                                   f"{row[0]:.10g} s on line {number}")
+        picked.append((number, row))
+    return picked
+
+
 def check_sweep(rows, swept, held, tail, name):
-    """Check one sweep's grid and held value, and return its rows as (i1, i2, iout)."""
-    if len(rows) != len(GRID_PERCENT):
-        raise MeasurementError(f"{name}: {len(rows)} points, expected {len(GRID_PERCENT)}")
+    """Check one sweep's grid, held value and sources, and return its grid points as (source1, source2, iout)."""
     held_current = held / 100 * tail
     checked = []
-    for (number, (time, percent, i1, i2, iout, _)), grid in zip(rows, GRID_PERCENT):
-        swept_current, held_value = (i1, i2) if swept == "in1" else (i2, i1)
+    for (number, (time, percent, source1, source2, _, _, iout, _)), grid in zip(grid_rows(rows, name), GRID_PERCENT):
+        swept_source, held_source = (source1, source2) if swept == "in1" else (source2, source1)
         if abs(percent - grid) > GRID_TOLERANCE:
-            raise MeasurementError(f"{name} line {number}: sweep point {percent:g} %, expected {grid} %")
-        if abs(time - (grid - START_PERCENT)) > GRID_TOLERANCE:
-            raise MeasurementError(f"{name} line {number}: time {time:g} s at {grid} %, expected {grid - START_PERCENT} s")
-        if not close(swept_current, grid / 100 * tail, CURRENT_TOLERANCE):
-            raise MeasurementError(f"{name} line {number}: swept input {swept_current:.6g} A at {grid} %, "
-                                   f"expected {grid / 100 * tail:.6g} A")
-        if not close(held_value, held_current, CURRENT_TOLERANCE):
-            raise MeasurementError(f"{name} line {number}: held input {held_value:.6g} A, expected {held_current:.6g} A")
-        checked.append((i1, i2, iout))
+            raise MeasurementError(f"{name} line {number}: sweep point {percent:.10g} %, expected {grid} %")
+        if not close(swept_source, grid / 100 * tail, SOURCE_TOLERANCE):
+            raise MeasurementError(f"{name} line {number}: swept source {swept_source:.10g} A at {grid} %, "
+                                   f"expected {grid / 100 * tail:.10g} A")
+        if not close(held_source, held_current, SOURCE_TOLERANCE):
+            raise MeasurementError(f"{name} line {number}: held source {held_source:.10g} A, expected {held_current:.10g} A")
+        checked.append((source1, source2, iout))
     return checked
 
 
@@ -152,38 +163,41 @@ def read_log(folder):
 
 def fallback_points(sections):
     """Return (sweep, percent) for each sweep whose starting point ngspice solved only through its transient
-    operating point. Each ramp solves an operating point at its start alone, so the fallback belongs there."""
+    operating point. Each ramp solves an operating point at its start alone, one step below the grid, so the
+    fallback belongs there."""
     points = []
     for title, lines in sections.items():
         for number, line in lines:
             if FALLBACK in line:
                 if title is None:
                     raise MeasurementError(f"{LOG} line {number}: a transient operating point comes before the first sweep")
-                points.append((title, START_PERCENT))
+                points.append((title, RAMP_START_PERCENT))
                 break
     return points
 
 
+# Judge the output against the sources rather than the currents that IN1 and IN2 receive, so that any share
+# that a sense device's junction takes from an input counts against the selector.
 def error_pct(sweeps):
-    """Worst output error against the smaller input where the inputs differ by 20 % or more."""
+    """Worst output error against the smaller source where the sources differ by 20 % or more."""
     worst = 0.0
     for rows in sweeps.values():
-        for i1, i2, iout in rows:
-            smaller, larger = min(i1, i2), max(i1, i2)
+        for source1, source2, iout in rows:
+            smaller, larger = min(source1, source2), max(source1, source2)
             if larger >= RATIO * smaller * (1 - RATIO_TOLERANCE):
                 worst = max(worst, 100 * abs(iout - smaller) / smaller)
     return worst
 
 
 def cross_pct(sweeps):
-    """Worst output error where the inputs are equal, one point a sweep."""
+    """Worst output error where the inputs' sources are equal, one point a sweep."""
     worst = 0.0
     for key, rows in sweeps.items():
-        equal = [(i1, iout) for i1, i2, iout in rows if close(i1, i2, CURRENT_TOLERANCE)]
+        equal = [(source1, iout) for source1, source2, iout in rows if close(source1, source2, SOURCE_TOLERANCE)]
         if len(equal) != 1:
             raise MeasurementError(f"sweep {key}: {len(equal)} points with equal inputs, expected 1")
-        i1, iout = equal[0]
-        worst = max(worst, 100 * abs(iout - i1) / i1)
+        source, iout = equal[0]
+        worst = max(worst, 100 * abs(iout - source) / source)
     return worst
 
 

@@ -24,8 +24,10 @@ XMOBC ibc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 
 * input currents
 * VP1 and VP2 set each input in percent of tail. ER1 and ER2 add the ramp to the input that a sweep
-* moves, so that each sweep is a slow transient from 10 % to 120 %, 1 % a second. A corner at every
+* moves, so that each sweep is a slow transient from 9 % to 120 %, 1 % a second. A corner at every
 * whole second makes ngspice solve each grid point itself, and the held value lands on a point of the grid.
+* Start each ramp one step below the grid, because the operating point at its start is converged only to
+* reltol, and the grid's first point then comes from the transient like every other.
 VP1 p1a 0 25
 ER1 p1 p1a ramp 0 0
 VP2 p2a 0 25
@@ -39,22 +41,26 @@ VRAMP ramp 0 PWL(0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11
 + 72 72 73 73 74 74 75 75 76 76 77 77 78 78 79 79 80 80 81 81 82 82 83 83
 + 84 84 85 85 86 86 87 87 88 88 89 89 90 90 91 91 92 92 93 93 94 94 95 95
 + 96 96 97 97 98 98 99 99 100 100 101 101 102 102 103 103 104 104 105 105 106 106 107 107
-+ 108 108 109 109 110 110)
++ 108 108 109 109 110 110 111 111)
 * IN1 is fed through a low-threshold PMOS sense device, as the input stage feeds it. Its gate sits on a
 * diode copy carrying the same current, so its source stays near VDD as a current source's would.
 G1D s1 0 p1 0 {tail/100}
 XS1D s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
-G1 vdd m1 p1 0 {tail/100}
+G1 vdd f1 p1 0 {tail/100}
+* Read the input at its source, before the sense device's junctions take their share
+VF1 f1 m1 0
 XS1 a1 s1 m1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
 VM1 a1 in1 0
 * IN2 is drawn through a low-threshold NMOS sense device in the same way.
 G2D vdd s2 p2 0 {tail/100}
 XS2D s2 s2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-G2 m2 0 p2 0 {tail/100}
+G2 f2 0 p2 0 {tail/100}
+VF2 m2 f2 0
 XS2 a2 s2 m2 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
 VM2 in2 a2 0
 * The sense devices' source junctions bound each ideal feed about 0.5 V beyond its rail. Their
-* current leaves the input off its grid value, which fails the measurement.
+* current leaves the input at IN1 or IN2 short of its source, and the output's error against the source
+* counts that share against the selector.
 
 * output: a low-threshold PMOS diode, as the summing stage presents
 XOUT od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
@@ -70,37 +76,42 @@ set wr_vecnames
 * point before it with the node capacitances in the matrix, which converges where .dc needed gmin
 * stepping at most points. The ramp and the .dc form of this bench agree within ngspice's reltol,
 * which a test holds at tt.
+* Write every solved point without linearize, because linearize fits across two points a few
+* nanoseconds apart at some whole seconds and moved a held source by 2.5e-6 of its value in one run.
+* minsel_dc.py picks the point that ngspice solved at each whole second.
 * I1 swept against I2 held
 foreach held 25 50 100
-  alter VP1 dc = 10
+  alter VP1 dc = 9
   alter @ER1[gain] = 1
   alter VP2 dc = $held
   alter @ER2[gain] = 0
   echo minsel_dc: sweep in1 held $held
-  tran 1 110 0 1
-  linearize
-  let percent = v(p1)
+  tran 1 111 1 1
+  let percent = @VP1[dc] + @ER1[gain] * time
+  let source1 = i(VF1)
+  let source2 = i(VF2)
   let i1 = i(VM1)
   let i2 = i(VM2)
   let iout = i(VOUT)
-  let tail = v(tail)
-  wrdata sweep_in1_held_{$held}.txt percent i1 i2 iout tail
+  let tail = @VTAIL[dc] + 0 * time
+  wrdata sweep_in1_held_{$held}.txt percent source1 source2 i1 i2 iout tail
 end
 * I2 swept against I1 held
 foreach held 25 50 100
   alter VP1 dc = $held
   alter @ER1[gain] = 0
-  alter VP2 dc = 10
+  alter VP2 dc = 9
   alter @ER2[gain] = 1
   echo minsel_dc: sweep in2 held $held
-  tran 1 110 0 1
-  linearize
-  let percent = v(p2)
+  tran 1 111 1 1
+  let percent = @VP2[dc] + @ER2[gain] * time
+  let source1 = i(VF1)
+  let source2 = i(VF2)
   let i1 = i(VM1)
   let i2 = i(VM2)
   let iout = i(VOUT)
-  let tail = v(tail)
-  wrdata sweep_in2_held_{$held}.txt percent i1 i2 iout tail
+  let tail = @VTAIL[dc] + 0 * time
+  wrdata sweep_in2_held_{$held}.txt percent source1 source2 i1 i2 iout tail
 end
 .endc
 .end

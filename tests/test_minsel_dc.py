@@ -33,8 +33,9 @@ FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepp
             "Note: Starting true gmin stepping", "Warning: True gmin stepping failed", "Note: Starting source stepping",
             "Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
 MESSAGE = "ngspice solved this point only through its transient operating point"
-COLUMNS = ("time", "percent", "i1", "i2", "iout", "tail")
-START_PERCENT = 10
+COLUMNS = ("time", "percent", "source1", "source2", "i1", "i2", "iout", "tail")
+# Each ramp solves its operating point at 9 % and reaches the grid's first point, 10 %, at 1 s
+START_PERCENT = 9
 
 
 def make_log(notes=None, titles=minsel_dc.SWEEPS):
@@ -55,21 +56,50 @@ def make_log(notes=None, titles=minsel_dc.SWEEPS):
     return "\n".join(lines) + "\n"
 
 
+# Add a solved point 3 ns before these grid points, as ngspice does where it steps up to a corner of the ramp
+NEAR_PERCENT = (14, 47, 95)
+NEAR_STEP = 3e-9
+
+
+def sweep_lines(tail, swept, held, output):
+    """Return the rows of one sweep as wrdata writes every solved point: each grid point, a point half a
+    second after it and, at NEAR_PERCENT, a point just before it, with each input equal to its source."""
+    rows = []
+    for percent in minsel_dc.GRID_PERCENT:
+        # ramp 1 % a second from one step below the grid
+        time = percent - START_PERCENT
+        steps = [(-NEAR_STEP, False)] if percent in NEAR_PERCENT else []
+        steps.append((0.0, True))
+        if percent != minsel_dc.GRID_PERCENT[-1]:
+            steps.append((0.5, False))
+        for step, on_grid in steps:
+            swept_current, held_current = tail / 100 * (percent + step), tail / 100 * held
+            i1, i2 = (swept_current, held_current) if swept == "in1" else (held_current, swept_current)
+            iout = output(swept, held, i1, i2) if on_grid else min(i1, i2)
+            rows.append((time + step, percent + step, i1, i2, i1, i2, iout, tail))
+    return rows
+
+
+def grid_line(percent):
+    """Return the index in a sweep file's lines, header first, of the grid point at percent."""
+    index = 1
+    for grid in minsel_dc.GRID_PERCENT:
+        if grid in NEAR_PERCENT:
+            index += 1
+        if grid == percent:
+            return index
+        index += 2
+    raise ValueError(percent)
+
+
 def write_sweeps(folder, output, tails=None, log=None):
-    """Write the six sweeps as wrdata does after linearize, with iout = output(swept, held, i1, i2), and a
-    run.log beside them."""
+    """Write the six sweeps with iout = output(swept, held, i1, i2) at each grid point, and a run.log beside them."""
     header = "".join(f" {name:<16}" for name in COLUMNS)
     for swept in minsel_dc.INPUTS:
         for held in minsel_dc.HELD_PERCENT:
             tail = (tails or {}).get((swept, held), TAIL)
             lines = [header]
-            for percent in minsel_dc.GRID_PERCENT:
-                # ramp 1 % a second from the first point
-                time = percent - START_PERCENT
-                swept_current, held_current = tail / 100 * percent, tail / 100 * held
-                i1, i2 = (swept_current, held_current) if swept == "in1" else (held_current, swept_current)
-                iout = output(swept, held, i1, i2)
-                values = (time, percent, i1, i2, iout, tail)
+            for values in sweep_lines(tail, swept, held, output):
                 lines.append("".join(f" {value:.10e} " for value in values))
             (Path(folder) / minsel_dc.sweep_file(swept, held)).write_text("\n".join(lines) + "\n")
     (Path(folder) / "run.log").write_text(make_log() if log is None else log)
@@ -262,12 +292,12 @@ def test_held_value_off_grid_fails(tmp_path):
     def off_grid(lines):
         for index in range(1, len(lines)):
             fields = lines[index].split()
-            fields[3] = f"{TAIL * 0.255:.10e}"
+            fields[3] = fields[5] = f"{TAIL * 0.255:.10e}"
             lines[index] = "  ".join(fields)
         return lines
 
     rewrite_sweep(tmp_path, "in1", 25, off_grid)
-    assert_fails(tmp_path, naming="held input")
+    assert_fails(tmp_path, naming="held source")
 
 
 def test_missing_equal_point_fails():
@@ -276,21 +306,22 @@ def test_missing_equal_point_fails():
     with pytest.raises(minsel_dc.MeasurementError, match="0 points with equal inputs"):
         minsel_dc.cross_pct(sweeps)
     print("measuring a sweep with two points of equal inputs")
-    sweeps = {("in1", 25): [(1.1e-6, 1.1e-6, 1.1e-6), (2.0e-6, 1.1e-6, 1.1e-6), (1.1e-6, 1.1e-6, 1.1e-6)]}
+    sweeps = {("in1", 25): [(1.1e-6, 1.1e-6, 1.1e-6), (2.0e-6, 1.1e-6, 1.1e-6),
+                            (1.1e-6, 1.1e-6, 1.1e-6)]}
     with pytest.raises(minsel_dc.MeasurementError, match="2 points with equal inputs"):
         minsel_dc.cross_pct(sweeps)
 
 
 # Tail current
 
-@pytest.mark.parametrize("change, fails", [(0.99e-6, False), (1.01e-6, True)])
+@pytest.mark.parametrize("change, fails", [(0.99e-9, False), (1.01e-9, True)])
 def test_tail_differs_in_one_row(tmp_path, change, fails):
     print(f"moving the tail of sweep_in2_held_50.txt line 41 by {change:g} of itself")
     write_sweeps(tmp_path, ideal)
 
     def moved(lines):
         fields = lines[40].split()
-        fields[5] = f"{TAIL * (1 + change):.10e}"
+        fields[7] = f"{TAIL * (1 + change):.17e}"
         lines[40] = "  ".join(fields)
         return lines
 
@@ -316,8 +347,8 @@ def test_missing_tail_column_fails(tmp_path):
 
 # Time column
 
-@pytest.mark.parametrize("change, naming", [("time equals percent", "line 2: time 10 s at 10 %"),
-                                            ("one row a second late", "line 22: time 21 s at 30 %")])
+@pytest.mark.parametrize("change, naming", [("time equals percent", "no solved point at 1 s (10 %)"),
+                                            ("percent one step ahead", "sweep point 11 %, expected 10 %")])
 def test_time_off_percent_fails(tmp_path, change, naming):
     print(f"writing sweep_in2_held_25.txt with {change}")
     write_sweeps(tmp_path, ideal)
@@ -327,13 +358,70 @@ def test_time_off_percent_fails(tmp_path, change, naming):
             fields = lines[index].split()
             if change == "time equals percent":
                 fields[0] = fields[1]
-            elif float(fields[1]) == 30:
-                fields[0] = f"{float(fields[0]) + 1:.10e}"
+            else:
+                fields[1] = f"{float(fields[1]) + 1:.10e}"
             lines[index] = "  ".join(fields)
         return lines
 
     rewrite_sweep(tmp_path, "in2", 25, moved)
-    assert_fails(tmp_path, naming=f"sweep_in2_held_25.txt {naming}")
+    assert_fails(tmp_path, naming=f"sweep_in2_held_25.txt{'' if change == 'time equals percent' else ' line 2'}: {naming}")
+
+
+def test_missing_grid_point_fails(tmp_path):
+    print("removing the solved point at 30 % from sweep_in1_held_50.txt, keeping the points half a second around it")
+    write_sweeps(tmp_path, ideal)
+    rewrite_sweep(tmp_path, "in1", 50, lambda lines: lines[:grid_line(30)] + lines[grid_line(30) + 1:])
+    assert_fails(tmp_path, naming="sweep_in1_held_50.txt: no solved point at 21 s (30 %)")
+
+
+def test_time_going_back_fails(tmp_path):
+    print("swapping the point at 30 % with the point half a second after it")
+    write_sweeps(tmp_path, ideal)
+
+    def swapped(lines):
+        index = grid_line(30)
+        lines[index], lines[index + 1] = lines[index + 1], lines[index]
+        return lines
+
+    rewrite_sweep(tmp_path, "in2", 100, swapped)
+    assert_fails(tmp_path, naming=f"sweep_in2_held_100.txt line {grid_line(30) + 2}: time 21 s comes before 21.5 s")
+
+
+def test_equal_printed_times_pass(tmp_path):
+    print("printing the point half a second after 30 % at the time of the point before it, as 11 digits can")
+    write_sweeps(tmp_path, ideal)
+
+    def repeated(lines):
+        fields = lines[grid_line(30) + 1].split()
+        fields[0] = lines[grid_line(30)].split()[0]
+        lines[grid_line(30) + 1] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, "in1", 100, repeated)
+    assert figures(run_post(tmp_path)) == {"err_pct": 0.0, "cross_pct": 0.0}
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+@pytest.mark.parametrize("error_on_nearer", [True, False])
+def test_nearest_point_is_picked(tmp_path, near_first, error_on_nearer):
+    print(f"putting two solved points around 21 s (30 %), the nearer {'first' if near_first else 'second'}, "
+          f"with a 9 % error on the {'nearer' if error_on_nearer else 'farther'} one")
+    write_sweeps(tmp_path, ideal)
+    nearer, farther = (-2e-7, 4e-7) if near_first else (2e-7, -4e-7)
+
+    def two_points(lines):
+        fields = lines[grid_line(30)].split()
+        rows = []
+        for step in sorted((nearer, farther)):
+            swept_source = TAIL / 100 * (30 + step)
+            error = 1.09 if (step == nearer) == error_on_nearer else 1.0
+            values = [21 + step, 30 + step, swept_source, float(fields[3]), swept_source, float(fields[5]),
+                      error * min(swept_source, float(fields[5])), TAIL]
+            rows.append("  ".join(f"{value:.17e}" for value in values))
+        return lines[:grid_line(30)] + rows + lines[grid_line(30) + 1:]
+
+    rewrite_sweep(tmp_path, "in1", 50, two_points)
+    assert figures(run_post(tmp_path))["err_pct"] == pytest.approx(9.0 if error_on_nearer else 0.0, abs=1e-4)
 
 
 def test_old_five_columns_fail(tmp_path):
@@ -341,10 +429,21 @@ def test_old_five_columns_fail(tmp_path):
     write_sweeps(tmp_path, ideal)
 
     def old(lines):
-        return ["  ".join(["v-sweep", *lines[0].split()[2:]])] + ["  ".join(line.split()[1:]) for line in lines[1:]]
+        return ["  ".join(["v-sweep", *lines[0].split()[4:]])] + ["  ".join(line.split()[3:]) for line in lines[1:]]
 
     rewrite_sweep(tmp_path, "in1", 100, old)
-    assert_fails(tmp_path, naming="sweep_in1_held_100.txt line 1: expected columns time percent i1 i2 iout tail")
+    assert_fails(tmp_path, naming="sweep_in1_held_100.txt line 1: expected columns time percent source1 source2")
+
+
+def test_six_columns_without_sources_fail(tmp_path):
+    print("writing sweep_in2_held_25.txt without its source columns, as the ramp bench of commit dd74247 wrote it")
+    write_sweeps(tmp_path, ideal)
+
+    def without_sources(lines):
+        return ["  ".join(field for index, field in enumerate(line.split()) if index not in (2, 3)) for line in lines]
+
+    rewrite_sweep(tmp_path, "in2", 25, without_sources)
+    assert_fails(tmp_path, naming="sweep_in2_held_25.txt line 1: expected columns")
 
 
 # Operating-point fallbacks in run.log
@@ -354,14 +453,14 @@ def test_fallback_log_names_its_point(tmp_path):
     write_sweeps(tmp_path, ideal)
     shutil.copy(FALLBACK_LOG, tmp_path / "run.log")
     result = assert_fails(tmp_path)
-    assert result.stderr.splitlines() == [f"minsel_dc: sweep in2 held 50 at 10 %: {MESSAGE}"]
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in2 held 50 at 9 %: {MESSAGE}"]
 
 
 def test_two_fallbacks_in_one_sweep_give_one_line(tmp_path):
     print("putting two fallback blocks in sweep in1 held 100")
     write_sweeps(tmp_path, ideal, log=make_log({"sweep in1 held 100": FALLBACK + FALLBACK}))
     result = assert_fails(tmp_path)
-    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 100 at 10 %: {MESSAGE}"]
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 100 at 9 %: {MESSAGE}"]
 
 
 def test_fallbacks_in_two_sweeps_give_two_lines_in_order(tmp_path):
@@ -369,8 +468,8 @@ def test_fallbacks_in_two_sweeps_give_two_lines_in_order(tmp_path):
     notes = {"sweep in2 held 25": FALLBACK, "sweep in1 held 50": GMIN + FALLBACK}
     write_sweeps(tmp_path, ideal, log=make_log(notes))
     result = assert_fails(tmp_path)
-    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 50 at 10 %: {MESSAGE}",
-                                          f"minsel_dc: sweep in2 held 25 at 10 %: {MESSAGE}"]
+    assert result.stderr.splitlines() == [f"minsel_dc: sweep in1 held 50 at 9 %: {MESSAGE}",
+                                          f"minsel_dc: sweep in2 held 25 at 9 %: {MESSAGE}"]
 
 
 def test_fallback_before_first_sweep_fails(tmp_path):
@@ -444,36 +543,58 @@ def test_deck_on_ideal_selector(tmp_path):
     assert values["cross_pct"] == pytest.approx(3.0, abs=0.01)
 
 
-@pytest.mark.parametrize("offset, fails", [(1.01e-4, True), (0.99e-4, False)])
-def test_input_off_grid_by_the_tolerance(tmp_path, offset, fails):
-    print(f"moving the swept input at 30 % by {offset:g} of its value")
+@pytest.mark.parametrize("offset, fails", [(1.01e-6, True), (0.99e-6, False)])
+def test_source_off_grid_by_the_tolerance(tmp_path, offset, fails):
+    print(f"moving the swept source at 30 % and the current it delivers by {offset:g} of their value")
     write_sweeps(tmp_path, ideal)
 
     def moved(lines):
-        fields = lines[21].split()
-        assert (float(fields[0]), float(fields[1])) == (20, 30)
-        fields[2] = f"{float(fields[2]) * (1 + offset):.10e}"
-        lines[21] = "  ".join(fields)
+        fields = lines[grid_line(30)].split()
+        assert (float(fields[0]), float(fields[1])) == (21, 30)
+        for column in (2, 4):
+            fields[column] = f"{float(fields[column]) * (1 + offset):.17e}"
+        lines[grid_line(30)] = "  ".join(fields)
         return lines
 
     rewrite_sweep(tmp_path, "in1", 50, moved)
     if fails:
-        assert_fails(tmp_path, naming="swept input")
+        assert_fails(tmp_path, naming="swept source")
     else:
         figures(run_post(tmp_path))
 
 
-@pytest.mark.parametrize("column, offset, fails, naming", [(1, 1.01e-4, True, "sweep point"), (1, 0.99e-4, False, None),
-                                                           (0, 1.01e-4, True, "time"), (0, 0.99e-4, False, None)])
+@pytest.mark.parametrize("column, label, swept, held, row, expected", [
+    (4, "in1", "in1", 50, 21, 1.0), (5, "in2", "in2", 100, 21, 1.0), (4, "in1", "in1", 25, 0, 1.0),
+    (4, "in1", "in1", 25, 21, 0.0)])
+def test_share_lost_at_an_input_counts_as_error(tmp_path, column, label, swept, held, row, expected):
+    print(f"taking 1 % of {label}'s source at row {row} of sweep {swept} held {held}, with OUT following what the inputs receive")
+    write_sweeps(tmp_path, ideal)
+
+    def short(lines):
+        fields = lines[grid_line(minsel_dc.GRID_PERCENT[row])].split()
+        fields[column] = f"{float(fields[column - 2]) * 0.99:.17e}"
+        received1, received2 = float(fields[4]), float(fields[5])
+        fields[6] = f"{min(received1, received2):.17e}"
+        lines[grid_line(minsel_dc.GRID_PERCENT[row])] = "  ".join(fields)
+        return lines
+
+    rewrite_sweep(tmp_path, swept, held, short)
+    # A selector that passes the smaller received current reads 1 % short of the smaller source. Where the
+    # short input is the larger one, OUT still equals the smaller source and the error stays at zero.
+    assert figures(run_post(tmp_path))["err_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("column, offset, fails, naming", [(1, 1.01e-6, True, "sweep point"), (1, 0.99e-6, False, None),
+                                                           (0, 1.01e-6, True, "no solved point at 21 s"), (0, 0.99e-6, False, None)])
 def test_grid_point_off_by_the_tolerance(tmp_path, column, offset, fails, naming):
     print(f"moving column {column} of the 30 % row by {offset:g}")
     write_sweeps(tmp_path, ideal)
 
     def moved(lines):
-        fields = lines[21].split()
-        assert (float(fields[0]), float(fields[1])) == (20, 30)
-        fields[column] = f"{float(fields[column]) + offset:.10e}"
-        lines[21] = "  ".join(fields)
+        fields = lines[grid_line(30)].split()
+        assert (float(fields[0]), float(fields[1])) == (21, 30)
+        fields[column] = f"{float(fields[column]) + offset:.17e}"
+        lines[grid_line(30)] = "  ".join(fields)
         return lines
 
     rewrite_sweep(tmp_path, "in2", 50, moved)

@@ -60,6 +60,7 @@ def main(argv=None):
     size.add_argument("--no-prove", action="store_true", help="size and write the netlist only")
     size.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
     commands.add_parser("bench-sizing", help="time one Miller sizing and its tt proof per kit and write reports/sizing/benchmark.md")
+    commands.add_parser("ci-time", help="run .ci/run on a clean clone pinned to two cores and write reports/ci_time.md")
     bench = commands.add_parser("bench-tables", help="time one table build against a reference sweep and write reports/tables/benchmark.md")
     bench.add_argument("--kit", default="sky130")
     bench.add_argument("--corner", default="tt")
@@ -124,6 +125,9 @@ def main(argv=None):
     elif arguments.command == "bench-sizing":
         from wingspan.sizing import benchmark as sizing_benchmark
         return sizing_benchmark.run()
+    elif arguments.command == "ci-time":
+        from wingspan import ci_time
+        return ci_time.main()
     elif arguments.command == "bench-tables":
         from wingspan.gmid import benchmark
         return benchmark.run(arguments.kit, arguments.corner)

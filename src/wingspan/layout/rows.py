@@ -1,5 +1,6 @@
 """Rows of transistor units with track routing"""
 
+import math
 from dataclasses import dataclass, field
 
 from wingspan.layout import sky130
@@ -11,6 +12,10 @@ GROUP_GAP = 1000
 RING_WIDTH = 500
 RING_MARGIN = 600
 CONTACT_INSET = 300
+# Contact each tap in groups rather than along its whole length, because every cut becomes a node of the
+# RC-extracted netlist and the rails' cuts made most of its resistors
+CONTACT_GROUP = 500
+CONTACT_PITCH = 5000
 DEVICE_CLEARANCE = 400
 TRACK_WIDTH = 340
 TRACK_PITCH = 680
@@ -157,13 +162,29 @@ def _tap(script, polarity, x1, y1, x2, y2, along, inset=CONTACT_INSET):
     if along == "x":
         middle = (y1 + y2) // 2
         script.rect("li", x1, middle - 125, x2, middle + 125)
-        for layer in (contact, "mcon"):
-            script.rect(layer, x1 + inset, middle - 85, x2 - inset, middle + 85)
+        for start, end in _contact_groups(x1 + inset, x2 - inset):
+            for layer in (contact, "mcon"):
+                script.rect(layer, start, middle - 85, end, middle + 85)
     else:
         middle = (x1 + x2) // 2
         script.rect("li", middle - 125, y1, middle + 125, y2)
-        for layer in (contact, "mcon"):
-            script.rect(layer, middle - 85, y1 + inset, middle + 85, y2 - inset)
+        for start, end in _contact_groups(y1 + inset, y2 - inset):
+            for layer in (contact, "mcon"):
+                script.rect(layer, middle - 85, start, middle + 85, end)
+
+
+def _contact_groups(start, end):
+    """Short contact groups at CONTACT_PITCH along a tap, the last one at its end."""
+    length = end - start
+    if length <= CONTACT_GROUP:
+        return [(start, end)]
+    count = max(2, math.ceil(length / CONTACT_PITCH) + 1)
+    step = (length - CONTACT_GROUP) / (count - 1)
+    groups = []
+    for index in range(count):
+        low = start + 5 * round(index * step / 5)
+        groups.append((low, low + CONTACT_GROUP))
+    return groups
 
 
 class Floorplan:

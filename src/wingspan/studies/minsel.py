@@ -1,6 +1,7 @@
 """Selector wiring study"""
 
 import csv
+import importlib.util
 import os
 import re
 import subprocess
@@ -190,6 +191,25 @@ def read_column(path, column):
     return [float(line.split()[index]) for line in lines[1:] if line.strip()]
 
 
+def measurement():
+    """The bench's post script as a module, so that the study reads ramp files as the bench does."""
+    specification = importlib.util.spec_from_file_location("minsel_dc", MEASURE)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def ramp_grid_column(path, column):
+    """One column of a ramp sweep file at the solved points of the grid, 10 % to 120 %."""
+    bench = measurement()
+    index = bench.COLUMNS.index(column)
+    try:
+        rows = bench.grid_rows(bench.read_sweep(path), Path(path).name)
+    except bench.MeasurementError as error:
+        raise StudyError(str(error)) from None
+    return [row[index] for _, row in rows]
+
+
 def compare_ramp_dc(corner="tt", code=8, build=None):
     """Largest relative difference of I_out between the ramp bench and its .dc form on the schematic, and where."""
     ramp = BENCH.read_text()
@@ -204,7 +224,7 @@ def compare_ramp_dc(corner="tt", code=8, build=None):
     worst = (0.0, None)
     for swept in ("in1", "in2"):
         for held in (25, 50, 100):
-            ramped = read_column(folder / f"sweep_{swept}_held_{held}.txt", "iout")
+            ramped = ramp_grid_column(folder / f"sweep_{swept}_held_{held}.txt", "iout")
             swept_dc = read_column(folder / f"dc_{swept}_held_{held}.txt", "iout")
             if len(ramped) != len(swept_dc):
                 raise StudyError(f"sweep {swept} held {held}: {len(ramped)} ramp points against {len(swept_dc)} .dc points")

@@ -45,6 +45,7 @@ You can run each stage alone, because each one reads only what the stage before 
 | `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
 | `make layout` | builds `build/layout/` with Magic |
 | `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
+| `make ci-time` | runs `.ci/run` on a clean clone of HEAD pinned to two cores and writes `reports/ci_time.md`, the plan's share table with the measured minutes; it is not part of CI |
 | `make test` | runs the tests |
 | `make clean` | removes `build/` |
 

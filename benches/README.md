@@ -29,8 +29,10 @@ the deck at that code instead, as `minsel_err_codes` does at codes 0 and 15.
 
 The deck sweeps each input from 10% to 120% of the tail current in steps of 1%, against the other input held at
 25%, 50% and 100% of it, in both orders. Each sweep is a slow transient ramp rather than a `.dc` sweep. The swept
-input rises 1% a second from 10% at 0 s to 120% at 110 s, and the ramp has a corner at every whole second, so
-ngspice solves each point of the grid itself. The deck then runs `linearize`, which leaves one row a second.
+input rises 1% a second from 9% at 0 s, so that it reaches the grid's first point, 10%, at 1 s and its last,
+120%, at 111 s. The ramp has a corner at every whole second, so ngspice solves each point of the grid itself. The
+ramp starts one step below the grid because ngspice converges the operating point at its start only to reltol,
+and the grid's first point then comes from the transient like every other.
 
 The deck uses a ramp because each point then starts from the point before it with the node capacitances in the
 matrix. That converges where `.dc` needed gmin stepping at most points. On the extracted cell at tt the ramp
@@ -39,37 +41,50 @@ bench ran in about 90 s, where the `.dc` form took about 10 s for each of its 66
 ramps and as `.dc` sweeps on the schematic at tt. In its run on the tree of commit 6aaba73 the output currents of the two agreed within 1.7e-4 at every
 point, inside ngspice's reltol of 1e-3.
 
+Each input is fed by a voltage-controlled current source with a 0 V source, VF1 or VF2, in series. The deck reads
+each input there, where its value is exact, before a sense device's junctions take their share. It reads the
+currents that IN1 and IN2 receive through VM1 and VM2 as well, for a reader who wants to see that share.
+
 Each of the six sweeps goes to its own file, from `sweep_in1_held_25.txt` to `sweep_in2_held_100.txt`, which
-`minsel_dc.py` reads. Each file has a header and 111 rows of six columns.
+`minsel_dc.py` reads. Each file has a header and one row for every point that ngspice solved, about 500 rows,
+with eight columns. The deck does not run `linearize`. In one run of the planted fault at tt, `linearize` fitted
+across two solved points a few nanoseconds apart at 51 s and moved a held source by 2.5e-6 of its value, while
+both solved points held it exactly.
 
 | column | what it is |
 |---|---|
-| `time` | the time of the row in seconds, which is the percent less 10 |
-| `percent` | the swept input in percent of the tail current |
+| `time` | the time of the row in seconds, which is the percent less 9 |
+| `percent` | the swept input in percent of the tail current, computed from `time` and the sweep's sources |
+| `source1` | the current of the source that feeds IN1, in amperes |
+| `source2` | the current of the source that draws IN2, in amperes |
 | `i1` | the current into IN1, in amperes |
 | `i2` | the current out of IN2, in amperes |
 | `iout` | the current that OUT sinks from its diode, in amperes |
 | `tail` | the tail current of the run, in amperes, the same on every row |
 
 `minsel_dc.py` takes the tail current from these files rather than from the deck, so it judges each run at the
-code that the run used. It checks each file against the grid before it computes a figure.
+code that the run used. For each point of the grid it picks the solved row whose time lies nearest the grid
+point's time, and checks it before it computes a figure.
 
 | check | tolerance |
 |---|---|
-| `percent` lies on its grid value | 1e-4 % |
-| `time` equals the grid value less 10, in seconds | 1e-4 s |
-| every row of the six files carries the tail current of the first row of `sweep_in1_held_25.txt` | one part per million |
-| each input lies on its grid value | one part in 10,000 |
-
-The input tolerance allows for ngspice's gmin across the junctions of the sense devices, which takes about 1 pA
-from each input, 3e-5 of the smallest input at code 0. The grid tolerances allow for a point that ngspice solves
-only loosely: with the planted fault `selector_mirror_1to2` at ff_cold, one row read 29.0000013 % where the grid
-has 29 %.
+| no row's time comes before the row above it | equal times pass, because `wrdata` prints 11 digits |
+| a solved row lies at each grid point's time | 1e-6 s |
+| `percent` of that row lies on its grid value | 1e-6 % |
+| every row of the six files carries the tail current of the first row of `sweep_in1_held_25.txt` | one part in 10^9 |
+| the swept and the held source lie on their grid values | one part per million |
 
 | figure | what it is |
 |---|---|
-| `err_pct` | the largest error of I_out against the smaller input, in percent of that input, over the points where the larger input is at least 1.2 times the smaller |
-| `cross_pct` | the largest error of I_out against the inputs where they are equal |
+| `err_pct` | the largest error of I_out against the smaller source, in percent of it, over the points where the larger source is at least 1.2 times the smaller |
+| `cross_pct` | the largest error of I_out against the sources where they are equal |
+
+The figures are judged against the sources, not against the currents that IN1 and IN2 receive. A share that a
+junction takes from an input then counts against the selector, and a point where the sources stand exactly 1.2
+apart always counts. The ramp bench of commit dd74247 judged against the received currents, which a junction
+leaves about one part per million short, so its points at exactly 1.2, such as 30% against 25%, fell in or out
+with the sign of that difference. Those points now count, which raises `err_pct` at some corners, as the
+section "Run time" shows.
 
 You can run the script by hand on a run folder, which must hold the six sweep files and `run.log`:
 
@@ -77,7 +92,7 @@ You can run the script by hand on a run folder, which must hold the six sweep fi
 
 #### Operating-point fallbacks
 
-Each ramp solves an operating point only at its start, at 10%. When Newton iteration fails there, ngspice falls
+Each ramp solves an operating point only at its start, at 9%. When Newton iteration fails there, ngspice falls
 back to gmin stepping, then to source stepping, and last to a transient operating point. That last fallback can
 settle the point on a dead selector, so `minsel_dc.py` refuses every run that used it.
 
@@ -86,7 +101,7 @@ sections. The script needs each of the six sections exactly once. A line that co
 inside a section marks a fallback at the start of that sweep. For each such sweep the script prints one line in
 the order of the log, prints no figure and exits 1:
 
-    minsel_dc: sweep in2 held 50 at 10 %: ngspice solved this point only through its transient operating point
+    minsel_dc: sweep in2 held 50 at 9 %: ngspice solved this point only through its transient operating point
 
 A sweep with two fallbacks still gets one line. Notes about gmin or source stepping alone do not fail the run. If
 you see this message, read the named section of `run.log`, where the notes above `Initial Transient Solution`
@@ -98,15 +113,81 @@ show how ngspice reached the starting point.
 
 | case | what the message names |
 |---|---|
-| a sweep file is missing, empty, cut short or garbled, has the wrong header or row count, or holds a non-finite number | the file, and the line where there is one |
-| a file has the five columns of the old `.dc` bench | the file and its header |
-| `percent` or `time` is off its grid value | the file and line |
-| a row carries a tail current more than one part per million away from the first row of `sweep_in1_held_25.txt` | the file and line |
-| an input is off its grid value | the file, line and input |
-| a sweep has no point of equal inputs, or more than one | the sweep |
+| a sweep file is missing, empty, cut short or garbled, has the wrong header or no rows, or holds a non-finite number | the file, and the line where there is one |
+| a file has the five columns of the old `.dc` bench, or the six of the ramp bench of commit dd74247 | the file and its header |
+| a row's time comes before the row above it | the file and line |
+| no solved row lies within 1e-6 s of a grid point's time | the file, the grid point and the nearest row |
+| `percent` of a grid point's row is off its grid value | the file and line |
+| a row carries a tail current more than one part in 10^9 away from the first row of `sweep_in1_held_25.txt` | the file and line |
+| a source is off its grid value | the file, line and source |
+| a sweep has no point of equal sources, or more than one | the sweep |
 | `run.log` is missing, lacks one of the six sweeps, holds one twice or holds a sweep that the deck does not run | the log, or the sweeps and line |
 | a transient operating point comes before the first sweep | the line |
-| a sweep started from a transient operating point | each such sweep, at 10 % |
+| a sweep started from a transient operating point | each such sweep, at 9 % |
+
+#### Run time
+
+The bench runs with ngspice's default solver, Sparse 1.3. Most of its time went into the wiring of the supply
+nets. With tap rings and bars contacted along their whole length, the extracted selector had 7847 wiring
+resistors, 7587 of them on VDD and VSS. The taps are now contacted in short groups (layout guide, section "Design
+of minsel"), which leaves 2838 resistors and makes each run about three times faster with the same figures.
+
+These attempts were run on the RC-extracted selector, one thread an ngspice run and four runs at once on an
+eight-core machine. Their run folders were scratch copies and were not kept.
+
+| attempt | healthy selector | fault `selector_mirror_1to2`, 7 corners | kept |
+|---|---|---|---|
+| Sparse, continuous tap contacts, the ramp bench of commit dd74247 | about 94 s a run over 24 runs at codes 0, 8 and 15 | 646 s in all with this bench's deck | reference |
+| 1. `.options klu`, the ramp bench of commit dd74247 | at slow_1v62, 13.7 s against 99.8 s with Sparse and equal figures, in the run that the repair cites | tt gave no figure, because a held source read 2.5e-6 off after `linearize`; ff_cold ran over 20 minutes in its first sweep and was stopped | no |
+| 2. `.options klu`, every solved point written without `linearize` | not run | tt ran in 18 s with a figure; ff_cold stalled between 95 s and 105 s of its first sweep and was cut at 240 s | no |
+| 3. `.options klu pivrel=0.1`, this bench | 18.6 s a run over the 13 runs of the rows, with the figures of Sparse | 163 s in all and the figures of Sparse to four decimals; on a second extraction of the same faulty layout, whose nodes Magic named in another order, ff_cold stalled again | no |
+| 4. Sparse, tap contacts in groups, this bench | 31.5 s a run over 24 runs | caught at every corner in the sign-off run below | yes |
+
+KLU was not kept, because whether it stalled on the planted fault depended on the order of the extracted nodes.
+On the second extraction at ff_cold, `pivrel` 0.1 and 0.5 stalled, 0.3 took 136 s, and 0.01 and 1 took 20 s and
+31 s. ngspice's KLU interface reuses the pivot order of its last full factorization at each Newton step (read in
+ngspice's source), so no setting was shown to hold on every extraction. Sparse ran every one of these decks to the end.
+
+The sign-off run `signoff run signoff/r2r_opamp.toml` of the working tree that added the tap groups, pinned to two
+cores while other runs used the remaining six, took 219 s for the spec check, whose only bench is this one, and
+214 s for the fault, 7.2 minutes against the share of 8. The fault read `err_pct` from 62.6% to 65.6% at the seven
+corners. The report "CI time on two cores" gives the time of a whole CI run.
+
+The table gives each row's figure at every corner and code of the row, on the selector of commit dd74247. The
+column dd74247 is `signoff sim signoff/r2r_opamp.toml minsel_dc --at code=0,8,15` on a checkout of that commit.
+The column "this bench" is the same command on that checkout with this bench and the tap groups, and the last
+column is that run judged by the rule of commit dd74247, against the currents that IN1 and IN2 receive.
+
+| row | corner | code | dd74247 (%) | this bench (%) | difference | this bench by the old rule (%) |
+|---|---|---|---|---|---|---|
+| minsel_err | tt | 8 | 0.7667 | 0.8714 | +0.1047 | 0.7681 (+0.0014) |
+| minsel_err | ss_hot | 8 | 1.0414 | 1.2199 | +0.1785 | 1.0446 (+0.0032) |
+| minsel_err | ss_cold | 8 | 0.6875 | 0.7605 | +0.0730 | 0.6888 (+0.0013) |
+| minsel_err | ff_hot | 8 | 1.6825 | 1.8586 | +0.1761 | 1.6755 (-0.0070) |
+| minsel_err | ff_cold | 8 | 0.7430 | 0.8207 | +0.0777 | 0.7443 (+0.0013) |
+| minsel_err | sf | 8 | 0.7729 | 0.8341 | +0.0612 | 0.7742 (+0.0013) |
+| minsel_err | fs | 8 | 1.0188 | 1.1915 | +0.1727 | 1.0210 (+0.0022) |
+| minsel_cross | tt | 8 | 2.9529 | 2.9531 | +0.0002 | same rule |
+| minsel_cross | ss_hot | 8 | 3.5045 | 3.5046 | +0.0001 | same rule |
+| minsel_cross | ss_cold | 8 | 2.2390 | 2.2389 | -0.0001 | same rule |
+| minsel_cross | ff_hot | 8 | 4.5251 | 4.5250 | -0.0001 | same rule |
+| minsel_cross | ff_cold | 8 | 2.5577 | 2.5578 | +0.0001 | same rule |
+| minsel_cross | sf | 8 | 2.5471 | 2.5469 | -0.0002 | same rule |
+| minsel_cross | fs | 8 | 3.4473 | 3.4474 | +0.0001 | same rule |
+| minsel_err_codes | ss_cold | 0 | 0.8697 | 0.9293 | +0.0596 | 0.8709 (+0.0012) |
+| minsel_err_codes | ss_cold | 15 | 0.5852 | 0.6336 | +0.0484 | 0.5854 (+0.0002) |
+| minsel_err_codes | ff_hot | 0 | 10.2260 | 10.2130 | -0.0130 | 10.2128 (-0.0132) |
+| minsel_err_codes | ff_hot | 15 | 1.4396 | 1.6076 | +0.1680 | 1.4332 (-0.0064) |
+| minsel_err_codes | slow_1v62 | 0 | 0.8431 | 0.9036 | +0.0605 | 0.8443 (+0.0012) |
+| minsel_err_codes | slow_1v62 | 15 | 2.4191 | 2.4197 | +0.0006 | 2.4196 (+0.0005) |
+
+Judged by the same rule, every figure agrees with commit dd74247 within 0.014 percentage points. As the rows read
+now, `err_pct` is up to 0.18 points higher at tt, ss_hot, ff_hot and fs at code 8 and at ff_hot at code 15, over
+the 0.1 points that the repair asked for. At each of these the worst point is 30% against 25%, a ratio of exactly
+1.2, which the bench of commit dd74247 left out because the received currents stood just under that ratio. The
+rows now count it, as the specification's "differ by 20% or more" reads. The same comparison on the selector of
+commit 9cbcc82, with VBN raised, in the sign-off run above against `signoff sim` on a checkout of 9cbcc82, gave
+at most +0.132 points as the rows read, at ff_hot and code 8, and at most 0.013 points by the old rule.
 
 ### gm_stage
 

@@ -10,6 +10,12 @@ The cell has two regions, NMOS at the bottom and PMOS in an n-well above it. Eac
 inside a tap ring. A p-tap ring ties the substrate to VSS and an n-tap ring ties the well to VDD. A tap bar runs
 between every two rows, so that no diffusion is far from a tap.
 
+Each ring and bar is contacted in short groups, one contact 0.5 um long every 5 um or less, rather than along its
+whole length. The diffusion, local interconnect and metal1 of the tap stay unbroken. Every contact cut becomes a
+node of the RC-extracted netlist. With contacts along the whole length, the supply nets held 7587 of the
+selector's 7847 wiring resistors. With the groups the extracted selector has 2838 resistors, and its bench runs
+about three times faster (guide "Benches", section "Run time").
+
 | Group | Devices | Arrangement |
 |---|---|---|
 | quad | M1, M2, M3, M4 | common centroid, rows alternating ABCD DCBA and DCBA ABCD |

@@ -186,8 +186,15 @@ row of the whole amplifier.
 ## Time
 
 Run: `wingspan study-input-stage --time` on the tree of commit 54ad2e6. One `gm_stage` run at tt and code 8 on the
-schematic, 181 points, took 8.5 s pinned to two cores. `reports/ci_time.md` holds the figure against the share of
-`gm_cm`.
+schematic, 181 points, took 8.5 s pinned to two cores.
+
+The `gm_cm` bench of the whole amplifier will run on an extracted netlist, which no run has timed yet. The selector's
+ramp bench takes about 1.5 s a run on its schematic (study "Minimum-current selector", section "Convergence") and
+about 31.5 s on its RC-extracted layout with the tap contacts in groups (guide "Benches", section "Run time"), a
+ratio of about 21. At that ratio one extracted `gm_stage` run would take about 3 minutes. The `gm_cm` share covers
+7 corners, the 6 runs of gm_flat_codes and 7 runs of its fault, 20 runs in all, about 30 minutes on two cores
+against a share of 8. This estimate borrows another cell's ratio and is not a run, so time the bench on the
+extracted stage before it is adopted.
 
 ## Special cases
 
