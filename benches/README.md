@@ -141,17 +141,16 @@ eight-core machine. Their run folders were scratch copies and were not kept.
 | 1. `.options klu`, the ramp bench of commit dd74247 | at slow_1v62, 13.7 s against 99.8 s with Sparse and equal figures, in the run that the repair cites | tt gave no figure, because a held source read 2.5e-6 off after `linearize`; ff_cold ran over 20 minutes in its first sweep and was stopped | no |
 | 2. `.options klu`, every solved point written without `linearize` | not run | tt ran in 18 s with a figure; ff_cold stalled between 95 s and 105 s of its first sweep and was cut at 240 s | no |
 | 3. `.options klu pivrel=0.1`, this bench | 18.6 s a run over the 13 runs of the rows, with the figures of Sparse | 163 s in all and the figures of Sparse to four decimals; on a second extraction of the same faulty layout, whose nodes Magic named in another order, ff_cold stalled again | no |
-| 4. Sparse, tap contacts in groups, this bench | 31.5 s a run over 24 runs | caught at every corner in the sign-off run below | yes |
+| 4. Sparse, tap contacts in groups, this bench | 31.5 s a run over 24 runs | caught at every corner, 204 s in all on two cores in the run below | yes |
 
 KLU was not kept, because whether it stalled on the planted fault depended on the order of the extracted nodes.
 On the second extraction at ff_cold, `pivrel` 0.1 and 0.5 stalled, 0.3 took 136 s, and 0.01 and 1 took 20 s and
 31 s. ngspice's KLU interface reuses the pivot order of its last full factorization at each Newton step (read in
 ngspice's source), so no setting was shown to hold on every extraction. Sparse ran every one of these decks to the end.
 
-The sign-off run `signoff run signoff/r2r_opamp.toml` of the working tree that added the tap groups, pinned to two
-cores while other runs used the remaining six, took 219 s for the spec check, whose only bench is this one, and
-214 s for the fault, 7.2 minutes against the share of 8. The fault read `err_pct` from 62.6% to 65.6% at the seven
-corners. The report "CI time on two cores" gives the time of a whole CI run.
+In the run of `make ci-time` on commit 4c25661, which pins CI to two cores, the sign-off took 205 s for the spec
+check, whose only bench is this one, and 204 s for the fault, 6.8 minutes against the share of 8. The fault read
+`err_pct` from 62.6% to 65.6% at the seven corners. The report "CI time on two cores" holds that run.
 
 The table gives each row's figure at every corner and code of the row, on the selector of commit dd74247. The
 column dd74247 is `signoff sim signoff/r2r_opamp.toml minsel_dc --at code=0,8,15` on a checkout of that commit.
@@ -186,8 +185,9 @@ now, `err_pct` is up to 0.18 points higher at tt, ss_hot, ff_hot and fs at code 
 the 0.1 points that the repair asked for. At each of these the worst point is 30% against 25%, a ratio of exactly
 1.2, which the bench of commit dd74247 left out because the received currents stood just under that ratio. The
 rows now count it, as the specification's "differ by 20% or more" reads. The same comparison on the selector of
-commit 9cbcc82, with VBN raised, in the sign-off run above against `signoff sim` on a checkout of 9cbcc82, gave
-at most +0.132 points as the rows read, at ff_hot and code 8, and at most 0.013 points by the old rule.
+commit 9cbcc82, with VBN raised, between `signoff sim` on a checkout of 9cbcc82 and a `signoff run` of the working
+tree that became commit 4c25661, gave at most +0.132 points as the rows read, at ff_hot and code 8, and at most
+0.013 points by the old rule.
 
 ### gm_stage
 

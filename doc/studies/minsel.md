@@ -83,8 +83,9 @@ M1 to M4, and it passes.
 The input stage draws IN2 through a real NMOS mirror output, which needs more drain voltage than IN2 had. The
 bias diodes MVB and MNB are therefore drawn at W 0.42 µm and L 2 µm instead of W 1.68 µm, which raises VBN and
 with it IN2, from 72 mV to 191 mV at tt and code 8 (study "Rail-to-rail input stage", section "The selector's IN2
-node"). The sign-off run of commit 54ad2e6 on the extracted layout read the figures below. The tables of the
-sections that follow come from commit 6aaba73, before the change, and were not rerun.
+node"). The sign-off run of commit 54ad2e6 on the extracted layout read the figures below. The section "Figures
+at every corner and code" and the run of 120 mismatch samples come from commit 4c25661, after the change. The
+other tables of the sections that follow come from commit 6aaba73 or earlier, before it, and were not rerun.
 
 | row | corners | least | greatest |
 |---|---|---|---|
@@ -104,27 +105,27 @@ the margin back. A trial of that with MVB at L 4 µm left no room for the mirror
 ## Figures at every corner and code
 
 The table gives the worst figure of each run on the extracted layout with RC parasitics. Run: `signoff sim
-signoff/r2r_opamp.toml minsel_dc --at code=0,8,15` on commit 6aaba73, which also ran slow_1v62 through the row
-minsel_err_codes.
+signoff/r2r_opamp.toml minsel_dc --at code=0,8,15 -j 4` on commit 4c25661, which also ran slow_1v62 through the
+row minsel_err_codes. The figures are judged against the sources of the inputs (guide "Benches", section
+"minsel_dc").
 
 | corner | err_pct code 0 | err_pct code 8 | err_pct code 15 | cross_pct code 0 | cross_pct code 8 | cross_pct code 15 |
 |---|---|---|---|---|---|---|
-| tt | 0.98 | 0.77 | 0.67 | 3.18 | 2.95 | 2.91 |
-| ss_hot | 5.50 | 1.04 | 0.97 | 4.19 | 3.50 | 3.38 |
-| ss_cold | 0.87 | 0.69 | 0.59 | 2.57 | 2.24 | 2.14 |
-| ff_hot | 10.23 | 1.68 | 1.44 | 15.18 | 4.53 | 4.09 |
-| ff_cold | 0.95 | 0.74 | 0.62 | 2.72 | 2.56 | 2.57 |
-| sf | 0.99 | 0.77 | 0.65 | 2.88 | 2.55 | 2.58 |
-| fs | 1.45 | 1.02 | 0.93 | 4.57 | 3.45 | 3.28 |
-| slow_1v62 | 0.84 | 0.96 | 2.42 | 2.53 | 2.22 | 2.12 |
+| tt | 0.46 | 0.69 | 0.73 | 2.75 | 1.88 | 1.54 |
+| ss_hot | 5.62 | 0.81 | 1.67 | 3.47 | 2.15 | 1.56 |
+| ss_cold | 0.41 | 0.66 | 0.83 | 2.07 | 1.03 | 0.73 |
+| ff_hot | 9.97 | 0.78 | 0.54 | 14.86 | 3.55 | 2.76 |
+| ff_cold | 0.53 | 0.66 | 0.67 | 2.34 | 1.67 | 1.44 |
+| sf | 0.58 | 0.71 | 0.76 | 2.51 | 1.56 | 1.29 |
+| fs | 0.93 | 0.57 | 0.59 | 4.07 | 2.28 | 1.85 |
+| slow_1v62 | 0.44 | 1.19 | 4.46 | 2.02 | 1.02 | 0.70 |
 
-The rows minsel_err (at most 5%) and minsel_cross (at most 15%) hold at code 8 at the seven corners. The
-sign-off run `signoff run signoff/r2r_opamp.toml` at commit 6aaba73 gave the same code-8 figures and planted the
-fault `selector_mirror_1to2` (M6 at twice the width of M5). minsel_err then read 61.4% to 65.5% at the seven
-corners, and the fault was caught. The stretch
-row minsel_err_codes holds at codes 0 and 15 at ss_cold and slow_1v62, and misses at ff_hot and code 0. Code 0
-also misses at ss_hot, which the row does not name. Both misses come from leakage at 125 C against inputs of
-30 nA (see Special cases).
+The rows minsel_err (at most 5%) and minsel_cross (at most 15%) hold at code 8 at the seven corners. The run of
+`make ci-time` on commit 4c25661, which runs `signoff run signoff/r2r_opamp.toml` inside CI, gave the same code-8
+figures and planted the fault `selector_mirror_1to2` (M6 at twice the width of M5). minsel_err then read 62.6% to
+65.6% at the seven corners, and the fault was caught. The stretch row minsel_err_codes holds at codes 0 and 15 at
+ss_cold and slow_1v62, and misses at ff_hot and code 0. Code 0 also misses at ss_hot, which the row does not
+name. Both misses come from leakage at 125 C against inputs of 30 nA (see Special cases).
 
 ## Mismatch
 
@@ -159,6 +160,47 @@ The design got there in two steps, both measured with the same command on the ex
 W 20 L 2 and the mirror at W 40 L 6, 31 of 40 samples met 5% (median 3.53%, worst 8.93%). With the loop at W 40
 L 4 and the mirror at W 32 L 8, 38 of 40 did (median 1.46%, worst 5.72%). Those runs were made on the working
 tree before commit 7ddfff5 and are not kept.
+
+### 120 samples
+
+Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --corner slow_1v62 --samples 120 -j 4` on the working tree
+that became commit 4c25661, with the tap contacts in groups and the bench that reads its inputs at their
+sources, on the extracted layout with RC parasitics at code 8.
+
+| figure | value |
+|---|---|
+| samples with minsel_err at or under 5% | 120 of 120 |
+| median minsel_err | 1.71% |
+| worst minsel_err | 4.67%, sample 76 |
+| next worst | 4.03% (sample 48), 3.83% (sample 37) |
+| worst minsel_cross | 4.15% |
+| samples that fell back to a transient operating point | 0 |
+
+The run that the repair cites, with the default solver on the layout and bench before these changes, found 119
+of 120 at or under 5%, the worst 6.02% at sample 95 and the median 1.81%. That run was not repeated here, and
+sample 95 reads 0.56% in this one, so no `miss:` row stands for it.
+
+Sample 76 is worst at IN1 = 10% against IN2 = 100%, where the selector without mismatch already reads 1.19% high.
+The sample's output sits 3.44% above that. To find which devices drive it, the deck without mismatch was solved
+at that point with the sample's threshold shifts (`delvto` of each unit) loaded into chosen devices. These are
+single operating points of the extracted netlists of the run above, run once and not kept.
+
+| devices given the sample's shifts | mean `delvto` shift of their four units (mV) | output shift (%) |
+|---|---|---|
+| M1 | +0.36 | +1.03 |
+| M2 | +0.04 | +0.12 |
+| M3 | -0.31 | +0.91 |
+| M4 | -0.40 | +1.17 |
+| M5 | +0.36 | +0.24 |
+| M6 | -0.03 | +0.02 |
+| M1 to M4, the loop | | +3.26 |
+| M5 and M6, the mirror | | +0.26 |
+| all six | | +3.53 |
+
+The loop drives the sample. M1, M3 and M4 each moved by 1.1 to 1.5 sigma of a four-unit device (0.27 mV) and all
+three pushed the output the same way, about 2 sigma of the loop term. The mirror adds a quarter of a percent. All
+six together give 3.53% against the sample's 3.44%, so the devices that the table leaves out and the
+nonlinearity of the sum move it by less than 0.1 point.
 
 ## Convergence
 
