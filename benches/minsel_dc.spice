@@ -11,7 +11,7 @@ minsel_dc: DC transfer of the minimum-current selector
 .option itl1=500
 
 VDD vdd 0 {vdd}
-* Carry the tail current as a node voltage, so that every sweep file records the current it was judged at
+* Carry the tail current in VTAIL, so that every sweep file records the current it was judged at
 VTAIL tail 0 {tail}
 
 * bias: converter outputs, standard PMOS mirrors from reference diodes
