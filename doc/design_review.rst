@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 This table lists every finding of the design review of the first-release plan (R1 to R12), of a
-second review of the plan (C1 and C2), and of the review of the changed plan (T1 to T4). Each row
+second review of the plan (C1 and C2), of the review of the changed plan (T1 to T4), and findings U3
+and U5 of the third review ("Design review of the first-release plan", section "Turn 3"). The other
+findings of the third review are not in this table yet. Each row
 gives the case that would fail, how much it would cost, the fix, and the test or run that covers
 it. Where the part that a finding concerns is not built yet, the row names the line of
 ``signoff/pending`` that holds it open. You can look up a row there by its key.
@@ -200,3 +202,27 @@ it. Where the part that a finding concerns is not built yet, the row names the l
        the band until the end of a window of at least 40 µs, as in C1, so that an early overshoot
        that settles is accepted.
      - Pending row ``release:bench:codes``, whose reason states the rule.
+   * - U3
+     - SKY130 bins do not join and are not monotonic inside, so a lookup that interpolates L
+       across a bin's edge, or between sparse points of one bin, misses a fresh ``.op`` by up to
+       17.7%.
+     - not rated by the review
+     - Each bin is gridded on its own from the model files' cards, L is interpolated by a cubic in
+       log L inside one bin, and ranges that a dense sweep shows past 1% are refused.
+     - ``tests/test_gmid_bins.py`` (bin edge lands in the bin above, no interpolation across an
+       edge, refused range, bin reader on damaged files, fixed seed), ``tests/test_gmid_tables.py``
+       (lookups off the grid against a second ``.op``), and the ``between`` check of
+       ``wingspan tables``, whose figures the guide "gm/ID tables" records in section "How the
+       tables are checked".
+   * - U5
+     - Judging every candidate of the Miller search at all eight corners, the search of the
+       first per-corner plan, takes about 115 s on SKY130 and 135 s on SG13G2 against the 30 s
+       budget, and CI sizes each block twice.
+     - not rated by the review
+     - ``wingspan.sizing.search`` predicts a candidate first at the corner that bound the last
+       one and at the others only while it passes, stopping at its first miss. The Miller sizer
+       sets the first-stage current at the corner that bound the GBW last before it judges.
+     - ``make bench-sizing`` on the working tree on top of commit 48f7719, before its changes
+       were committed: one sizing and its ``tt`` proof took 25.8 s on SKY130 and 19.0 s on SG13G2
+       pinned to two cores, as its report "Sizing benchmark" records. ``tests/test_search.py`` checks that
+       a miss stops a candidate and that its corner is predicted first for the next one.

@@ -8,10 +8,10 @@ from wingspan import kits
 from wingspan.gmid import benchmark, check, command, sweep
 
 
-def row(corner, device, region, quantity, error, verdict):
-    return {"kit": "sg13g2", "corner": corner, "device": device, "region": region, "l_um": 1.0, "vgs": 0.31,
-            "vds": 0.62, "vsb": 0.05, "quantity": quantity, "table": "1", "op": "1", "error_pct": f"{error:.3f}",
-            "verdict": verdict}
+def row(corner, device, region, quantity, error, verdict, kind="grid", length=1.0):
+    return {"kit": "sg13g2", "corner": corner, "device": device, "kind": kind, "region": region, "l_um": length,
+            "vgs": 0.31, "vds": 0.62, "vsb": 0.05, "quantity": quantity, "table": "1", "op": "1",
+            "error_pct": f"{error:.3f}", "verdict": verdict}
 
 
 @pytest.fixture
@@ -37,6 +37,25 @@ def test_failing_point_passes_only_as_a_listed_miss(faked, tmp_path, listed, cod
     assert key == "miss:tables:sg13g2:tt:nfet:weak"
     assert found == code
     assert ("listed miss" if listed else "not listed") in printed
+
+
+@pytest.mark.parametrize("error, listed, code", [(1.001, False, 1), (1.001, True, 0), (0.999, False, 0)])
+def test_between_grid_point_past_the_limit_fails_unless_listed(faked, tmp_path, error, listed, code, capsys):
+    verdict = check.compare(1 + error / 100, 1.0)[1]
+    faked["rows"] = [row("tt", "sg13_lv_nmos", "weak", "id", 0.1, "pass"),
+                     row("tt", "sg13_lv_nmos", "between_4", "gds", error, verdict, kind="between", length=0.2271)]
+    key = check.miss_key(faked["rows"][1])
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + (f"{key}  gds is {error}% off\n" if listed else ""))
+    found = command.tables(["sg13g2"], ["tt"], pending=pending, out=tmp_path)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert key == "miss:tables:sg13g2:tt:nfet:between_4"
+    assert (verdict, found) == ("pass" if error < 1 else "fail", code)
+    assert "sg13g2 at between L: " in printed
+    report = (tmp_path / "op_check_sg13g2.csv").read_text().splitlines()
+    kinds = [entry["kind"] for entry in csv.DictReader(report[1:])]
+    assert kinds == ["grid", "between"]
 
 
 def test_report_keeps_other_corners_and_orders_rows(faked, tmp_path):

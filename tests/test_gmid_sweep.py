@@ -111,8 +111,9 @@ def test_slow_low_supply_corner_shares_the_cold_slow_table():
 def test_every_device_grid_starts_at_its_least_length():
     for kit in kits.KITS.values():
         for key, device in kit.devices.items():
-            print(f"{kit.name} {device.name}: L from {device.l_grid[0]} um, least {device.least_l} um")
-            assert device.l_grid[0] == device.least_l
+            grid = kit.length_grid(key)
+            print(f"{kit.name} {device.name}: {len(grid)} L from {grid[0]} um, least {device.least_l} um")
+            assert grid[0] == device.least_l
             assert sweep.Plan(kit, "tt", key).lengths.min() >= device.least_l
 
 

@@ -29,7 +29,9 @@ def test_tables_agree_with_single_operating_points(tables, kit_name, tmp_path):
         print(f"{row['device']} {row['region']} VGS={row['vgs']} VDS={row['vds']} VSB={row['vsb']} {row['quantity']}: "
               f"table {row['table']} op {row['op']} ({row['error_pct']}%)")
     unlisted = [row for row in rows if row["verdict"] != "pass" and check.miss_key(row) not in listed]
-    assert len(rows) == 3 * 3 * len(kits.kit(kit_name).devices)
+    kinds = [row["kind"] for row in rows]
+    assert kinds.count("grid") == 3 * 3 * len(kits.kit(kit_name).devices)
+    assert kinds.count(check.BETWEEN) == check.BETWEEN_POINTS * 3 * len(kits.kit(kit_name).devices)
     assert not unlisted, f"{len(unlisted)} values off by more than {check.LIMIT_PCT}% and not listed as a miss"
 
 
@@ -54,6 +56,30 @@ def test_weak_inversion_gm_id_by_hand(tables, kit_name):
         assert table.lookup("GM_ID", L=1.0, VDS=kit.vdd / 2, VGS=weak_vgs + 0.3) < 0.9 * peak
 
 
+@pytest.mark.parametrize("kit_name, key, lengths", [
+    ("sky130", "nfet", (0.1703, 0.21, 0.2131, 0.388, 2.9)),
+    ("sky130", "pfet", (0.1565, 0.388, 0.77)),
+    ("sg13g2", "nfet", (0.15, 0.227, 0.6, 3.3)),
+])
+def test_lookup_between_grid_lengths_against_a_second_simulation(tables, kit_name, key, lengths, tmp_path):
+    # Run a fresh .op at L values off the grid, including those of the first check
+    kit = kits.kit(kit_name)
+    table = load(kit.name, "tt", key)
+    cases = [{"device_key": key, "w_um": table.width, "l_um": length, "vgs": vgs, "vds": kit.vdd / 2, "vsb": 0.1}
+             for length in lengths for vgs in (0.45 * kit.vdd, 0.6 * kit.vdd)]
+    assert not any(case["l_um"] in table.grids["L"] for case in cases)
+    measured = check.simulate(kit, "tt", cases, tmp_path / "check")
+    worst = 0.0
+    for case, op in zip(cases, measured):
+        for quantity in check.COMPARED:
+            predicted = float(table.lookup(quantity, L=case["l_um"], VDS=case["vds"], VSB=case["vsb"], VGS=case["vgs"]))
+            error = 100 * (predicted / op[quantity] - 1)
+            worst = max(worst, abs(error))
+            print(f"{table.header['device']} L {case['l_um']:g} VGS {case['vgs']:.3g} {quantity}: table {predicted:.5g} "
+                  f"op {op[quantity]:.5g} ({error:+.3f}%)")
+    assert worst <= check.LIMIT_PCT
+
+
 def test_lookup_just_under_least_length_raises(tables):
     table = load("sky130", "tt", "pfet_lvt")
     assert table.lookup("GM_ID", L=0.35, VDS=0.9, VGS=0.7) > 0
@@ -75,7 +101,7 @@ def test_sg13g2_point_with_sky130_exported(tables, monkeypatch, tmp_path):
     # Export the other kit's name, as this machine does (design review, finding R7)
     monkeypatch.setenv("PDK", "sky130A")
     kit = kits.SG13G2
-    rows = check.check_corner(kit, "tt", ["nfet"], folder=tmp_path / "check", environment=kit.run_environment())
+    rows = check.check_corner(kit, "tt", ["nfet"], folder=tmp_path / "check", environment=kit.run_environment(), between=0)
     for row in rows:
         print(f"{row['device']} {row['region']} {row['quantity']}: table {row['table']} op {row['op']} ({row['error_pct']}%)")
     assert all(row["verdict"] == "pass" for row in rows)

@@ -12,7 +12,7 @@ import pytest
 from wingspan import kits, prove, spice
 from wingspan.cli import main
 from wingspan.sizing import SizingError, miller
-from wingspan.sizing.command import parse_value
+from wingspan.commands.size import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOICE = miller.Choice(pair_gm_id=16.0, pair_l=1.0, load_gm_id=11.0, load_l=1.0, sink_gm_id=12.0, sink_l=2.0)
@@ -151,13 +151,13 @@ def test_a_gbw_out_of_reach_names_the_figure_and_the_best_reached():
     message = str(caught.value)
     print(message)
     assert "GBW 2000 MHz" in message
-    reached = re.search(r"best reached is GBW ([\d.]+) MHz", message)
-    assert reached and 1 < float(reached[1]) < 2000
+    reached = re.search(r"the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is ([\d.]+) MHz, at (\w+)", message)
+    assert reached and 1 < float(reached[1]) < 2000 and reached[2] in targets.corners
 
 
 def test_a_gain_out_of_reach_names_the_best_gain():
     targets = miller.make_targets("sky130", cl=2e-12, gbw=10e6, pm=60, gain_db=140, cm=0.6, corners=("tt", "ff_hot", "slow_1v62"))
-    with pytest.raises(miller.ReachError, match=r"gain 140 dB.*best reached is [\d.]+ dB"):
+    with pytest.raises(miller.ReachError, match=r"gain 140 dB.*the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is [\d.]+ dB"):
         miller.size(targets, progress=print)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from wingspan import kits
-from wingspan.sizing.command import parse_value
+from wingspan.commands.size import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "minsel_dc.py"

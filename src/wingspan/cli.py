@@ -6,7 +6,8 @@ import sys
 from wingspan import kits
 
 
-def main(argv=None):
+def parser():
+    """The command line's parser, with every command and its options."""
     parser = argparse.ArgumentParser(prog="wingspan", description="Sizes amplifiers from gm/ID tables and proves them in ngspice.")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist_command = commands.add_parser("netlist", help="render cells/sky130/minsel.spice and input_stage.spice from "
@@ -64,7 +65,11 @@ def main(argv=None):
     bench = commands.add_parser("bench-tables", help="time one table build against a reference sweep and write reports/tables/benchmark.md")
     bench.add_argument("--kit", default="sky130")
     bench.add_argument("--corner", default="tt")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
 
     if arguments.command == "netlist":
         from wingspan import netlist
@@ -120,10 +125,10 @@ def main(argv=None):
             return 1
         print(f"plot-gmid: wrote {path}")
     elif arguments.command == "size":
-        from wingspan.sizing import command
-        return command.size(arguments, argv if argv is not None else sys.argv[1:])
+        from wingspan.commands import size as size_command
+        return size_command.size(arguments, argv if argv is not None else sys.argv[1:])
     elif arguments.command == "bench-sizing":
-        from wingspan.sizing import benchmark as sizing_benchmark
+        from wingspan.commands import sizing_benchmark
         return sizing_benchmark.run()
     elif arguments.command == "ci-time":
         from wingspan import ci_time

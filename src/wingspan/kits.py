@@ -1,5 +1,6 @@
 """Process kit facts"""
 
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +16,6 @@ class Device:
     polarity: str
     least_l: float
     least_w: float
-    l_grid: tuple = ()
     table_w: float = 5.0
 
 
@@ -41,6 +41,35 @@ class Sweep:
 def _grid(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     return tuple(round(start + index * step, 6) for index in range(count))
+
+
+@dataclass(frozen=True)
+class LengthGrid:
+    """How a kit places the L values of its tables, in um.
+
+    Each model bin (or the whole range, where the models are not binned) gets its lower end, a point just under
+    its upper end and points between, spaced in log L and drawn toward the lower end by power.
+    """
+    points: int
+    power: float
+    longest: float
+    # Give bins whose lower end lies under short_below this many points instead, because short channels bend more
+    short_points: int = 0
+    short_below: float = 0.0
+    # Model files, under PDK_ROOT, whose .model cards give the bins; none where the models are not binned
+    bin_files: tuple = ()
+    # Place the top point this far under a bin's upper end, because a point on the edge belongs to the bin above
+    under: float = 1e-4
+
+
+@dataclass(frozen=True)
+class Refusal:
+    """A range of L, low < L < high in um, that a table answers no lookup in, with the reason; both ends are grid values."""
+    device_key: str
+    corners: tuple
+    low: float
+    high: float
+    reason: str
 
 
 @dataclass(frozen=True)
@@ -89,6 +118,8 @@ class Kit:
     model_files: tuple = ()
     capacitor: Passive = None
     resistor: Passive = None
+    length: LengthGrid = None
+    refusals: tuple = ()
 
     def device(self, key):
         if key not in self.devices:
@@ -141,6 +172,37 @@ class Kit:
         folder = root / "ihp-sg13g2/libs.tech/ngspice/models"
         return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}", f".lib {folder}/cornerRES.lib res_{corner.res}",
                 f".lib {folder}/cornerCAP.lib cap_{corner.cap}"]
+
+    def length_bins(self, device_key):
+        """The model bins (lmin, lmax) in um of a device at its table W; one open range where the models are not binned."""
+        device = self.device(device_key)
+        if not self.length.bin_files:
+            return ((device.least_l, math.inf),)
+        from wingspan import bins
+
+        return bins.read([pdk_root() / name for name in self.length.bin_files], device.name, device.table_w)
+
+    def length_grid(self, device_key):
+        """The L values of a device's tables, in um: each bin gridded on its own up to the kit's longest L."""
+        device = self.device(device_key)
+        rule = self.length
+        found = []
+        for low, high in self.length_bins(device_key):
+            low = max(low, device.least_l)
+            if high <= low or low > rule.longest:
+                continue
+            if low == rule.longest:
+                found.append(low)
+                continue
+            top = min(high * (1 - rule.under), rule.longest)
+            count = rule.short_points if low < rule.short_below else rule.points
+            for index in range(count):
+                fraction = (index / (count - 1)) ** rule.power
+                found.append(float(f"{low * (top / low) ** fraction:.5g}"))
+        grid = tuple(sorted(set(found)))
+        if not grid or grid[0] != device.least_l:
+            raise KitError(f"kit {self.name}: the L grid of {device.name} does not start at its least L of {device.least_l} um")
+        return grid
 
     def table_corner(self, corner_name):
         """The corner whose table serves this one: the first with the same model corner and temperature."""
@@ -208,19 +270,31 @@ def _corners(vdd, low_name, vdd_low, passive):
     return found
 
 
-# Take each L grid from the model bins' edges and a point inside each bin
-SKY130_L = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-SG13G2_L = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+# Refuse these L ranges, because a cubic in log L misses a dense sweep inside them by more than 1%
+# (guide "gm/ID tables", section "Refused L ranges")
+EVERY_CORNER_BUT_FF_HOT = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf", "fs")
+SKY130_REFUSALS = (
+    Refusal("nfet", ("ff_cold",), 0.15121, 0.16413, "gm misses the dense sweep by up to 24.8%"),
+    Refusal("nfet", ("ff_hot", "ff_cold"), 0.18263, 0.1941, "gds misses the dense sweep by up to 9.4%"),
+    Refusal("nfet", ("ff_cold",), 0.53197, 0.69001, "gds misses the dense sweep by up to 1.4%"),
+    Refusal("nfet", ("ff_hot",), 0.59582, 0.69001, "gds misses the dense sweep by up to 1.1%"),
+    Refusal("nfet_lvt", ("ss_hot", "ss_cold"), 0.23551, 0.24998, "gds misses the dense sweep by up to 1.7%"),
+    Refusal("nfet_lvt", EVERY_CORNER_BUT_FF_HOT, 2, 2.76, "gds misses the dense sweep by up to 13.4%"),
+    Refusal("nfet_lvt", ("ff_hot",), 2, 3.9996, "gds misses the dense sweep by up to 18.3%"),
+    Refusal("nfet_lvt", EVERY_CORNER_BUT_FF_HOT, 3.284, 3.9996, "gds misses the dense sweep by up to 1.7%"),
+    Refusal("pfet_lvt", ("ff_cold",), 0.82099, 0.9999, "gm misses the dense sweep by up to 1.9%"),
+    Refusal("pfet_lvt", ("ss_cold",), 1.108, 1.4998, "gm misses the dense sweep by up to 2.1%"),
+)
 
 SKY130 = Kit(
     name="sky130",
     vdd=1.8,
     vdd_low=1.62,
     devices={
-        "nfet": Device("sky130_fd_pr__nfet_01v8", "n", 0.15, 0.42, SKY130_L),
-        "pfet": Device("sky130_fd_pr__pfet_01v8", "p", 0.15, 0.42, SKY130_L),
-        "nfet_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42, SKY130_L),
-        "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42, SKY130_L[3:]),
+        "nfet": Device("sky130_fd_pr__nfet_01v8", "n", 0.15, 0.42),
+        "pfet": Device("sky130_fd_pr__pfet_01v8", "p", 0.15, 0.42),
+        "nfet_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42),
+        "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42),
     },
     corners=_corners(1.8, "slow_1v62", 1.62, {"typ": "typ", "high": "high", "low": "low"}),
     environment={"PDK": "sky130A"},
@@ -236,6 +310,10 @@ SKY130 = Kit(
                  "cdd": ("cgdo", "capbd"), "css": ("cgso", "capbs")},
     ),
     model_files=("sky130A/libs.tech/combined/**/*.spice",),
+    # Grid each bin densely, because some bins bend sharply near their lower ends (guide "gm/ID tables")
+    length=LengthGrid(points=6, power=1.5, longest=8.0, short_points=9, short_below=0.5,
+                      bin_files=("sky130A/libs.tech/combined/continuous/models_fet.spice",)),
+    refusals=SKY130_REFUSALS,
     capacitor=Passive("sky130_fd_pr__cap_mim_m3_1", "X{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}",
                       least=4.0, most=30.0),
     resistor=Passive("sky130_fd_pr__res_high_po_0p35", "X{name} {plus} {minus} {body} sky130_fd_pr__res_high_po_0p35 l={l:g}",
@@ -247,8 +325,8 @@ SG13G2 = Kit(
     vdd=1.2,
     vdd_low=1.08,
     devices={
-        "nfet": Device("sg13_lv_nmos", "n", 0.13, 0.15, SG13G2_L),
-        "pfet": Device("sg13_lv_pmos", "p", 0.13, 0.15, SG13G2_L),
+        "nfet": Device("sg13_lv_nmos", "n", 0.13, 0.15),
+        "pfet": Device("sg13_lv_pmos", "p", 0.13, 0.15),
     },
     corners=_corners(1.2, "slow_1v08", 1.08, {"typ": "typ", "high": "wcs", "low": "bcs"}),
     # The kit's .spiceinit finds the PSP library through $PDK, and this machine exports PDK=sky130A.
@@ -268,6 +346,7 @@ SG13G2 = Kit(
     length_unit="u",
     model_files=("ihp-sg13g2/libs.tech/ngspice/models/*", "ihp-sg13g2/libs.tech/ngspice/osdi/psp103*.osdi",
                  "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+    length=LengthGrid(points=20, power=1.5, longest=8.0),
     capacitor=Passive("cap_cmim", "X{name} {plus} {minus} cap_cmim w={w:g}u l={l:g}u", least=4.0, most=70.0),
     resistor=Passive("rppd", "X{name} {plus} {minus} {body} rppd w=0.5u l={l:g}u", least=0.5, most=100.0, width=0.5),
 )

@@ -1,7 +1,9 @@
 """Table points against single operating points"""
 
 import csv
+import math
 import re
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +16,13 @@ COMPARED = ("id", "gm", "gds")
 REGIONS = (("weak", 0.85), ("moderate", 0.5), ("strong", 0.25))
 LIMIT_PCT = 1.0
 CHECK_L = 1.0
+# Points a table at random L between grid values, and the seed they are drawn from
+BETWEEN_POINTS = 10
+SEED = 15
+BETWEEN = "between"
 REPORT = ROOT / "reports/tables"
-FIELDS = ["kit", "corner", "device", "region", "l_um", "vgs", "vds", "vsb", "quantity", "table", "op", "error_pct", "verdict"]
+FIELDS = ["kit", "corner", "device", "kind", "region", "l_um", "vgs", "vds", "vsb", "quantity", "table", "op", "error_pct",
+          "verdict"]
 PRINTED = re.compile(r"^(p\d+_\w+)\s*=\s*(\S+)", re.M)
 
 
@@ -36,7 +43,39 @@ def points(table):
     found = []
     for region, share in REGIONS:
         vgs = float(table.lookup("VGS", L=length, VDS=vds, VSB=vsb, GM_ID=share * peak))
-        found.append({"region": region, "l_um": length, "vgs": midpoint(grids["VGS"], vgs), "vds": vds, "vsb": vsb})
+        found.append({"kind": "grid", "region": region, "l_um": length, "vgs": midpoint(grids["VGS"], vgs), "vds": vds,
+                      "vsb": vsb})
+    return found
+
+
+def between_points(table, count=BETWEEN_POINTS, seed=SEED):
+    """Random biases at L between the grid's values, the same for the same table, count and seed.
+
+    L is drawn evenly in log L over the grid, skipping grid values and refused ranges, and VGS, VDS and VSB
+    evenly inside their grids. Values are rounded to what the .op deck writes, so both sides see the same bias.
+    """
+    header = table.header
+    name = f"{header.get('kit')}:{header.get('corner')}:{header.get('device')}"
+    generator = np.random.default_rng([seed, zlib.crc32(name.encode())])
+    grids = table.grids
+    lengths = grids["L"]
+    found = []
+    for _ in range(100 * count):
+        if len(found) == count:
+            break
+        # Draw all four values every time, so that a skipped L does not shift the biases of later points
+        draw = generator.uniform(size=4)
+        length = float(f"{math.exp(math.log(lengths[0]) + draw[0] * math.log(lengths[-1] / lengths[0])):.5g}")
+        vgs, vds, vsb = (round(float(grids[axis][0] + share * (grids[axis][-1] - grids[axis][0])), 4)
+                         for axis, share in zip(("VGS", "VDS", "VSB"), draw[1:]))
+        if np.any(np.isclose(lengths, length, rtol=1e-9, atol=0)):
+            continue
+        if any(entry.low < length < entry.high for entry in table.refused):
+            continue
+        found.append({"kind": BETWEEN, "region": f"{BETWEEN}_{len(found) + 1}", "l_um": length, "vgs": vgs, "vds": vds,
+                      "vsb": vsb})
+    if len(found) < count:
+        raise TableError(f"{table}: found only {len(found)} of {count} points between grid L values")
     return found
 
 
@@ -98,13 +137,13 @@ def compare(table_value, op_value, limit=LIMIT_PCT):
     return error, ("pass" if abs(error) <= limit else "fail")
 
 
-def check_corner(kit, corner, device_keys=None, root=None, folder=None, environment=None):
-    """Rows of the check of every table of a kit at one corner."""
+def check_corner(kit, corner, device_keys=None, root=None, folder=None, environment=None, between=BETWEEN_POINTS):
+    """Rows of the check of every table of a kit at one corner, at grid L and at random L between grid values."""
     corner = kit.table_corner(corner)
     cases = []
     for key in device_keys or kit.devices:
         table = load(kit.name, corner, key, root)
-        for point in points(table):
+        for point in points(table) + (between_points(table, between) if between else []):
             cases.append({"device_key": key, "device": table.header["device"], "w_um": table.width, "table": table, **point})
     measured = simulate(kit, corner, cases, folder or ROOT / "build/tables/checks" / kit.name / corner, environment)
     rows = []
@@ -113,7 +152,7 @@ def check_corner(kit, corner, device_keys=None, root=None, folder=None, environm
         for quantity in COMPARED:
             predicted = float(table.lookup(quantity, L=case["l_um"], VDS=case["vds"], VSB=case["vsb"], VGS=case["vgs"]))
             error, verdict = compare(predicted, op[quantity])
-            rows.append({"kit": kit.name, "corner": corner, "device": case["device"], "region": case["region"],
+            rows.append({"kit": kit.name, "corner": corner, "device": case["device"], "kind": case["kind"], "region": case["region"],
                          "l_um": case["l_um"], "vgs": case["vgs"], "vds": case["vds"], "vsb": case["vsb"],
                          "quantity": quantity, "table": f"{predicted:.6g}", "op": f"{op[quantity]:.6g}",
                          "error_pct": f"{error:.3f}", "verdict": verdict})

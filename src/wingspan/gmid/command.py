@@ -19,9 +19,16 @@ def merge_report(kit_name, rows, out=None):
     order = list(kits.kit(kit_name).table_corners())
     regions = [name for name, _ in check.REGIONS]
 
+    def region_place(region):
+        # Put the grid regions first and the points between grid L values after them in their drawn order
+        if region in regions:
+            return regions.index(region)
+        number = region.removeprefix(f"{check.BETWEEN}_")
+        return len(regions) + (int(number) if number.isdigit() else 10 ** 6)
+
     def place(row):
         return (order.index(row["corner"]) if row["corner"] in order else len(order), row["device"],
-                regions.index(row["region"]) if row["region"] in regions else len(regions),
+                region_place(row["region"]),
                 check.COMPARED.index(row["quantity"]) if row["quantity"] in check.COMPARED else len(check.COMPARED))
 
     merged = sorted(kept + rows, key=place)
@@ -38,11 +45,34 @@ def run_checks(pairs, jobs):
 
     with ThreadPoolExecutor(jobs) as pool:
         for (kit, corner), found in zip(pairs, pool.map(one, pairs)):
-            worst = check.worst(found)
-            print(f"tables: check {kit.name}/{corner}: {len(found)} values, worst {worst['device']} {worst['region']} "
-                  f"{worst['quantity']} {float(worst['error_pct']):+.3f}% (limit {check.LIMIT_PCT}%)", flush=True)
+            for kind in ("grid", check.BETWEEN):
+                some = [row for row in found if row.get("kind", "grid") == kind]
+                if not some:
+                    continue
+                worst = check.worst(some)
+                print(f"tables: check {kit.name}/{corner} at {kind} L: {len(some)} values, worst {worst['device']} "
+                      f"{worst['region']} L {worst['l_um']} {worst['quantity']} {float(worst['error_pct']):+.3f}% "
+                      f"(limit {check.LIMIT_PCT}%)", flush=True)
             rows += found
     return rows
+
+
+def summary(rows, listed):
+    """One line a kit and kind of check: values within the limit, listed misses and the worst value."""
+    lines = []
+    for kit_name in sorted({row["kit"] for row in rows}):
+        for kind in ("grid", check.BETWEEN):
+            some = [row for row in rows if row["kit"] == kit_name and row.get("kind", "grid") == kind]
+            if not some:
+                continue
+            passed = sum(row["verdict"] == "pass" for row in some)
+            points = {(row["corner"], row["device"], row["region"]) for row in some}
+            held = {(row["corner"], row["device"], row["region"]) for row in some if row["verdict"] != "pass"}
+            worst = check.worst(some)
+            lines.append(f"tables: {kit_name} at {kind} L: {passed} of {len(some)} values and {len(points) - len(held)} of "
+                         f"{len(points)} points within {check.LIMIT_PCT}%, worst {worst['corner']} {worst['device']} "
+                         f"L {worst['l_um']} {worst['quantity']} {float(worst['error_pct']):+.3f}%")
+    return lines
 
 
 def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True, pending=None, out=None):
@@ -72,8 +102,10 @@ def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify
     unlisted = [row for row in failed if check.miss_key(row) not in listed]
     for row in failed:
         state = "listed miss" if row not in unlisted else "not listed"
-        print(f"tables: {row['kit']}/{row['corner']} {row['device']} {row['region']} {row['quantity']} "
+        print(f"tables: {row['kit']}/{row['corner']} {row['device']} {row['region']} L {row['l_um']} {row['quantity']} "
               f"off by {row['error_pct']}% ({state}: {check.miss_key(row)})")
+    for line in summary(rows, listed):
+        print(line)
     print(f"tables: {len(rows) - len(failed)} of {len(rows)} checked values within {check.LIMIT_PCT}% of .op, "
           f"{len(failed) - len(unlisted)} listed misses")
     return 1 if unlisted else 0

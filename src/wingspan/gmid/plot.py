@@ -16,7 +16,8 @@ def plot(kit_name, corner, device, lengths=None, vds=None, vsb=0.0, out=None):
     kit = kits.kit(kit_name)
     table = load(kit.name, corner, device)
     vds = kit.vdd / 2 if vds is None else vds
-    lengths = lengths or [length for length in table.grids["L"] if length in (table.grids["L"][0], 0.5, 1.0, 2.0, 4.0, 8.0)]
+    grid = table.grids["L"]
+    lengths = lengths or [grid[0]] + [length for length in (0.5, 1.0, 2.0, 4.0, 8.0) if grid[0] < length <= grid[-1]]
     vgs = table.grids["VGS"]
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(11, 4.2))
     for length in lengths:

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -18,7 +19,7 @@ from wingspan.gmid.table import QUANTITIES, TableError, table_path
 
 TEMPLATE = "gmid_sweep.spice.j2"
 RUNS = ROOT / "build/tables/runs"
-FORMAT = 1
+FORMAT = 2
 
 
 def ngspice_version():
@@ -60,11 +61,19 @@ class Plan:
         self.vgs = np.array(sweep.vgs(kit.vdd))
         self.vds = np.array(sweep.vds(kit.vdd))
         self.vsb = np.array(vsb if vsb is not None else sweep.vsb())
-        self.lengths = np.array(lengths if lengths is not None else self.device.l_grid)
+        self.lengths = np.array(lengths if lengths is not None else kit.length_grid(self.device_key))
         self.width = self.device.table_w
         if not len(self.lengths) or self.lengths.min() < self.device.least_l:
             raise TableError(f"{kit.name} {self.device.name}: L grid {list(self.lengths)} must start at or above its "
                              f"least L of {self.device.least_l} um")
+
+    def bins(self):
+        """The model bins that hold the grid's L values, as [lmin, lmax] in um, lmax null where open."""
+        found = []
+        for low, high in self.kit.length_bins(self.device_key):
+            if np.any((self.lengths >= low) & (self.lengths < high)):
+                found.append([low, None if math.isinf(high) else high])
+        return found
 
     @property
     def name(self):
@@ -104,6 +113,7 @@ class Plan:
             "polarity": self.device.polarity, "w_um": self.width, "least_l_um": self.device.least_l,
             "temp": self.kit.corner(self.corner).temp,
             "grids": {"l_um": self.lengths.tolist(), "vsb": self.vsb.tolist(), "vds": self.vds.tolist(), "vgs": self.vgs.tolist()},
+            "l_bins": self.bins(),
             "model_lines": self.kit.model_lines(self.corner), "model_hash": models, "ngspice": version,
             "spiceinit": self.kit.spiceinit(), "inputs": inputs, "format": FORMAT,
             "command": f"wingspan tables --kit {self.kit.name} --corner {self.corner}",
@@ -117,7 +127,8 @@ def read_raw(path, expected_rows):
     if not path.is_file():
         raise TableError(f"raw file {path} is missing")
     try:
-        raw = RawRead(str(path), verbose=False)
+        # Read every trace in one pass, because a trace read alone loads the whole file again and keeps it
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0), dtype=float) for name in raw.get_trace_names()}
     except Exception as error:  # spicelib raises many kinds on a cut or garbled file
         raise TableError(f"raw file {path} is unreadable: {type(error).__name__}: {error}") from error

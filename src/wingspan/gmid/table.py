@@ -1,6 +1,7 @@
 """gm/ID table and lookup"""
 
 import json
+import math
 import re
 import zipfile
 
@@ -14,6 +15,8 @@ GRID_KEYS = {"L": "l_um", "VSB": "vsb", "VDS": "vds", "VGS": "vgs"}
 GM_FLOOR = 0.01
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
+# Grid points of the cubic in log L, all inside one model bin
+LENGTH_NODES = 4
 # Rows up to which the Lagrange weights are built in one array
 SMALL_BATCH = 64
 # Allow a query this far outside a grid's ends, in its own unit, for rounding alone
@@ -72,6 +75,8 @@ class Table:
             grid = self.grids[axis]
             if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
                 raise TableError(f"{source}: grid {axis} is not a rising list of two or more values")
+        self._segments(header.get("l_bins"), source)
+        self.refused = self._refusals()
         # Interpolate positive quantities on their logarithm, because they grow exponentially in weak inversion
         self.logarithmic = {}
         self.data = {}
@@ -107,6 +112,40 @@ class Table:
             raise TableError(f"table {path} is unreadable: {type(error).__name__}: {error}") from error
         return cls(header, arrays, source=str(path))
 
+    def _segments(self, bins, source):
+        """Split the L grid into the model bins, each a run of grid points that no interpolation leaves."""
+        grid = self.grids["L"]
+        if bins is None:
+            bins = [[float(grid[0]), None]]
+        try:
+            edges = [(float(low), math.inf if high is None else float(high)) for low, high in bins]
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{source}: header's l_bins is not a list of [lmin, lmax] pairs") from error
+        lows, firsts, counts = [], [], []
+        for low, high in edges:
+            inside = np.flatnonzero((grid >= low) & (grid < high))
+            if not len(inside):
+                continue
+            lows.append(low)
+            firsts.append(int(inside[0]))
+            counts.append(len(inside))
+        if not lows or sum(counts) != len(grid):
+            raise TableError(f"{source}: header's l_bins do not cover the L grid of {grid[0]:g} to {grid[-1]:g} um")
+        self.bins = edges
+        self.segment_low = np.array(lows)
+        self.segment_first = np.array(firsts)
+        self.segment_count = np.array(counts)
+        self.log_length = np.log(grid)
+
+    def _refusals(self):
+        """The kit's refused L ranges of this device and corner."""
+        kit = kits.KITS.get(self.header.get("kit"))
+        if kit is None:
+            return []
+        key = self.header.get("device_key")
+        corner = self.header.get("corner")
+        return [entry for entry in kit.refusals if entry.device_key == key and corner in entry.corners]
+
     def __repr__(self):
         return f"Table({self.header.get('kit')}, {self.header.get('corner')}, {self.header.get('device')})"
 
@@ -124,7 +163,39 @@ class Table:
         if np.any(outside):
             raise LookupRangeError(f"{self.header['device']} at {self.header['corner']}: {axis} = {values[outside].flat[0]:g} "
                                    f"is outside the table's grid of {grid[0]:g} to {grid[-1]:g}")
+        if axis == "L":
+            for entry in self.refused:
+                inside = (values > entry.low) & (values < entry.high)
+                if np.any(inside):
+                    raise LookupRangeError(f"{self.header['device']} at {self.header['corner']}: L = {values[inside].flat[0]:g} um "
+                                           f"is in the refused range {entry.low:g} < L < {entry.high:g} um, where {entry.reason}")
         return np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
+
+    def _length_stencil(self, values):
+        """Cubic weights in log L over the four nearest grid points of each value's own bin: (first index, weights)."""
+        grid = self.grids["L"]
+        values = np.asarray(values, dtype=float).reshape(-1)
+        cell = self._locate("L", values)
+        segment = np.clip(np.searchsorted(self.segment_low, values, side="right") - 1, 0, len(self.segment_low) - 1)
+        first = self.segment_first[segment]
+        count = self.segment_count[segment]
+        nodes = np.minimum(LENGTH_NODES, count)
+        cell = np.clip(cell, first, first + np.maximum(count - 2, 0))
+        start = np.clip(cell - (LENGTH_NODES // 2 - 1), first, first + count - nodes)
+        width = min(LENGTH_NODES, len(grid))
+        base = np.clip(start, 0, len(grid) - width)
+        weights = np.zeros((len(values), width))
+        at = np.log(values)
+        for size in np.unique(nodes):
+            rows = np.flatnonzero(nodes == size)
+            if size == 1:
+                found = np.ones((len(rows), 1))
+            else:
+                found = _lagrange(self.log_length[start[rows, None] + np.arange(size)[None, :]], at[rows])
+            offset = start[rows] - base[rows]
+            for node in range(size):
+                weights[rows, offset + node] = found[:, node]
+        return base, weights
 
     def _stencil(self, axis, values, nodes):
         """Lagrange weights of the nodes around each value: (start index, weights of shape (N, nodes))."""
@@ -148,10 +219,10 @@ class Table:
     def _curves(self, quantities, length, vds, vsb):
         """Each quantity against the VGS grid, interpolated in L, VSB and VDS: arrays of shape (N, VGS).
 
-        L is interpolated linearly, because the models are binned in L; VSB, VDS and VGS by cubic
+        L is interpolated by a cubic in log L inside the model bin of each value, and VSB, VDS and VGS by cubic
         Lagrange polynomials through the four nearest grid points.
         """
-        located = [("L", self._stencil("L", length, 2)), ("VSB", self._stencil("VSB", vsb, 4)),
+        located = [("L", self._length_stencil(length)), ("VSB", self._stencil("VSB", vsb, 4)),
                    ("VDS", self._stencil("VDS", vds, 4))]
         index, weight = self._combined(located)
         count = len(self.grids["VGS"])
@@ -165,7 +236,7 @@ class Table:
 
     def _points(self, quantities, length, vds, vsb, vgs):
         """Each quantity at the given biases, interpolated on all four axes at once."""
-        located = [("L", self._stencil("L", length, 2)), ("VSB", self._stencil("VSB", vsb, 4)),
+        located = [("L", self._length_stencil(length)), ("VSB", self._stencil("VSB", vsb, 4)),
                    ("VDS", self._stencil("VDS", vds, 4)), ("VGS", self._stencil("VGS", vgs, 4))]
         index, weight = self._combined(located)
         return {quantity: np.einsum("nk,nk->n", weight, self.data[quantity].reshape(-1)[index]) for quantity in quantities}

@@ -11,6 +11,10 @@ class SizingError(ValueError):
     pass
 
 
+class PartError(SizingError):
+    """A part that the kit cannot make, such as a resistor under its fixed head resistance."""
+
+
 @dataclass(frozen=True)
 class Sized:
     name: str

@@ -4,13 +4,15 @@ import itertools
 import math
 import tomllib
 from dataclasses import dataclass, field, replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from wingspan import gmid, kits
-from wingspan.sizing import SizingError, passives
+from wingspan.sizing import PartError, SizingError, passives, search
 from wingspan.sizing.network import Network, crossing
+from wingspan.sizing.search import ReachError
 
 BLOCK = "miller"
 DEVICES = ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8")
@@ -28,10 +30,22 @@ CC_SHARES = (0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6)
 ZERO_SHARES = (0.0, 0.5, 1.0)
 FREQUENCIES = np.logspace(-1, 10, 11 * 40 + 1)
 SEARCH_FREQUENCIES = np.logspace(0, 10, 10 * 12 + 1)
+# The first point reads the DC gain
+ESTIMATE_FREQUENCIES = np.concatenate([[1e-3], SEARCH_FREQUENCIES])
 BOUNDS = {"gbw_pct": 5.0, "pm_deg": 3.0, "gain_db": 2.0, "gm_pct": 5.0, "gds_pct": 5.0}
 CHOICES_KEPT = 6
-SCREEN_CC_SHARE = 0.3
-ROUNDS = 5
+# Screen each choice at two Cc shares with the zero on the second pole, because one share alone ranks some kits badly
+SCREEN_CC_SHARES = (0.2, 0.4)
+# Screen choices whose intrinsic gain at tt comes this close to the gain aim, because the network's gain differs a little
+GAIN_SLACK_DB = 1.0
+# Margins of the estimate from the curves past each goal: none first, then these where the full prediction refused
+# every candidate, because the estimate was seen to miss the full prediction by 0.7% in GBW and by up to 1.4 dB in
+# gain at the lowest supply. GBW is a ratio, PM in degrees and gain in dB
+NO_MARGIN = {"gbw": 1.0, "pm": 0.0, "gain_db": 0.0}
+ESTIMATE_MARGIN = {"gbw": 1.015, "pm": 1.0, "gain_db": 1.0}
+# Choices kept and screened in each search for the best figure of a target out of reach
+REACH_CHOICES = 3
+REACH_SCREENED = 12
 
 
 @dataclass(frozen=True)
@@ -89,6 +103,11 @@ class Sizing:
     figures: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
 
+    @property
+    def current(self):
+        """The quiescent current with the ideal bias: the bias diode, the tail and the second stage."""
+        return self.ibias * (self.devices["M8"].units + self.devices["M5"].units + self.devices["M7"].units)
+
 
 @dataclass(frozen=True)
 class Stack:
@@ -111,10 +130,6 @@ class HeadroomError(SizingError):
     def __init__(self, stack):
         super().__init__(f"headroom: {stack}")
         self.stack = stack
-
-
-class ReachError(SizingError):
-    pass
 
 
 # Targets
@@ -383,7 +398,8 @@ def worst(values, sense):
 
 @dataclass
 class Roles:
-    """Per-ampere quantities of each device at its role's density at tt, and gate and saturation voltages at every corner."""
+    """Per-ampere quantities of each device at its role's density at tt, and gate and saturation voltages and the
+    per-ampere curves of each device at every corner."""
     density: dict
     per_ampere: dict
     vgs: dict
@@ -462,9 +478,7 @@ class RoleCache:
             "M3": _per_ampere(point(table, length, _clip(table, "VDS", vsg), 0.0, vsg)),
             "M4": _per_ampere(point(table, length, _clip(table, "VDS", vsg6), 0.0, vsg)),
             "M6": _per_ampere(point(table, length, _clip(table, "VDS", vdd - cm), 0.0, vsg6))},
-            "curves": {"M3": _curve(table, length, 0.0, 0.0, diode=True), "M4": _curve(table, length, vsg6, 0.0),
-                       "M6": _curve(table, length, vdd - cm, 0.0)},
-            "vsg3": {}, "vsg6": {}, "vdsat4": {}, "vdsat6": {}}
+            "curves": {}, "vsg3": {}, "vsg6": {}, "vdsat4": {}, "vdsat6": {}}
         for corner in self.corners:
             table = self.tables.table(corner, "load")
             vdd = self.tables.vdd(corner)
@@ -474,6 +488,8 @@ class RoleCache:
             found["vsg3"][corner], found["vsg6"][corner] = vsg3, vsg6
             found["vdsat4"][corner] = point(table, length, _clip(table, "VDS", vsg6), 0.0, vsg3)["vdsat"]
             found["vdsat6"][corner] = point(table, length, _clip(table, "VDS", vdd - cm), 0.0, vsg6)["vdsat"]
+            found["curves"][corner] = {"M3": _curve(table, length, 0.0, 0.0, diode=True), "M4": _curve(table, length, vsg6, 0.0),
+                                       "M6": _curve(table, length, vdd - cm, 0.0)}
         return found
 
     def _sink(self, gm_id, length):
@@ -490,9 +506,7 @@ class RoleCache:
             "M5": _per_ampere(point(table, length, tail, 0.0, vgs)),
             "M7": _per_ampere(point(table, length, _clip(table, "VDS", cm), 0.0, vgs7)),
             "M8": _per_ampere(point(table, length, _clip(table, "VDS", vgs8), 0.0, vgs8))},
-            "curves": {"M5": _curve(table, length, tail, 0.0), "M7": _curve(table, length, cm, 0.0),
-                       "M8": _curve(table, length, 0.0, 0.0, diode=True)},
-            "vdsat5": {}, "vdsat7": {}}
+            "curves": {}, "vdsat5": {}, "vdsat7": {}}
         for corner in self.corners:
             table = self.tables.table(corner, "sink")
             vdd = self.tables.vdd(corner)
@@ -501,6 +515,8 @@ class RoleCache:
             found["vdsat5"][corner] = point(table, length, tail, 0.0, gate_voltage(table, length, tail, 0.0, density))["vdsat"]
             vgs7 = gate_voltage(table, length, _clip(table, "VDS", cm), 0.0, density)
             found["vdsat7"][corner] = point(table, length, _clip(table, "VDS", cm), 0.0, vgs7)["vdsat"]
+            found["curves"][corner] = {"M5": _curve(table, length, tail, 0.0), "M7": _curve(table, length, cm, 0.0),
+                                       "M8": _curve(table, length, 0.0, 0.0, diode=True)}
         return found
 
     def _pair(self, gm_id, length, load):
@@ -519,7 +535,7 @@ class RoleCache:
         start = tail / cm
         density = float(table.lookup("ID", L=length, VDS=vds, VSB=vsb, VGS=vgs))
         found = {"density": density, "per_ampere": {"M1": _per_ampere(point(table, length, vds, vsb, vgs))},
-                 "curves": {"M1": _curve(table, length, vds, vsb)}, "vgs1": {}, "tail": {}, "vdsat1": {}}
+                 "curves": {}, "vgs1": {}, "tail": {}, "vdsat1": {}}
         for corner in self.corners:
             table = self.tables.table(corner, "pair")
             vdd = self.tables.vdd(corner)
@@ -536,6 +552,7 @@ class RoleCache:
                     break
             found["vgs1"][corner], found["tail"][corner] = vgs, tail
             found["vdsat1"][corner] = point(table, length, vds, vsb, vgs)["vdsat"]
+            found["curves"][corner] = {"M1": _curve(table, length, vds, vsb)}
         return found
 
 
@@ -551,8 +568,10 @@ def role_values(choice, targets, cache):
         vgs[corner] = {"M1": pair["vgs1"][corner], "M3": load["vsg3"][corner], "M6": load["vsg6"][corner]}
         vdsat[corner] = {"M1": pair["vdsat1"][corner], "M2": pair["vdsat1"][corner], "M4": load["vdsat4"][corner],
                          "M5": sink["vdsat5"][corner], "M6": load["vdsat6"][corner], "M7": sink["vdsat7"][corner]}
-    curves = {**load["curves"], **sink["curves"], **pair["curves"]}
-    curves["M2"] = curves["M1"]
+    curves = {}
+    for corner in cache.corners:
+        curves[corner] = {**load["curves"][corner], **sink["curves"][corner], **pair["curves"][corner]}
+        curves[corner]["M2"] = curves[corner]["M1"]
     return Roles({"pair": pair["density"], "load": load["density"], "sink": sink["density"]}, per_ampere, vgs, vdsat, curves)
 
 
@@ -580,72 +599,14 @@ def units_for(roles, i1, i7):
     return units, ibias, n7 * ibias
 
 
-def _values(roles, units, i1, ibias, i7):
-    """Small-signal values of every device from the per-ampere curves at its own unit current."""
+def _values(curves, units, i1, ibias, i7):
+    """Small-signal values of every device from one corner's per-ampere curves at its own unit current."""
     currents = {"M1": i1, "M2": i1, "M3": i1, "M4": i1, "M5": 2 * i1, "M6": i7, "M7": i7, "M8": ibias}
     found = {}
     for name in DEVICES:
-        per_ampere = _at_current(roles.curves[name], currents[name] / units[name])
+        per_ampere = _at_current(curves[name], currents[name] / units[name])
         found[name] = {key: value * currents[name] for key, value in per_ampere.items()}
     return found
-
-
-def _continuous(roles, targets, parts, cc, zero_share, gbw_aim, pm_aim):
-    """The least second-stage current that meets the phase margin at the aimed GBW, or None: (iq, i1, i7, rz).
-
-    Every device is counted in whole units as the netlist will draw it, so a small current runs a unit at
-    a higher gm/ID instead of shrinking it below the table's width.
-    """
-    measured = parts["passives"]
-
-    def design(i1, i7):
-        units, ibias, i7 = units_for(roles, i1, i7)
-        values = _values(roles, units, i1, ibias, i7)
-        rz = (1 + zero_share * targets.cl / cc) / values["M6"]["gm"]
-        length = max((rz - measured.res_fixed) / measured.res_per_um, 0.0)
-        parasitic = {"rz_parasitic": measured.resistor_capacitance(length)}
-        gain = loop_gain(_Shape(targets, cc, rz), values, parasitic, SEARCH_FREQUENCIES)
-        return crossing(SEARCH_FREQUENCIES, gain), rz, ibias, i7
-
-    start = [gbw_aim * 2 * math.pi * cc / roles.per_ampere["M1"]["gm"]]
-
-    def at_gbw(i7):
-        # Start from the last first-stage current that met the GBW, because the bisection moves i7 only a little
-        i1 = start[0]
-        for _ in range(6):
-            (ugf, pm), rz, ibias, current = design(i1, i7)
-            if ugf is None:
-                return None, i1, rz, ibias + 2 * i1 + current
-            if abs(ugf / gbw_aim - 1) < 0.002:
-                break
-            i1 *= gbw_aim / ugf
-        else:
-            (ugf, pm), rz, ibias, current = design(i1, i7)
-        if ugf is None or ugf < gbw_aim * 0.995:
-            return None, i1, rz, ibias + 2 * i1 + current
-        start[0] = i1
-        return pm, i1, rz, ibias + 2 * i1 + current
-
-    # Keep the second pole's gm6 / CL at or above the GBW, because below it only a large Rz holds the margin
-    low = gbw_aim * 2 * math.pi * targets.cl / roles.per_ampere["M6"]["gm"]
-    high = 30 * low
-    try:
-        pm, i1, rz, iq = at_gbw(high)
-        if pm is None or pm < pm_aim:
-            return None
-        while high / low > 1.03:
-            middle = math.sqrt(low * high)
-            pm, _, _, _ = at_gbw(middle)
-            if pm is not None and pm >= pm_aim:
-                high = middle
-            else:
-                low = middle
-        pm, i1, rz, iq = at_gbw(high)
-    except gmid.LookupRangeError:
-        return None
-    if pm is None or pm < pm_aim:
-        return None
-    return iq, i1, high, rz
 
 
 @dataclass(frozen=True)
@@ -663,67 +624,317 @@ def _units(value):
     return max(1, int(round(value)))
 
 
-def size(targets, tables_root=None, aims=None, progress=print):
-    """Size the amplifier for the targets: devices, bias, Cc and Rz, with the predicted figures at every corner."""
-    tables = Tables(targets, tables_root)
-    kit = tables.kit
-    parts_tt = passives.characterise(kit.name, "tt")
+class Parts:
+    """The kit's capacitor and resistor at every corner, and the drawn sizes that a Cc and an Rz need at tt."""
+
+    def __init__(self, kit, corners):
+        self.kit = kit
+        self.at = {corner: passives.characterise(kit.name, corner) for corner in dict.fromkeys(["tt", *corners])}
+
+    def side(self, cc):
+        """The plate side of Cc in um, rounded as it is drawn."""
+        side = self.at["tt"].capacitor_side(cc)
+        if not self.kit.capacitor.least <= side <= self.kit.capacitor.most:
+            raise PartError(f"Cc of {cc * 1e12:.3g} pF needs a plate side of {side:.1f} um, outside "
+                            f"{self.kit.capacitor.least:g} to {self.kit.capacitor.most:g} um of {self.kit.capacitor.model}")
+        return min(max(round(side, 2), self.kit.capacitor.least), self.kit.capacitor.most)
+
+    def length(self, rz):
+        """The resistor length of Rz in um, rounded as it is drawn."""
+        length = round(self.at["tt"].resistor_length(rz), 2)
+        if not self.kit.resistor.least <= length <= self.kit.resistor.most:
+            raise PartError(f"Rz of {rz:.0f} ohm needs a length of {length:.1f} um, outside {self.kit.resistor.least:g} to "
+                            f"{self.kit.resistor.most:g} um of {self.kit.resistor.model}")
+        return length
+
+
+@dataclass
+class Candidate:
+    """One point of the search: a choice, Cc, the zero's place and the currents, every device in whole units."""
+    choice: Choice
+    roles: Roles
+    cc: float
+    zero_share: float
+    i1: float
+    i7: float
+    units: dict
+    ibias: float
+    rz: float
+
+    @property
+    def current(self):
+        return self.ibias + 2 * self.i1 + self.i7
+
+
+def candidate(targets, choice, roles, cc, zero_share, i1, i7):
+    """The candidate of a first-stage current i1 and a wanted second-stage current i7; Rz sets the zero from gm6 at tt."""
+    units, ibias, i7 = units_for(roles, i1, i7)
+    gm6 = _at_current(roles.curves["tt"]["M6"], i7 / units["M6"])["gm"] * i7
+    rz = (1 + zero_share * targets.cl / cc) / gm6
+    return Candidate(choice, roles, cc, zero_share, i1, i7, units, ibias, rz)
+
+
+def estimate(targets, parts, candidate, corner):
+    """GBW, PM and DC gain of a candidate at one corner from that corner's per-ampere curves."""
+    side, length = parts.side(candidate.cc), parts.length(candidate.rz)
+    at = parts.at[corner]
+    values = _values(candidate.roles.curves[corner], candidate.units, candidate.i1, candidate.ibias, candidate.i7)
+    shape = _Shape(targets, at.capacitance(side, side), at.resistance(length))
+    gain = loop_gain(shape, values, {"rz_parasitic": at.resistor_capacitance(length)}, ESTIMATE_FREQUENCIES)
+    ugf, pm = crossing(ESTIMATE_FREQUENCIES[1:], gain[1:])
+    return {"gbw": ugf, "pm": pm, "gain_db": 20 * math.log10(abs(gain[0]))}
+
+
+def aims(targets):
+    """Each target plus its prediction bound, which every corner must meet."""
     bounds = targets.bounds
-    aims = aims or {"gbw": targets.gbw * (1 + bounds["gbw_pct"] / 100), "pm": targets.pm + bounds["pm_deg"],
-                    "gain_db": targets.gain_db + bounds["gain_db"]}
-    unit_width = kit.device(targets.pair).table_w
-    cache = RoleCache(targets, tables, search_corners(targets, kit))
-    for round_index in range(ROUNDS):
-        sizing = _search(targets, tables, kit, parts_tt, aims, unit_width, progress, cache)
-        check_corners_headroom(sizing.choice, targets, tables)
-        report = predict_corners(sizing, tables)
-        sizing.corners = report
-        typical = sizing.figures = report["tt"]
-        progress(f"size: round {round_index + 1} chose {sizing.choice}, Cc {sizing.cc * 1e12:.3g} pF, Rz {sizing.rz / 1e3:.3g} kohm: "
-                 f"GBW {typical['gbw'] / 1e6:.3g} MHz and PM {typical['pm']:.1f} deg at tt")
-        # raise the aims at tt by the worst corner's shortfall and search again
-        deficit = {}
-        wanted = {"gbw": targets.gbw * (1 + bounds["gbw_pct"] / 100), "pm": targets.pm + bounds["pm_deg"],
-                  "gain_db": targets.gain_db + bounds["gain_db"]}
-        for name in ("gbw", "pm", "gain_db"):
-            corner, value = worst({corner: figures[name] for corner, figures in report.items()}, "min")
-            if value is not None and value >= wanted[name]:
-                continue
-            deficit[name] = (corner, value)
-            if name == "gbw":
-                aims["gbw"] = max(aims["gbw"], typical["gbw"] * 1.02 * wanted["gbw"] / value) if value else 2 * aims["gbw"]
-            elif value is None or typical[name] is None:
-                aims[name] += 10
+    return [search.Target("gbw", targets.gbw * (1 + bounds["gbw_pct"] / 100), "GBW", "MHz", 1e6),
+            search.Target("pm", targets.pm + bounds["pm_deg"], "PM", "deg"),
+            search.Target("gain_db", targets.gain_db + bounds["gain_db"], "gain", "dB")]
+
+
+@dataclass
+class Context:
+    """What the searches of one set of goals share: the targets, the tables, the parts and the fast search on the curves."""
+    targets: Targets
+    tables: Tables
+    parts: Parts
+    cache: "RoleCache"
+    goals: list
+    margin: dict = field(default_factory=lambda: dict(NO_MARGIN))
+    fast: search.Search = None
+    gbw_corner: str = "tt"
+    start: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        margins = [replace(goal, least=goal.least * self.margin[goal.figure] if goal.figure == "gbw"
+                           else goal.least + self.margin[goal.figure]) for goal in self.goals]
+        self.fast = search.Search(list(self.targets.corners), partial(estimate, self.targets, self.parts), margins,
+                                  lambda found: found.current)
+
+    @property
+    def gbw_aim(self):
+        return self.fast.targets[0].least
+
+
+def least_current(context, choice, roles, cc, zero_share):
+    """The least-current candidate of one choice, Cc and zero place that meets every aim at every corner, or None.
+
+    For each second-stage current the first-stage current is tuned to the GBW aim at the corner that last bound the
+    GBW, and the candidate is then judged at every corner. The second-stage current is bisected on the phase margin.
+    """
+    targets, fast = context.targets, context.fast
+    key = (choice, cc)
+    first = context.gbw_aim * 2 * math.pi * cc / roles.per_ampere["M1"]["gm"]
+
+    def at_gbw(i7):
+        # Start from the last first-stage current that passed, because the bisection moves i7 only a little
+        i1 = context.start.get(key, first)
+        for _ in range(3):
+            # tune i1 at the corner that bound the GBW last
+            for _ in range(6):
+                trial = candidate(targets, choice, roles, cc, zero_share, i1, i7)
+                found = fast.figures_or_drop(trial, context.gbw_corner)
+                if found is None:
+                    return None, True
+                known = {context.gbw_corner: found}
+                ugf = found["gbw"]
+                if ugf is None:
+                    return None, False
+                if 1.0 <= ugf / context.gbw_aim < 1.004:
+                    break
+                i1 *= 1.002 * context.gbw_aim / ugf
+            verdict = fast.judge(trial, known)
+            if verdict.meets:
+                context.start[key] = i1
+                return trial, False
+            if verdict.dropped:
+                return None, True
+            if [goal.figure for goal in verdict.missed] != ["gbw"]:
+                return None, False
+            context.gbw_corner = verdict.corner
+        return None, False
+
+    # Keep the second pole's gm6 / CL at or above the GBW, because below it only a large Rz holds the margin
+    low = context.gbw_aim * 2 * math.pi * targets.cl / roles.per_ampere["M6"]["gm"]
+    try:
+        # step the top down while its Rz cannot be made
+        for high in (30 * low, 10 * low, 3 * low):
+            best, dropped = at_gbw(high)
+            if not dropped:
+                break
+        if best is None:
+            return None
+        while high / low > 1.03:
+            middle = math.sqrt(low * high)
+            found, _ = at_gbw(middle)
+            if found is not None:
+                high, best = middle, found
             else:
-                # Step past the last aim as well, because the search's estimate at tt can differ from the full prediction
-                aims[name] = max(aims[name] + wanted[name] - value + 0.5, typical[name] + wanted[name] - value + 0.5)
-        if not deficit:
-            progress(f"size: met every target at {len(report)} corners in round {round_index + 1}")
-            return sizing
-        progress(f"size: round {round_index + 1} misses " + ", ".join(
-            f"{name} at {corner} ({_show(name, value)})" for name, (corner, value) in deficit.items())
-            + f"; aiming at GBW {aims['gbw'] / 1e6:.3g} MHz and PM {aims['pm']:.1f} deg at tt")
-    name, (corner, value) = next(iter(deficit.items()))
-    raise ReachError(f"cannot meet {_show(name, _target(targets, name))} with its prediction bound at every corner: "
-                     f"the best reached is {_show(name, value)} at {corner}")
+                low = middle
+    except gmid.LookupRangeError:
+        return None
+    return best
 
 
-def check_corners_headroom(choice, targets, tables):
-    """Check every stack of a choice at every corner of the set, not only the search corners."""
+def size(targets, tables_root=None, progress=print):
+    """Size the amplifier for the targets at every corner of the set: devices, bias, Cc and Rz with their predictions.
+
+    A target out of reach raises ReachError with the best figure reached with the other targets held.
+    """
+    tables = Tables(targets, tables_root)
+    parts = Parts(tables.kit, targets.corners)
     cache = RoleCache(targets, tables, list(targets.corners))
-    roles = role_values(choice, targets, cache)
-    check_headroom([stack for corner in targets.corners
-                    for stack in stacks(targets, corner, roles.vgs[corner], roles.vdsat[corner], tables.vdd(corner))])
+    goals = aims(targets)
+    choices = screen_choices(targets, tables, cache, goals, progress)
+    for margin in (NO_MARGIN, ESTIMATE_MARGIN):
+        sizing = _search(targets, tables, parts, cache, goals, choices, progress, margin=margin)
+        if sizing is not None:
+            return sizing
+    raise out_of_reach(targets, tables, parts, cache, goals, choices, progress)
 
 
-def _target(targets, name):
-    return {"gbw": targets.gbw, "pm": targets.pm, "gain_db": targets.gain_db}[name]
+def screen_choices(targets, tables, cache, goals, progress):
+    """The choices whose stacks fit at every corner and whose intrinsic gain at tt meets the gain aim, cheapest first."""
+    passing = []
+    worst_stack = None
+    best_gain = None
+    gain_aim = goals[2].least
+    for choice in itertools.starmap(Choice, itertools.product(PAIR_GM_ID, PAIR_L, LOAD_GM_ID, LOAD_L, SINK_GM_ID, SINK_L)):
+        try:
+            roles = role_values(choice, targets, cache)
+        except gmid.LookupRangeError:
+            continue
+        found = [stack for corner in cache.corners for stack in
+                 stacks(targets, corner, roles.vgs[corner], roles.vdsat[corner], tables.vdd(corner))]
+        short = [stack for stack in found if stack.room < stack.need]
+        if short:
+            candidate_stack = max(short, key=lambda stack: stack.shortfall_mv)
+            if worst_stack is None or candidate_stack.shortfall_mv < worst_stack.shortfall_mv:
+                worst_stack = candidate_stack
+            continue
+        gain = intrinsic_gain_db(roles)
+        best_gain = gain if best_gain is None else max(best_gain, gain)
+        # rank by the current that GBW and the second pole would need at this choice
+        estimate_current = (2 * goals[0].least * 2 * math.pi * 0.3 * targets.cl / roles.per_ampere["M1"]["gm"]
+                            + 2.5 * goals[0].least * 2 * math.pi * targets.cl / roles.per_ampere["M6"]["gm"])
+        passing.append((estimate_current, gain, choice, roles))
+    if not passing:
+        raise HeadroomError(worst_stack)
+    passing.sort(key=lambda entry: entry[0])
+    progress(f"size: {len(passing)} candidate choices keep headroom at every corner of the set, the best intrinsic gain "
+             f"at tt is {best_gain:.1f} dB")
+    return passing
 
 
-def _show(name, value):
-    if value is None:
-        return f"{name} not reached"
-    return {"gbw": f"GBW {value / 1e6:.3g} MHz", "pm": f"PM {value:.1f} deg", "gain_db": f"gain {value:.1f} dB"}[name]
+def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICES_KEPT, margin=ESTIMATE_MARGIN):
+    """The least-current sizing that meets the goals at every corner, or None.
+
+    choices are (estimated current, intrinsic gain at tt, choice, roles). Each is screened at two Cc shares, and Cc
+    and Rz are searched on the cheapest `kept` of those that pass. The estimate aims past each goal by margin.
+    """
+    context = Context(targets, tables, parts, cache, goals, dict(margin))
+    progress(f"size: estimating with a margin of {100 * (margin['gbw'] - 1):g}% in GBW, {margin['pm']:g} deg in PM and "
+             f"{margin['gain_db']:g} dB in gain past each goal")
+    gain_aim = goals[2].least
+    # Drop a choice far under the gain aim, because its gain hardly moves with current
+    hopeful = [entry for entry in choices if entry[1] >= gain_aim - GAIN_SLACK_DB]
+    screened = []
+    for _, _, choice, roles in hopeful:
+        found = [least_current(context, choice, roles, share * targets.cl, 1.0) for share in SCREEN_CC_SHARES]
+        found = [entry for entry in found if entry is not None]
+        if found:
+            screened.append((min(entry.current for entry in found), choice, roles))
+    screened.sort(key=lambda entry: entry[0])
+    progress(f"size: {len(hopeful)} choices reach within {GAIN_SLACK_DB:g} dB of the gain aim at tt, {len(screened)} of "
+             f"them meet every aim at every corner at Cc = {' or '.join(f'{share:g}' for share in SCREEN_CC_SHARES)} CL; "
+             f"{context.fast.summary()}")
+    progress(f"size: searching Cc and Rz on the best {min(len(screened), kept)} choices for GBW "
+             f"{goals[0].least / 1e6:.3g} MHz, PM {goals[1].least:.1f} deg and gain {goals[2].least:.1f} dB at every corner")
+    found = []
+    for _, choice, roles in screened[:kept]:
+        for share in CC_SHARES:
+            for zero_share in ZERO_SHARES:
+                best = least_current(context, choice, roles, share * targets.cl, zero_share)
+                if best is not None:
+                    found.append(best)
+    progress(f"size: {len(found)} least-current candidates of a choice, Cc and zero; {context.fast.summary()}")
+    if not found:
+        return None
+    # Judge the quantised sizings with the full prediction, because the curves hold each device at its corner's bias only
+    full = search.Search(list(targets.corners), partial(_full_prediction, tables, parts), goals, lambda sizing: sizing.current)
+    sizings = []
+    for entry in found:
+        try:
+            sizings.append(_quantise(targets, tables.kit, parts, entry))
+        except PartError:
+            continue
+    winner = full.least(sizings)
+    progress(f"size: full prediction: {full.summary()}")
+    if winner is None:
+        return None
+    sizing = winner.candidate
+    sizing.corners = {corner: winner.figures[corner] for corner in targets.corners}
+    sizing.figures = sizing.corners["tt"]
+    worst_gbw = search.worst(sizing.corners, goals[0])
+    worst_pm = search.worst(sizing.corners, goals[1])
+    progress(f"size: chose {sizing.choice}, Cc {sizing.cc * 1e12:.3g} pF, Rz {sizing.rz / 1e3:.3g} kohm, Iq "
+             f"{winner.current * 1e6:.3g} uA: least GBW {worst_gbw[1] / 1e6:.3g} MHz at {worst_gbw[0]}, least PM "
+             f"{worst_pm[1]:.1f} deg at {worst_pm[0]}")
+    return sizing
+
+
+def _full_prediction(tables, parts, sizing, corner):
+    """predict() for the search; an operating point that the tables cannot solve misses every aim."""
+    try:
+        return predict(sizing, corner, tables, parts)
+    except (gmid.LookupRangeError, HeadroomError):
+        return {"gbw": None, "pm": None, "gain_db": None}
+
+
+def out_of_reach(targets, tables, parts, cache, goals, choices, progress):
+    """The ReachError of the target out of reach, with the best figure reached with the other targets held.
+
+    A lower GBW aim raises the phase margin, so the GBW is the figure given up. The gain is given up instead when no
+    choice reaches it at tt, or when no GBW down to 1/256 of the aim is met.
+    """
+    held = {goal.figure: goal for goal in goals}
+    cheapest = choices
+    highest = sorted(choices, key=lambda entry: -entry[1])[:REACH_SCREENED]
+
+    def run(figure, order):
+        def searched(least):
+            changed = [replace(goal, least=least) if goal.figure == figure else goal for goal in goals]
+            progress(f"size: out of reach, trying {held[figure].show(least)}")
+            sizing = _search(targets, tables, parts, cache, changed, order, lambda line: None, REACH_CHOICES)
+            return None if sizing is None else search.Winner(sizing, sizing.current, sizing.corners)
+        return searched
+
+    gbw, _, gain = goals
+    found = None
+    best_gain = highest[0][1]
+    if best_gain >= gain.least - GAIN_SLACK_DB:
+        figure = gbw
+        found = search.reach(run("gbw", cheapest), gbw, [gbw.least / 2 ** step for step in range(1, 9)])
+    if found is None:
+        figure = gain
+        top = min(gain.least, best_gain)
+        found = search.reach(run("gain_db", highest), gain, [top - step for step in (1, 2, 4, 8, 16, 32)])
+    others = [goal for goal in goals if goal is not figure]
+    words = " and ".join(_target_words(targets, goal.figure) for goal in others)
+    wanted = _target_words(targets, figure.figure)
+    if found is None:
+        return ReachError(f"cannot meet {wanted} at every corner of the set: no {figure.name} with {words} at CL "
+                          f"{targets.cl * 1e12:g} pF was found")
+    value, corner, winner = found
+    return ReachError(f"cannot meet {wanted} at every corner of the set, which with its prediction bound asks for "
+                      f"{figure.show(figure.least)} predicted: the best {figure.name} with {words} at CL "
+                      f"{targets.cl * 1e12:g} pF is {figure.show(value).split(' ', 1)[1]}, at {corner}",
+                      best=winner.candidate, value=value)
+
+
+def _target_words(targets, figure):
+    return {"gbw": f"GBW {targets.gbw / 1e6:g} MHz", "pm": f"PM {targets.pm:g} deg", "gain_db": f"gain {targets.gain_db:g} dB"}[figure]
 
 
 def search_corners(targets, kit):
@@ -732,122 +943,25 @@ def search_corners(targets, kit):
     return ["tt"] + [name for name in corners if name != "tt"]
 
 
-def _search(targets, tables, kit, parts_tt, aims, unit_width, progress, cache):
-    """The least-current sizing over the candidate grid that meets the aims at tt and the headroom at the search corners."""
-    corners = cache.corners
-    passing = []
-    worst_stack = None
-    best_gain = None
-    for choice in itertools.starmap(Choice, itertools.product(PAIR_GM_ID, PAIR_L, LOAD_GM_ID, LOAD_L, SINK_GM_ID, SINK_L)):
-        try:
-            roles = role_values(choice, targets, cache)
-        except gmid.LookupRangeError:
-            continue
-        gain = intrinsic_gain_db(roles)
-        cache.gains[choice] = gain
-        best_gain = gain if best_gain is None else max(best_gain, gain)
-        found = [stack for corner in corners for stack in
-                 stacks(targets, corner, roles.vgs[corner], roles.vdsat[corner], tables.vdd(corner))]
-        short = [stack for stack in found if stack.room < stack.need]
-        if short:
-            candidate = max(short, key=lambda stack: stack.shortfall_mv)
-            if worst_stack is None or candidate.shortfall_mv < worst_stack.shortfall_mv:
-                worst_stack = candidate
-            continue
-        if gain < aims["gain_db"]:
-            continue
-        # rank by the current that GBW and the second pole would need at this choice
-        estimate = (2 * aims["gbw"] * 2 * math.pi * 0.3 * targets.cl / roles.per_ampere["M1"]["gm"]
-                    + 2.5 * aims["gbw"] * 2 * math.pi * targets.cl / roles.per_ampere["M6"]["gm"])
-        passing.append((estimate, choice, roles))
-    if not passing:
-        if worst_stack is not None and (best_gain is None or best_gain >= aims["gain_db"]):
-            raise HeadroomError(worst_stack)
-        if best_gain is not None and best_gain < aims["gain_db"]:
-            raise ReachError(f"cannot meet gain {targets.gain_db:g} dB with its prediction bound: the best reached is "
-                             f"{best_gain:.1f} dB")
-        raise HeadroomError(worst_stack)
-    parts = {"passives": parts_tt, "unit_width": unit_width}
-    # Screen every passing choice at one Cc, then search Cc and Rz on the best few
-    screened = []
-    # Screen once, because a later round only raises the aims a little and keeps the order
-    if cache.screened is not None:
-        screened = [entry for entry in cache.screened if cache.found_gain(entry[1]) >= aims["gain_db"]]
-        passing = []
-    for _, choice, roles in passing:
-        found = [_continuous(roles, targets, parts, SCREEN_CC_SHARE * targets.cl, share, aims["gbw"], aims["pm"])
-                 for share in (0.0, 1.0)]
-        found = [entry for entry in found if entry]
-        if found:
-            screened.append((min(entry[0] for entry in found), choice, roles))
-    if passing:
-        progress(f"size: {len(passing)} candidate choices keep headroom and gain, {len(screened)} of them the phase margin "
-                 f"at Cc = {SCREEN_CC_SHARE:g} CL")
-    progress(f"size: searching Cc and Rz on the best {min(len(screened), CHOICES_KEPT)} choices for GBW "
-             f"{aims['gbw'] / 1e6:.3g} MHz and PM {aims['pm']:.1f} deg at tt")
-    screened.sort(key=lambda entry: entry[0])
-    if cache.screened is None:
-        cache.screened = screened
-    best = None
-    for _, choice, roles in screened[:CHOICES_KEPT]:
-        for share in CC_SHARES:
-            cc = share * targets.cl
-            for zero_share in ZERO_SHARES:
-                found = _continuous(roles, targets, parts, cc, zero_share, aims["gbw"], aims["pm"])
-                if found and (best is None or found[0] < best[0]):
-                    best = (found[0], choice, roles, cc, zero_share, found)
-    if best is None:
-        raise ReachError(f"cannot meet GBW {targets.gbw / 1e6:g} MHz with PM {targets.pm:g} deg at CL {targets.cl * 1e12:g} pF: "
-                         f"{best_gbw(targets, passing, parts, aims)}")
-    _, choice, roles, cc, zero_share, (iq, i1, i6, rz) = best
-    return _quantise(targets, kit, parts_tt, choice, roles, cc, rz, i1, i6, unit_width)
-
-
-def best_gbw(targets, passing, parts, aims):
-    """Words for the highest GBW that still meets the phase margin: halve the aim until one choice meets it, then bisect."""
-
-    def feasible(aim):
-        return any(_continuous(roles, targets, parts, share * targets.cl, zero_share, aim, aims["pm"])
-                   for _, _, roles in passing[:3] for share in CC_SHARES for zero_share in ZERO_SHARES)
-
-    high = aims["gbw"]
-    low = high / 2
-    while not feasible(low):
-        high, low = low, low / 2
-        if low < aims["gbw"] / 4096:
-            return "no GBW down to 1/4096 of the target keeps the phase margin"
-    for _ in range(4):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if feasible(middle) else (low, middle)
-    return f"the best reached is GBW {low / 1e6:.3g} MHz"
-
-
-def _quantise(targets, kit, parts_tt, choice, roles, cc, rz, i1, i6, unit_width):
-    """Whole units of table width for every device, the bias current, and the drawn sizes of Cc and Rz."""
-    units, ibias, _ = units_for(roles, i1, i6)
+def _quantise(targets, kit, parts, found):
+    """The sizing of a candidate: devices in whole units of table width, the bias current, and the drawn Cc and Rz."""
+    choice = found.choice
+    unit_width = kit.device(targets.pair).table_w
     lengths = {"pair": choice.pair_l, "load": choice.load_l, "sink": choice.sink_l}
     keys = {"pair": targets.pair, "load": targets.load, "sink": targets.pair}
-    devices = {name: Device(name, keys[ROLES[name]], kit.device(keys[ROLES[name]]).name, lengths[ROLES[name]], units[name],
-                            unit_width) for name in DEVICES}
-    side = parts_tt.capacitor_side(cc)
-    side = min(max(round(side, 2), kit.capacitor.least), kit.capacitor.most)
-    length = round(parts_tt.resistor_length(rz), 2)
-    if not kit.capacitor.least <= parts_tt.capacitor_side(cc) <= kit.capacitor.most:
-        raise ReachError(f"Cc of {cc * 1e12:.3g} pF needs a plate side of {parts_tt.capacitor_side(cc):.1f} um, outside "
-                         f"{kit.capacitor.least:g} to {kit.capacitor.most:g} um of {kit.capacitor.model}")
-    if not kit.resistor.least <= length <= kit.resistor.most:
-        raise ReachError(f"Rz of {rz:.0f} ohm needs a length of {length:.1f} um, outside {kit.resistor.least:g} to "
-                         f"{kit.resistor.most:g} um of {kit.resistor.model}")
-    return Sizing(targets, choice, devices, ibias, parts_tt.capacitance(side, side), parts_tt.resistance(length), side, length)
+    devices = {name: Device(name, keys[ROLES[name]], kit.device(keys[ROLES[name]]).name, lengths[ROLES[name]],
+                            found.units[name], unit_width) for name in DEVICES}
+    side, length = parts.side(found.cc), parts.length(found.rz)
+    at = parts.at["tt"]
+    return Sizing(targets, choice, devices, found.ibias, at.capacitance(side, side), at.resistance(length), side, length)
 
 
-def predict(sizing, corner, tables):
+def predict(sizing, corner, tables, parts=None):
     """Every predicted figure of a sizing at one corner."""
-    parts_c = passives.characterise(sizing.targets.kit, corner)
+    parts_c = parts.at[corner] if parts is not None else passives.characterise(sizing.targets.kit, corner)
     at_corner = replace(sizing, cc=parts_c.capacitance(sizing.cc_side, sizing.cc_side), rz=parts_c.resistance(sizing.rz_length))
     values, nodes, currents = operating_point(at_corner, corner, tables)
-    parts = {"rz_parasitic": parts_c.resistor_capacitance(sizing.rz_length)}
-    found = figures(at_corner, values, parts)
+    found = figures(at_corner, values, {"rz_parasitic": parts_c.resistor_capacitance(sizing.rz_length)})
     vdd = tables.vdd(corner)
     found.update({
         "iq": sizing.ibias + currents["i5"] + currents["i7"],
@@ -859,7 +973,8 @@ def predict(sizing, corner, tables):
 
 
 def predict_corners(sizing, tables):
-    return {corner: predict(sizing, corner, tables) for corner in sizing.targets.corners}
+    parts = Parts(tables.kit, sizing.targets.corners)
+    return {corner: predict(sizing, corner, tables, parts) for corner in sizing.targets.corners}
 
 
 # Netlist

@@ -14,6 +14,7 @@ import numpy as np
 
 from wingspan import ROOT, kits, spice
 from wingspan.gmid.sweep import model_hash
+from wingspan.sizing import PartError
 
 RUNS = ROOT / "build/passives"
 NAME = "passives"
@@ -64,14 +65,14 @@ class Passives:
     def capacitor_side(self, c):
         """The side of a square capacitor of capacitance c, from cap_area s^2 + 4 cap_perimeter s = c."""
         if c <= 0:
-            raise PassiveError(f"a capacitance must be positive, not {c:g}")
+            raise PartError(f"a capacitance must be positive, not {c:g}")
         linear = 4 * self.cap_perimeter
         return (-linear + math.sqrt(linear**2 + 4 * self.cap_area * c)) / (2 * self.cap_area)
 
     def resistor_length(self, r):
         length = (r - self.res_fixed) / self.res_per_um
         if length <= 0:
-            raise PassiveError(f"{self.kit} at {self.corner}: {r:g} ohm is under the resistor's fixed {self.res_fixed:g} ohm")
+            raise PartError(f"{self.kit} at {self.corner}: {r:g} ohm is under the resistor's fixed {self.res_fixed:g} ohm")
         return length
 
 

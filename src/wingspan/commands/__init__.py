@@ -1,0 +1,1 @@
+"""Commands above the sizers and the proofs"""

@@ -48,10 +48,17 @@ You size and prove one block in one command. It prints its progress as the searc
 | `--targets FILE` | a block file; the options below override its targets |
 | `--kit`, `--cl`, `--gbw`, `--pm`, `--gain`, `--cm` | targets in SPICE notation, such as `2p` and `10meg`; without a block file the sizer sizes for every corner of the kit |
 | `--out DIR` | the folder for `miller.spice`, `sizing.toml`, `record.csv` and the runs (default `build/sizing/miller_<kit>`) |
-| `--corner C`, `--every-corner` | the corners to prove (default `tt`) |
+| `--corner C`, `--every-corner` | the corners to prove (default `tt`); each must be a corner of the kit and of the block file |
 | `--cell FILE` | a committed netlist that must equal the sizing's, apart from its first line |
 | `--report` | also write `reports/sizing/miller_<kit>.csv`, and `miller_<kit>_corners.csv` when more than one corner runs |
 | `--no-prove` | size and write the netlist only |
+
+Every value must be a positive number with at most one SPICE suffix (`f`, `p`, `n`, `u`, `m`, `k`, `meg`, `g`, `t`), so `2x` and `2pf` are refused, although SPICE itself would read them as 2 and 2p. As in SPICE, `m` is milli and `meg` is mega. Join a value that starts with a minus sign to its option, as in `--cl=-2p`, so that it reaches the check rather than being taken for an option. The command checks every value, the kit and the corners before it searches, and a refusal names the option and the value:
+
+    size: --cl '2x' has the unknown suffix 'x'; the suffixes are f, p, n, u, m, k, meg, g, t
+    size: --cl '-2p' is not a positive number
+    size: --kit 'nokit': no kit 'nokit'; the kits are sky130, sg13g2
+    size: --corner 'nocorner': kit sky130 has no such corner; it has tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs, slow_1v62
 
 The Make targets run the block files.
 
@@ -64,13 +71,26 @@ The Make targets run the block files.
 
 ## How the sizer works
 
-The sizer picks gm/ID and L for three roles, the pair, the load and second stage, and the sinks, from a grid of candidates. L takes values on the tables' L grid only, so no figure depends on interpolation between model bins. For every candidate it reads from the tables each device's gate and saturation voltages at `tt`, at `ff_hot` and at the slow corner of the lowest supply, and drops the candidates whose stacks do not fit or whose intrinsic gain misses the target.
+The sizer judges every candidate at every corner of the block file and keeps the candidate with the least current that meets every aim at every corner. An aim is a target plus its prediction bound (GBW 5% above the target, PM 3° and gain 2 dB above), so a sizing whose predictions hold inside their bounds meets its targets in simulation.
 
-For each remaining candidate it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it finds the least second-stage current whose phase margin meets the aim, with the first-stage current set for the aimed GBW. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. The least total current wins.
+The sizer picks gm/ID and L for three roles, the pair, the load and second stage, and the sinks, from a grid of choices. L takes the values 0.5, 1, 2 and 4 µm. On SKY130 each is a grid value of the tables. On SG13G2 they fall between the tables' L values and are interpolated in log L (guide "gm/ID tables"). For every choice it reads from the tables each device's gate and saturation voltages at every corner of the block file, and drops the choices whose stacks do not fit at some corner. It also drops the choices whose intrinsic gain at `tt` falls more than 1 dB under the gain aim.
 
-The predicted figures come from a small-signal network of the whole amplifier. Each transistor brings gm, gds, gmb and its full capacitance matrix from the tables, including the terms that are not reciprocal (cdg is not cgd), the overlap capacitances and the junctions. Cc, Rz and Rz's capacitance to its body come from one ngspice run a kit and corner that measures the kit's capacitor and resistor (`wingspan.sizing.passives`). The sizer then predicts every figure at every corner of the block file. Where a corner misses a target plus its bound, it raises the aims at `tt` by the shortfall and searches again, up to five rounds.
+For each remaining choice it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it bisects the second-stage current for the least one that passes. At each step it sets the first-stage current so that the GBW meets its aim at the corner that bound the GBW last, and then judges the candidate at every corner. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. It screens every choice at two Cc shares, 0.2 and 0.4 of CL, and searches the whole Cc and Rz grid on the six cheapest.
 
-The aims at `tt` start at each target plus its prediction bound (GBW 5% above the target, PM 3° and gain 2 dB above). A sizing whose predictions hold inside their bounds therefore meets its targets in simulation.
+Each prediction takes under a millisecond, but a sizing judges thousands of candidates. The search therefore predicts a candidate first at the corner that bound the last candidate, and at the other corners only while it passes, and stops at its first miss. `wingspan.sizing.search` holds this search apart from the Miller amplifier. It takes candidates, a prediction at one corner and the aims, so that the folded-cascode and lead sizers can use it with their own candidates. The table below gives the counts from the `make prove` run of the results below. "Before judging" counts the predictions that set the first-stage current.
+
+| kit | candidates judged | predictions in judging | predictions at every corner | predictions before judging |
+|---|---|---|---|---|
+| SKY130 | 2212 | 11184 | 17696 | 6176 |
+| SG13G2 | 1583 | 5054 | 12664 | 6395 |
+
+The search predicts each corner from per-ampere curves of each device at that corner's bias, which is quick but leaves out how the operating point settles. The least-current candidate of each choice, Cc and zero is then drawn in whole units and judged again with the full prediction, and the least current that passes wins. The quick estimate was seen to miss the full prediction by up to 0.7% in GBW and 1.4 dB in gain at the lowest supply. If the full prediction refuses every candidate, the sizer searches again with the estimate aiming 1.5% past the GBW aim, 1° past the PM aim and 1 dB past the gain aim.
+
+A candidate that needs a part the kit cannot make is dropped, and the search goes on. Such parts are an Rz under the poly resistor's fixed head resistance, an Rz longer or shorter than one resistor can be drawn, and a Cc outside one plate's range.
+
+The predicted figures come from a small-signal network of the whole amplifier. Each transistor brings gm, gds, gmb and its full capacitance matrix from the tables, including the terms that are not reciprocal (cdg is not cgd), the overlap capacitances and the junctions. Cc, Rz and Rz's capacitance to its body come from one ngspice run a kit and corner that measures the kit's capacitor and resistor (`wingspan.sizing.passives`).
+
+When no candidate meets every aim, the sizer reports the best figure of the target out of reach with the other targets held. It lowers the GBW aim in halves until a search succeeds and then bisects four times between the last aim met and the one above it. It reports the least GBW over the corners of the sizing that met the highest aim. It gives up the gain instead when no choice reaches the gain aim at `tt`, or when no GBW down to 1/256 of the aim can be met. Such a search screens every choice again and keeps three for the Cc and Rz grid, so it may report a little less than the best that the full grid would reach.
 
 ## How a sizing is proved
 
@@ -95,42 +115,42 @@ Two tests check the proof itself. One runs `benches/miller_loop_lc.spice` on eac
 
 ## Results
 
-These figures come from `make prove` at commit f2a8bbd, in `reports/sizing/`.
+These figures come from `make prove` on the working tree on top of commit 48f7719, before its changes were committed, in `reports/sizing/`.
 
 | kit | M1, M2 | M3, M4 | M6 | M5, M7, M8 | Cc | Rz | bias current | Iq |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | 1 × 5/0.5 | 1 × 5/0.5 | 7 × 5/0.5 | 2, 7, 1 × 5/4 | 0.400 pF | 30.6 kΩ | 1.76 µA | 17.8 µA |
-| SG13G2 | 1 × 5/0.5 | 1 × 5/0.5 | 3 × 5/0.5 | 2, 3, 1 × 5/4 | 0.400 pF | 17.6 kΩ | 4.41 µA | 28.6 µA |
+| SKY130 | 1 × 5/1 | 1 × 5/0.5 | 5 × 5/0.5 | 2, 5, 1 × 5/4 | 0.400 pF | 41.4 kΩ | 1.83 µA | 14.8 µA |
+| SG13G2 | 1 × 5/0.5 | 1 × 5/0.5 | 3 × 5/0.5 | 2, 3, 1 × 5/4 | 0.400 pF | 17.8 kΩ | 4.32 µA | 28.1 µA |
 
-Sizes are units × W/L in µm. Both sizings put the left-half-plane zero near the second pole (SKY130 zero at 15.5 MHz and second pole at 12.5 MHz, SG13G2 at 30.7 and 27.0 MHz), which holds the phase margin with the least second-stage current.
+Sizes are units × W/L in µm, and Iq is simulated at `tt`. Both sizings put the left-half-plane zero near the second pole (SKY130 zero at 11.5 MHz and second pole at 9.7 MHz, SG13G2 at 30.3 and 26.7 MHz), which holds the phase margin with the least second-stage current. The sizings of the earlier sizer, which sized at `tt` and raised its aims there, drew 17.8 µA on SKY130 and 28.6 µA on SG13G2 for the same block files.
 
 Predicted beside simulated at every corner, SKY130:
 
 | corner | GBW predicted (MHz) | GBW simulated (MHz) | PM predicted (°) | PM simulated (°) | gain predicted (dB) | gain simulated (dB) | Iq (µA) | largest gm error (%) | largest gds error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 14.23 | 14.23 | 74.6 | 74.6 | 75.4 | 75.4 | 17.8 | 0.01 | 0.01 |
-| ss_hot | 10.71 | 10.71 | 79.4 | 79.4 | 75.4 | 75.4 | 17.8 | 0.00 | 0.02 |
-| ss_cold | 19.35 | 19.33 | 80.6 | 80.6 | 76.4 | 76.4 | 17.8 | 0.01 | 0.05 |
-| ff_hot | 11.16 | 11.15 | 65.6 | 65.6 | 73.6 | 73.6 | 17.8 | 0.01 | 0.02 |
-| ff_cold | 17.73 | 17.72 | 70.5 | 70.6 | 74.7 | 74.7 | 17.8 | 0.01 | 0.04 |
-| sf | 14.27 | 14.26 | 74.6 | 74.6 | 74.7 | 74.7 | 17.8 | 0.01 | 0.03 |
-| fs | 14.18 | 14.17 | 74.5 | 74.6 | 75.9 | 75.9 | 17.8 | 0.01 | 0.05 |
-| slow_1v62 | 18.90 | 18.87 | 81.0 | 81.1 | 74.7 | 74.7 | 17.7 | 0.04 | 0.15 |
+| tt | 14.03 | 14.04 | 74.1 | 74.1 | 76.9 | 76.9 | 14.8 | 0.02 | 0.03 |
+| ss_hot | 10.73 | 10.74 | 78.6 | 78.7 | 76.4 | 76.4 | 14.7 | 0.01 | 0.04 |
+| ss_cold | 20.02 | 20.06 | 76.5 | 76.5 | 77.5 | 77.5 | 14.7 | 0.09 | 0.05 |
+| ff_hot | 10.60 | 10.61 | 65.3 | 65.4 | 75.4 | 75.4 | 14.8 | 0.01 | 0.02 |
+| ff_cold | 17.40 | 17.42 | 70.1 | 70.2 | 76.5 | 76.5 | 14.8 | 0.06 | 0.04 |
+| sf | 14.08 | 14.09 | 74.1 | 74.1 | 76.4 | 76.4 | 14.8 | 0.02 | 0.04 |
+| fs | 13.96 | 13.98 | 74.1 | 74.1 | 77.1 | 77.1 | 14.7 | 0.04 | 0.05 |
+| slow_1v62 | 19.59 | 19.63 | 76.9 | 76.9 | 76.1 | 76.0 | 14.6 | 0.06 | 0.26 |
 
 SG13G2:
 
 | corner | GBW predicted (MHz) | GBW simulated (MHz) | PM predicted (°) | PM simulated (°) | gain predicted (dB) | gain simulated (dB) | Iq (µA) | largest gm error (%) | largest gds error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 33.50 | 33.55 | 74.8 | 74.8 | 53.9 | 53.9 | 28.6 | 0.01 | 0.16 |
-| ss_hot | 22.63 | 22.66 | 78.5 | 78.5 | 52.0 | 52.0 | 28.2 | 0.01 | 0.20 |
-| ss_cold | 49.73 | 49.82 | 74.8 | 74.8 | 55.2 | 55.2 | 28.2 | 0.02 | 0.18 |
-| ff_hot | 24.09 | 24.12 | 67.1 | 67.2 | 52.3 | 52.3 | 28.9 | 0.04 | 0.10 |
-| ff_cold | 45.47 | 45.55 | 69.4 | 69.4 | 55.3 | 55.3 | 29.1 | 0.01 | 0.13 |
-| sf | 33.47 | 33.52 | 74.7 | 74.7 | 54.3 | 54.3 | 28.4 | 0.01 | 0.15 |
-| fs | 33.75 | 33.80 | 74.9 | 74.9 | 53.6 | 53.6 | 28.8 | 0.01 | 0.16 |
-| slow_1v08 | 47.64 | 47.74 | 75.7 | 75.7 | 54.2 | 54.3 | 27.7 | 0.02 | 0.22 |
+| tt | 33.06 | 33.11 | 74.9 | 74.9 | 53.9 | 53.9 | 28.1 | 0.01 | 0.15 |
+| ss_hot | 22.33 | 22.36 | 78.5 | 78.6 | 52.1 | 52.1 | 27.7 | 0.01 | 0.20 |
+| ss_cold | 49.12 | 49.22 | 74.9 | 74.9 | 55.3 | 55.3 | 27.7 | 0.02 | 0.17 |
+| ff_hot | 23.77 | 23.80 | 67.2 | 67.2 | 52.4 | 52.4 | 28.3 | 0.04 | 0.09 |
+| ff_cold | 44.92 | 44.99 | 69.5 | 69.5 | 55.3 | 55.3 | 28.6 | 0.01 | 0.13 |
+| sf | 33.03 | 33.08 | 74.8 | 74.8 | 54.3 | 54.3 | 27.9 | 0.01 | 0.15 |
+| fs | 33.31 | 33.36 | 74.9 | 74.9 | 53.7 | 53.7 | 28.2 | 0.01 | 0.16 |
+| slow_1v08 | 47.05 | 47.14 | 75.7 | 75.7 | 54.3 | 54.3 | 27.2 | 0.02 | 0.22 |
 
-Every corner of both kits meets its targets in simulation, and no prediction error comes near its bound. The `tt` GBW stands well above the target, because the sizer sizes for the corner with the least GBW (`ss_hot` on both kits, where the ideal bias current meets lower mobility).
+Every corner of both kits meets its targets in simulation, and no prediction error comes near its bound. The `tt` GBW stands well above the target, because the sizer sizes for the corners with the least GBW, `ff_hot` on SKY130 and `ss_hot` on SG13G2, where the ideal bias current meets lower mobility. The least phase margin is at `ff_hot` on both kits.
 
 ## The square law beside the tables
 
@@ -138,23 +158,37 @@ A team that sizes from square-law spreadsheets sees here what the spreadsheet wo
 
 | kit | device | gm, tables (µS) | gm, square law (µS) | gm, simulated (µS) | square-law gm error (%) | VGS, tables (mV) | VGS, square law (mV) | VGS, simulated (mV) |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | M1 pair | 38.00 | 88.27 | 38.00 | +132 | 678 | 609 | 678 |
-| SKY130 | M3 load | 27.75 | 47.11 | 27.75 | +70 | 990 | 1057 | 990 |
-| SKY130 | M6 second stage | 200.3 | 335.9 | 200.3 | +68 | 995 | 1059 | 995 |
-| SKY130 | M7 sink | 198.3 | 222.5 | 198.3 | +12 | 639 | 682 | 639 |
-| SG13G2 | M1 pair | 99.76 | 171.8 | 99.75 | +72 | 345 | 281 | 345 |
-| SG13G2 | M3 load | 68.69 | 83.04 | 68.68 | +21 | 450 | 446 | 450 |
-| SG13G2 | M6 second stage | 215.0 | 258.9 | 215.0 | +20 | 456 | 451 | 456 |
-| SG13G2 | M7 sink | 171.7 | 189.4 | 171.7 | +10 | 336 | 385 | 336 |
+| SKY130 | M1 pair | 37.30 | 63.58 | 37.31 | +70 | 687 | 626 | 687 |
+| SKY130 | M3 load | 28.66 | 47.99 | 28.67 | +67 | 993 | 1059 | 993 |
+| SKY130 | M6 second stage | 147.8 | 244.5 | 147.8 | +65 | 997 | 1060 | 997 |
+| SKY130 | M7 sink | 145.4 | 161.9 | 145.4 | +11 | 641 | 685 | 641 |
+| SG13G2 | M1 pair | 98.34 | 170.2 | 98.33 | +73 | 344 | 280 | 344 |
+| SG13G2 | M3 load | 67.85 | 82.26 | 67.84 | +21 | 449 | 445 | 449 |
+| SG13G2 | M6 second stage | 212.5 | 256.5 | 212.5 | +21 | 455 | 450 | 455 |
+| SG13G2 | M7 sink | 169.8 | 187.6 | 169.7 | +11 | 335 | 384 | 335 |
 
-The square law overestimates gm most in moderate and weak inversion, where the pair sits (gm/ID near 22 on SKY130), by more than a factor of 2. A spreadsheet sizing would set Cc or the pair's current from that gm and miss the GBW by the same factor. The sinks, in strong inversion at L = 4 µm, come within 12%. The bias voltages of the square law are off by up to 70 mV, a large part of the headroom at 1.62 V.
+The square law overestimates gm most in moderate and weak inversion, where the pair sits (gm/ID 20 on SKY130 and 12 on SG13G2), by about 70%. A spreadsheet sizing would set Cc or the pair's current from that gm and miss the GBW by the same factor. The sinks, in strong inversion at L = 4 µm, come within 11%. The bias voltages of the square law are off by up to 64 mV, a large part of the headroom at 1.62 V.
+
+## Targets off the block files
+
+Two command lines that the first sizer could not size are kept as test cases in `tests/cases/miller_targets/`, and `tests/test_miller_cases.py` runs them at every corner of the kit. The figures below come from that test on the working tree on top of commit 48f7719, before its changes were committed.
+
+| case | command line | outcome |
+|---|---|---|
+| `sky130_gain80` | `--kit sky130 --cl 2p --gbw 10meg --pm 60 --gain 80 --cm 0.6` | refused: the best GBW with PM 60° and gain 80 dB at CL 2 pF is 10.16 MHz predicted, at `ss_hot` |
+| `sg13g2_gbw40` | `--kit sg13g2 --cl 1p --gbw 40meg --pm 60 --gain 50 --cm 0.7` | sized and proved at every corner: least GBW 42.7 MHz at `ss_hot`, least PM 64.9° at `ff_cold`, Iq 264 µA at `tt` |
+
+The SKY130 case asks for 10.5 MHz predicted at every corner together with 82 dB, and the best sizing reaches 10.16 MHz. The test simulates the sizing behind that figure at every corner. Its least simulated GBW is 10.15 MHz at `ss_hot`, 0.07% from the prediction, and it meets PM 60° and gain 80 dB at every corner in simulation (least gain 82.1 dB at `slow_1v62`). The first sizer stopped on this case with `695.515 ohm is under the resistor's fixed 963.314 ohm`, because one candidate's Rz could not be made. Such a candidate is now dropped.
+
+The SG13G2 case needs a large second stage, because the GBW at `ff_cold` is 1.8 times the GBW at `ss_hot` and the phase margin must hold at both. The first sizer met `tt`, missed the GBW at `ss_hot`, raised its aim at `tt` and then found no candidate at all.
 
 ## Special cases
 
 - A stack that does not fit at some corner of the block file fails the sizing with a message that names the stack, the corner and the shortfall, for example `headroom: stack tail M5 under the pair at slow_1v62 is 259 mV short (room -96 mV, needs 163 mV)` for the SKY130 block file with the input at 0.35 of the supply. The sizer reports the candidate that came closest to fitting.
-- A target out of reach fails with the figure and the best the sizer reached, for example `cannot meet GBW 2000 MHz with PM 60 deg at CL 2 pF: the best reached is GBW 92.8 MHz`. A gain out of reach names the best intrinsic gain of the candidates.
-- A kit that does not exist, such as `nokit`, a corner that the kit does not have, a missing or garbled block file, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
-- Cc must fit one plate of the kit's capacitor (4 to 30 µm a side on SKY130, 4 to 70 µm on SG13G2) and Rz one resistor of 0.5 to 100 µm. A sizing outside these fails with the size it needed.
+- A target out of reach fails with the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `cannot meet GBW 2000 MHz at every corner of the set, which with its prediction bound asks for GBW 2100 MHz predicted: the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 60.71 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.72 dB, at slow_1v62`. Both messages come from the sizer on the working tree on top of commit 48f7719, before its changes were committed.
+- A kit that does not exist, such as `nokit`, a corner that the kit or the block file does not have, a missing or garbled block file, a value with an unknown suffix, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
+- Cc must fit one plate of the kit's capacitor (4 to 30 µm a side on SKY130, 4 to 70 µm on SG13G2) and Rz one resistor of 0.5 to 100 µm above the resistor's fixed head resistance. The search drops a candidate outside these and goes on with the others.
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
 - The bias current is an ideal source in the bench and is the same at every corner. A real bias generator moves it with the corner, which this proof does not cover.
-- `make bench-sizing` times one sizing and its `tt` proof and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s.
+- `make bench-sizing` times one sizing and its `tt` proof and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. On the working tree on top of commit 48f7719, before its changes were committed, pinned to two cores, SKY130 took 25.8 s (25.5 s sizing) and SG13G2 19.0 s (18.8 s sizing), with the tables that grid each SKY130 bin on its own.
+- Predicting every corner of every candidate instead of stopping at the first miss chose the same SKY130 sizing in 19.3 s against 17.2 s, in one run of each pinned to two cores on the same tree. The saving is small here, because the first-stage current is set at one corner before judging and the gate voltages and curves of every choice at every corner take several seconds on their own.

@@ -8,7 +8,7 @@ One table holds one device of one kit at one corner. It is swept at a fixed widt
 
 | axis | SKY130 | SG13G2 |
 |---|---|---|
-| L (µm) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 (`pfet_01v8_lvt` from 0.35) | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 |
+| L (µm) | each model bin gridded on its own from the least L to 8, 52 values (`pfet_01v8_lvt` 40 from 0.35) | 20 values from 0.13 to 8 |
 | VSB (V) | 0 to 1.2 in steps of 0.2 | 0 to 0.8 in steps of 0.1 |
 | VDS (V) | 0.05 to 1.8 in steps of 0.05 | 0.04 to 1.2 in steps of 0.04 |
 | VGS (V) | 0 to 1.8 in steps of 0.025 | 0 to 1.2 in steps of 0.02 |
@@ -16,7 +16,26 @@ One table holds one device of one kit at one corner. It is swept at a fixed widt
 
 Each point keeps id, gm, gds, gmb, vth and vdsat, and the device's capacitance matrix cgg, cgs, cgd, cdd, cdg, cds, csg, csd and css, as the device's model reports them at that bias. All voltages and the drain current are magnitudes, so a PMOS table reads like an NMOS one. The diagonal terms cgg, cdd and css are dQ/dV of the terminal's own charge, and the others are -dQi/dVj, the charge of terminal i against the voltage of terminal j. The matrix is not symmetric (cdg is not cgd), because the drain and the source share the channel charge unequally. The terms between the gate and the drain or source, and the diagonal ones, include the overlap capacitances, and cdd and css include the drain and source junctions. SKY130's BSIM4 model reports the off-diagonal terms as dQi/dVj and the overlap and junction capacitances apart, so the sweep negates the former and adds the latter. SG13G2's PSP model reports the off-diagonal terms as -dQi/dVj, but its overlap and junction capacitances apart too, so the sweep adds them.
 
-The devices and grids are kit facts in `wingspan.kits`. The L grid of each SKY130 device holds the edges of its model bins and a point inside each bin.
+The devices and grids are kit facts in `wingspan.kits`.
+
+### The L axis
+
+The SKY130 models are binned in L, and the bins do not join. At W 5 µm, `ff` and 125 °C, VGS 0.6 V, VDS 0.9 V and VSB 0, `nfet_01v8` draws 9.96 µA at L = 0.17998 µm and 7.64 µA at 0.18 µm. Inside a bin the figures are not monotonic either, and near the lower end of some bins they bend sharply. The same device at the same bias rises from 7.7 µA at 0.187 µm to 10.1 µA at 0.208 µm, and `nfet_01v8_lvt` at `ss_hot`, VGS 1.5 V and VDS 0.9 V doubles its gds from 35 µS at 2 µm to 68 µS at 2.095 µm. These figures come from dense L sweeps (10 and 16 values a bin) made with the table's own sweep deck on the uncommitted changes over commit 48f7719.
+
+The build therefore reads the bins and grids each of them on its own. It takes the `.model` cards of each device's binned model from `sky130A/libs.tech/combined/continuous/models_fet.spice` under `$PDK_ROOT`, and from any file that it includes. A bin covers lmin <= L < lmax and wmin <= W < wmax, as ngspice picks them, and the build keeps the bins that hold the table's W. So a point on a bin's edge belongs to the bin above it. Each bin then gets these L values.
+
+| point | where |
+|---|---|
+| lower end | lmin, or the device's least L where that lies inside the bin |
+| top | lmax less 0.01%, for example 0.17998 under 0.18, because lmax itself belongs to the next bin |
+| between | evenly in log L raised to the power 1.5, so that they crowd toward the lower end where the bins bend most |
+| count | 9 a bin whose lower end lies under 0.5 µm, and 6 a bin above |
+
+The bin from 8 µm contributes its lower end alone. At W 5 µm the bins of `nfet_01v8`, `pfet_01v8` and `nfet_01v8_lvt` end at 0.18, 0.25, 0.5, 1, 2, 4 and 8 µm, and those of `pfet_01v8_lvt` at 0.5, 1, 1.5, 2, 4 and 8 µm. The table's header keeps the bins as `l_bins`, so that the lookup needs no model file.
+
+The SG13G2 PSP model is not binned, so its L axis is one range of 20 values spaced in the same way from 0.13 to 8 µm.
+
+A reader that finds no model file, no subcircuit of the device, a card without lmin, lmax, wmin or wmax, or bins that leave a gap or overlap at the table's W stops with `bins.BinError` and builds no table.
 
 ## Building the tables
 
@@ -65,19 +84,66 @@ You load a table and ask it for any quantity or ratio at a given L, VDS and VSB,
 
 Every argument may be an array, and the arguments broadcast against each other as numpy arrays do. A lookup by gm/ID finds the VGS where gm/ID meets the target on the strong-inversion side of gm/ID's peak.
 
-The lookup interpolates L linearly, because the SKY130 models are binned in L, and VSB, VDS and VGS through cubic polynomials of the four nearest grid points. Positive quantities are interpolated on their logarithm, because they grow exponentially in weak inversion. A lookup by gm/ID builds one gm/ID curve for each distinct L and bias, so it is quicker where many targets share them. `make bench-tables` records the time of a lookup a point in its report.
+The lookup interpolates L through a cubic in log L of the four nearest grid values inside the model bin that holds the L asked for, and never takes a grid value from another bin. A bin's own points describe only that bin, because the bins do not join. The choice of coordinate comes from the dense sweeps of the section "Refused L ranges", thinned to grids of 10 points a SKY130 bin and 20 SG13G2 points and compared at the points left out. A cubic in log L missed 1% at 0.10% of the SKY130 values and 0.09% of the SG13G2 ones, a cubic in 1/L at 0.11% and 0.12%, and a quadratic in log L at 0.15% and 0.18%. An L just under a bin's upper end, above its top grid value, is extrapolated from the bin's own cubic over less than 0.01%. VSB, VDS and VGS are interpolated through cubic polynomials of the four nearest grid points. Positive quantities are interpolated on their logarithm, because they grow exponentially in weak inversion. A lookup by gm/ID builds one gm/ID curve for each distinct L and bias, so it is quicker where many targets share them.
 
 ## How the tables are checked
 
-`wingspan tables` checks every table it has built or found against a single ngspice `.op` of the same device at the same bias, one `.op` deck for each kit and corner. Each table is checked at three points, in weak, moderate and strong inversion (85%, 50% and 25% of the peak gm/ID). Each point lies at L = 1 µm, on the L grid, and in the middle of a grid cell in VGS, VDS and VSB, where interpolation is least accurate. id, gm and gds must each be within 1% of the operating point.
+`wingspan tables` checks every table it has built or found against a single ngspice `.op` of the same device at the same bias, one `.op` deck for each kit and corner. Each table is checked in two kinds of point. id, gm and gds must each be within 1% of the operating point at both kinds.
 
-The results go to `reports/tables/op_check_sky130.csv` and `reports/tables/op_check_sg13g2.csv`. A value that misses the 1% fails the command unless `signoff/pending` lists it as a `miss:tables:<kit>:<corner>:<device>:<region>` row.
+| kind | points a table | L | VGS, VDS and VSB |
+|---|---|---|---|
+| `grid` | 3, in weak, moderate and strong inversion (85%, 50% and 25% of the peak gm/ID) | the grid value nearest 1 µm | in the middle of a grid cell, VDS near half the supply and VSB in the first cell |
+| `between` | 10 | drawn evenly in log L over the grid, never on a grid value and never in a refused range | drawn evenly inside each grid |
 
-`make bench-tables` times the build of one kit and corner and writes `reports/tables/benchmark.md`.
+The `between` points come from a fixed seed and the table's kit, corner and device, so a run draws the same points as the last one until the grid or the refused ranges change. Values are rounded to what the `.op` deck writes, 5 significant digits of L and 0.1 mV of bias.
+
+The results go to `reports/tables/op_check_sky130.csv` and `reports/tables/op_check_sg13g2.csv`, a row a value, with the kind in the `kind` column and the point in the `region` column (`weak`, `moderate`, `strong`, or `between_1` to `between_10`). A value that misses the 1% fails the command unless `signoff/pending` lists its point as a `miss:tables:<kit>:<corner>:<device>:<region>` row. The command prints a line for each kit and kind with the values and points within 1% and the worst value.
+
+These are the figures of `wingspan tables` on the uncommitted changes over commit 48f7719, run on two cores.
+
+| kit | kind | points | points within 1% | values within 1% | worst value |
+|---|---|---|---|---|---|
+| SKY130 | `grid` | 84 | 84 | 252 of 252 | gm -0.29%, `pfet_01v8_lvt`, `ff_cold`, L = 1 µm |
+| SKY130 | `between` | 280 | 275 (98.2%) | 833 of 840 | gds +1.70%, `pfet_01v8`, `ff_hot`, L = 0.71705 µm |
+| SG13G2 | `grid` | 42 | 42 | 126 of 126 | gds -0.17%, `sg13_lv_pmos`, `ss_cold`, L = 1.0279 µm |
+| SG13G2 | `between` | 140 | 134 (95.7%) | 408 of 420 | gds -4.51%, `sg13_lv_nmos`, `ff_cold`, L = 0.57269 µm |
+
+Each of the 11 `between` points past 1% is a `miss:tables` row of `signoff/pending` with its figures. Eight of them lie at VDS under 0.1 V, in the first or second VDS cell of the grid, where the current bends most against VDS. The worst SG13G2 point, for example, sits at VDS 0.058 V. These misses come from the VDS axis as much as from L, and a finer VDS grid near zero is not tried yet.
+
+### Refused L ranges
+
+A dense L sweep (16 values a bin, VSB 0 and 0.6 V on SKY130, 61 values and VSB 0 and 0.4 V on SG13G2, the full VGS and VDS grids, every corner) was compared with the built tables at every dense L off the grid. Where the table missed the sweep by more than 1% at any bias, the lookup refuses the stretch between the two grid values around that L, and the check draws no point there. A refused lookup raises `gmid.LookupRangeError` with the range and the figure, for example `sky130_fd_pr__nfet_01v8_lvt at tt: L = 2.3 um is in the refused range 2 < L < 2.76 um, where gds misses the dense sweep by up to 13.4%`. The grid values at both ends still answer. The ranges are kit facts in `wingspan.kits`.
+
+| device | corners | refused L (µm) | worst miss against the dense sweep |
+|---|---|---|---|
+| `nfet_01v8` | `ff_cold` | 0.15121 to 0.16413 | gm 24.8% |
+| `nfet_01v8` | `ff_hot`, `ff_cold` | 0.18263 to 0.1941 | gds 9.4% |
+| `nfet_01v8` | `ff_cold` | 0.53197 to 0.69001 | gds 1.4% |
+| `nfet_01v8` | `ff_hot` | 0.59582 to 0.69001 | gds 1.1% |
+| `nfet_01v8_lvt` | `ss_hot`, `ss_cold` | 0.23551 to 0.24998 | gds 1.7% |
+| `nfet_01v8_lvt` | every corner but `ff_hot` | 2 to 2.76 | gds 13.4% |
+| `nfet_01v8_lvt` | `ff_hot` | 2 to 3.9996 | gds 18.3% |
+| `nfet_01v8_lvt` | every corner but `ff_hot` | 3.284 to 3.9996 | gds 1.7% |
+| `pfet_01v8_lvt` | `ff_cold` | 0.82099 to 0.9999 | gm 1.9% |
+| `pfet_01v8_lvt` | `ss_cold` | 1.108 to 1.4998 | gm 2.1% |
+
+The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there were the gm of `sg13_lv_pmos` at VGS under 0.1 V, where leakage drives gm through zero (see "Special cases"). The dense sweep ran at two VSB values, so a miss that appears only at another VSB is found by the `between` check alone.
+
+## Build time and lookup time
+
+On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the uncommitted changes over commit 48f7719. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass. Asked for one trace at a time, spicelib 1.6.4 kept about a whole file's worth of memory for each trace, so the parse grew with the square of the L values. A table of 71 L values took 23 GB before the sweep was stopped.
+
+`make bench-tables` times one kit and corner of the build and three kinds of lookup, and writes `reports/tables/benchmark.md`. Its run on two cores on the same changes gave these times a point, 10,000 points a call.
+
+| lookup | µs a point |
+|---|---|
+| gm/gds at a given VGS, every point its own L | 4.1 |
+| ID/W at a given gm/ID, one L and bias for all | 6.1 |
+| ID/W at a given gm/ID, every point its own L | 14.6 |
 
 ## Special cases
 
-- A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`. So does an L under the device's least L, or a gm/ID that the device cannot reach at that bias.
+- A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`. So does an L under the device's least L, an L in a refused range, or a gm/ID that the device cannot reach at that bias.
 - A kit, corner or device that does not exist raises `kits.KitError`, which names the ones that exist. A missing table tells you the command that builds it.
 - A raw file that is missing, cut or garbled, or whose sweep does not follow the grid, stops the build of that table with `gmid.TableError` and writes no table. A table file that is cut, garbled or lacks a quantity fails to load with the same error.
 - Where gm falls under 1% of the drain current, the lookup holds it at 1% of the drain current, so that gm/ID stays defined. This happens only where the device is off, for example where leakage turns the SG13G2 PMOS's gm negative near VGS = 0 at high VDS and VSB.
