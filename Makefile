@@ -20,8 +20,9 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/python -m pip install -e .
 	touch $@
 
+# Run the tests on two workers, the cores that CI has
 test: $(STAMP)
-	$(VENV)/bin/python -m pytest
+	$(VENV)/bin/python -m pytest -n 2
 
 # Build and check every table of both kits; only tables whose inputs changed are rebuilt
 tables: $(STAMP)
@@ -34,8 +35,10 @@ plots: $(STAMP)
 	for device in nfet pfet nfet_lvt pfet_lvt; do $(WINGSPAN) plot-gmid --kit sky130 --device $$device || exit 1; done
 	for device in nfet pfet; do $(WINGSPAN) plot-gmid --kit sg13g2 --device $$device || exit 1; done
 
+# Name cells to write only those, as in `make netlist NETLIST_CELLS="minsel input_stage"`
+NETLIST_CELLS :=
 netlist:
-	$(WINGSPAN) netlist
+	$(WINGSPAN) netlist $(foreach cell,$(NETLIST_CELLS),--cell $(cell))
 
 # Prove the Miller amplifier of both kits at every corner of its set and write reports/sizing
 prove:

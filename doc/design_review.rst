@@ -96,7 +96,8 @@ it. Where the part that a finding concerns is not built yet, the row names the l
      - Each fault patches the generator's source, and its ``build`` regenerates the cells and the
        layout.
      - The ``selector_mirror_1to2`` fault of the sign-off configuration, whose ``build`` runs
-       ``make netlist layout`` on the patched copy. The single ``signoff run`` of CI must catch it
+       ``make netlist layout NETLIST_CELLS=minsel`` on the patched copy, which regenerates the
+       selector's netlist and layout. The single ``signoff run`` of CI must catch it
        through minsel_err. The faults that reach other parts are held by the pending rows
        ``release:fault:*``.
    * - R9

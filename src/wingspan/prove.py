@@ -285,6 +285,11 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
     cell names the committed netlist that must match the sizing. reports, when given, is the folder that gets
     the kit's report files. A row that misses its bound or target fails the command unless signoff/pending lists it.
     """
+    # Read the pending list before the search, so that a missing list fails in a moment
+    try:
+        listed = check.listed_misses(pending)
+    except FileNotFoundError as error:
+        raise ProofError(f"no pending list {error.filename}") from None
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     sizing = miller.size(targets, tables_root=tables_root, progress=progress)
@@ -322,10 +327,6 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
     written.append(plot_loops(sizing, simulated, Path(plots if reports is not None else out) / f"miller_{kit}_loop.png"))
     for path in written:
         progress(f"prove: wrote {path}")
-    try:
-        listed = check.listed_misses(pending)
-    except FileNotFoundError as error:
-        raise ProofError(f"no pending list {error.filename}") from None
     unlisted = []
     for corner in corners:
         for row in rows[corner]:

@@ -9,7 +9,7 @@ On a fresh machine you need only two commands, run from the repository's root.
     make
     make test
 
-`make` installs the package and its Python dependencies into `.venv`, builds and checks the gm/ID tables of both kits, writes the cell netlists, proves the Miller amplifier of both kits at every corner, builds the layout and runs `signoff run signoff/r2r_opamp.toml`. `make test` installs into `.venv` in the same way when `pyproject.toml` has changed, and runs the tests with pytest. CI runs the same `make test`.
+`make` installs the package and its Python dependencies into `.venv`, builds and checks the gm/ID tables of both kits, writes the cell netlists, proves the Miller amplifier of both kits at every corner, builds the layout and runs `signoff run signoff/r2r_opamp.toml`. `make test` installs into `.venv` in the same way when `pyproject.toml` has changed, and runs the tests with pytest on two workers (pytest-xdist). CI runs the same `make test`.
 
 ## Tools
 
