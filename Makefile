@@ -44,9 +44,15 @@ netlist:
 prove:
 	for kit in sky130 sg13g2; do $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --every-corner --report || exit 1; done
 
-# Prove both kits at tt only, as CI does
+# Prove both kits at tt only, as CI does, side by side on two cores with each line marked by its kit
 prove-tt:
-	for kit in sky130 sg13g2; do $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --out build/sizing/miller_$${kit}_tt || exit 1; done
+	mkdir -p build/sizing
+	rm -f build/sizing/prove_tt_*.status
+	for kit in sky130 sg13g2; do \
+	  ( $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --out build/sizing/miller_$${kit}_tt; \
+	    echo $$? > build/sizing/prove_tt_$$kit.status ) 2>&1 | sed -u "s/^/$$kit: /" & \
+	done; wait
+	for kit in sky130 sg13g2; do test "$$(cat build/sizing/prove_tt_$$kit.status 2>/dev/null)" = 0 || { echo "prove-tt: $$kit failed"; exit 1; }; done
 
 # Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
 margin: $(STAMP)

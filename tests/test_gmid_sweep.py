@@ -84,6 +84,17 @@ def test_cut_raw_file_writes_no_table(tmp_path):
     assert not list(root.rglob("*.npz*"))
 
 
+def test_raw_files_are_removed_once_the_table_is_written(tmp_path):
+    plan = small_plan()
+    runs = tmp_path / "runs"
+    print(f"building {plan.name} into {tmp_path}")
+    status, path, _, _ = sweep.build_one(plan, "models", "ngspice-45", root=tmp_path / "tables", runs=runs)
+    folder = runs / plan.kit.name / plan.corner / plan.device_key
+    assert status == "built" and path.is_file()
+    assert (folder / "sweep.sp").is_file()
+    assert not list(folder.glob("*.raw"))
+
+
 def test_table_is_rebuilt_only_when_its_inputs_change(tmp_path):
     plan = small_plan()
     root = tmp_path / "tables"

@@ -228,6 +228,10 @@ def build_one(plan, models, version, root=None, runs=None, force=False, simulate
     seconds = time.perf_counter() - started
     header["build_seconds"] = round(seconds, 2)
     write_table(path, header, arrays)
+    # Remove the raw files once the table holds them, because they outweigh the tables and signoff copies the
+    # build folder into every fault's copy of the project
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
     return "built", path, points, seconds
 
 
