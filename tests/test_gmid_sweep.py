@@ -84,6 +84,19 @@ def test_cut_raw_file_writes_no_table(tmp_path):
     assert not list(root.rglob("*.npz*"))
 
 
+def test_table_is_stored_in_single_precision(finished, tmp_path):
+    plan, folder = finished
+    arrays = sweep.parse(plan, folder)
+    path = tmp_path / "table.npz"
+    print(f"writing {plan.name} to {path}")
+    sweep.write_table(path, {"device": plan.device_key}, arrays)
+    with np.load(path) as stored:
+        for quantity, values in arrays.items():
+            assert stored[quantity].dtype == np.float32
+            # float32 holds about 7 digits, so each value comes back within 1e-7 of itself
+            assert np.allclose(stored[quantity], values, rtol=1e-7, atol=0)
+
+
 def test_raw_files_are_removed_once_the_table_is_written(tmp_path):
     plan = small_plan()
     runs = tmp_path / "runs"

@@ -20,7 +20,7 @@ The devices and grids are kit facts in `wingspan.kits`.
 
 ### The L axis
 
-The SKY130 models are binned in L, and the bins do not join. At W 5 µm, `ff` and 125 °C, VGS 0.6 V, VDS 0.9 V and VSB 0, `nfet_01v8` draws 9.96 µA at L = 0.17998 µm and 7.64 µA at 0.18 µm. Inside a bin the figures are not monotonic either, and near the lower end of some bins they bend sharply. The same device at the same bias rises from 7.7 µA at 0.187 µm to 10.1 µA at 0.208 µm, and `nfet_01v8_lvt` at `ss_hot`, VGS 1.5 V and VDS 0.9 V doubles its gds from 35 µS at 2 µm to 68 µS at 2.095 µm. These figures come from dense L sweeps (10 and 16 values a bin) made with the table's own sweep deck on the uncommitted changes over commit 48f7719.
+The SKY130 models are binned in L, and the bins do not join. At W 5 µm, `ff` and 125 °C, VGS 0.6 V, VDS 0.9 V and VSB 0, `nfet_01v8` draws 9.96 µA at L = 0.17998 µm and 7.64 µA at 0.18 µm. Inside a bin the figures are not monotonic either, and near the lower end of some bins they bend sharply. The same device at the same bias rises from 7.7 µA at 0.187 µm to 10.1 µA at 0.208 µm, and `nfet_01v8_lvt` at `ss_hot`, VGS 1.5 V and VDS 0.9 V doubles its gds from 35 µS at 2 µm to 68 µS at 2.095 µm. These figures come from dense L sweeps (10 and 16 values a bin) made with the table's own sweep deck on the changes that became commit f1c8794.
 
 The build therefore reads the bins and grids each of them on its own. It takes the `.model` cards of each device's binned model from `sky130A/libs.tech/combined/continuous/models_fet.spice` under `$PDK_ROOT`, and from any file that it includes. A bin covers lmin <= L < lmax and wmin <= W < wmax, as ngspice picks them, and the build keeps the bins that hold the table's W. So a point on a bin's edge belongs to the bin above it. Each bin then gets these L values.
 
@@ -43,7 +43,7 @@ You build every table of both kits with one command.
 
     make tables
 
-It runs one ngspice process a device and corner, as many at a time as the machine has cores, and prints each table as it is finished. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<device>/`. The deck loads the models once, holds one instance an L and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`.
+It runs one ngspice process a device and corner, as many at a time as the machine has cores, and prints each table as it is finished. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<device>/`. The deck loads the models once, holds one instance an L and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. That keeps the build folder under 3 GB, past which signoff leaves built files out of a fault's copy and runs the clean spec again for each fault.
 
 You can build one kit and corner alone.
 
@@ -99,7 +99,7 @@ The `between` points come from a fixed seed and the table's kit, corner and devi
 
 The results go to `reports/tables/op_check_sky130.csv` and `reports/tables/op_check_sg13g2.csv`, a row a value, with the kind in the `kind` column and the point in the `region` column (`weak`, `moderate`, `strong`, or `between_1` to `between_10`). A value that misses the 1% fails the command unless `signoff/pending` lists its point as a `miss:tables:<kit>:<corner>:<device>:<region>` row. The command prints a line for each kit and kind with the values and points within 1% and the worst value.
 
-These are the figures of `wingspan tables` on the uncommitted changes over commit 48f7719, run on two cores.
+These are the figures of `wingspan tables` on the changes that became commit f1c8794, run on two cores.
 
 | kit | kind | points | points within 1% | values within 1% | worst value |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there w
 
 ## Build time and lookup time
 
-On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the uncommitted changes over commit 48f7719. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass. Asked for one trace at a time, spicelib 1.6.4 kept about a whole file's worth of memory for each trace, so the parse grew with the square of the L values. A table of 71 L values took 23 GB before the sweep was stopped.
+On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the changes that became commit f1c8794. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass. Asked for one trace at a time, spicelib 1.6.4 kept about a whole file's worth of memory for each trace, so the parse grew with the square of the L values. A table of 71 L values took 23 GB before the sweep was stopped.
 
 `make bench-tables` times one kit and corner of the build and three kinds of lookup, and writes `reports/tables/benchmark.md`. Its run on two cores on the same changes gave these times a point, 10,000 points a call.
 
