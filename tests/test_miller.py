@@ -11,7 +11,7 @@ import pytest
 
 from wingspan import kits, prove, spice
 from wingspan.cli import main
-from wingspan.sizing import SizingError, miller
+from wingspan.sizing import SizingError, miller, search
 from wingspan.commands.size import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,16 +84,16 @@ def test_a_common_mode_with_no_room_for_the_tail_fails_naming_the_stack():
 
 def test_worst_picks_the_least_and_the_greatest_in_both_orders():
     for values in ({"tt": 10.4, "ff_hot": 9.8}, {"ff_hot": 9.8, "tt": 10.4}):
-        assert miller.worst(values, "min") == ("ff_hot", 9.8)
-        assert miller.worst(values, "max") == ("tt", 10.4)
+        assert search.pick(values, "min") == ("ff_hot", 9.8)
+        assert search.pick(values, "max") == ("tt", 10.4)
 
 
 def test_worst_reports_a_missing_figure_first():
-    assert miller.worst({"tt": 61.0, "ss_cold": None}, "min") == ("ss_cold", None)
+    assert search.pick({"tt": 61.0, "ss_cold": None}, "min") == ("ss_cold", None)
     with pytest.raises(ValueError):
-        miller.worst({}, "min")
+        search.pick({}, "min")
     with pytest.raises(ValueError):
-        miller.worst({"tt": 1.0}, "least")
+        search.pick({"tt": 1.0}, "least")
 
 
 # Targets

@@ -63,7 +63,7 @@ def between_points(table, count=BETWEEN_POINTS, seed=SEED):
     for _ in range(100 * count):
         if len(found) == count:
             break
-        # Draw all four values every time, so that a skipped L does not shift the biases of later points
+        # Draw all four values every time, so that an L on a grid value or in a refused range does not shift later points
         draw = generator.uniform(size=4)
         length = float(f"{math.exp(math.log(lengths[0]) + draw[0] * math.log(lengths[-1] / lengths[0])):.5g}")
         vgs, vds, vsb = (round(float(grids[axis][0] + share * (grids[axis][-1] - grids[axis][0])), 4)

@@ -379,21 +379,6 @@ def check_headroom(found):
         raise HeadroomError(max(short, key=lambda stack: stack.shortfall_mv))
 
 
-def worst(values, sense):
-    """The corner of the least (sense "min") or greatest ("max") value: (corner, value). None values lose."""
-    if sense not in ("min", "max"):
-        raise ValueError(f"sense is min or max, not {sense!r}")
-    known = {corner: value for corner, value in values.items() if value is not None and math.isfinite(value)}
-    missing = [corner for corner in values if corner not in known]
-    if missing:
-        return missing[0], None
-    if not known:
-        raise ValueError("no values to pick the worst from")
-    pick = min if sense == "min" else max
-    corner = pick(known, key=lambda name: known[name])
-    return corner, known[corner]
-
-
 # Search
 
 @dataclass

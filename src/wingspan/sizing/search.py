@@ -166,11 +166,21 @@ def reach(run, target, trials, steps=4):
     return value, corner, winner
 
 
-def worst(figures, target):
-    """The corner of the least value of a target's figure over the corners of figures, and that value."""
-    values = {corner: found.get(target.figure) for corner, found in figures.items()}
-    missing = [corner for corner, value in values.items() if value is None or not math.isfinite(value)]
+def pick(values, sense):
+    """The corner of the least (sense "min") or greatest ("max") value: (corner, value). None values lose."""
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense is min or max, not {sense!r}")
+    known = {corner: value for corner, value in values.items() if value is not None and math.isfinite(value)}
+    missing = [corner for corner in values if corner not in known]
     if missing:
         return missing[0], None
-    corner = min(values, key=values.get)
-    return corner, values[corner]
+    if not known:
+        raise ValueError("no values to pick the worst from")
+    choose = min if sense == "min" else max
+    corner = choose(known, key=lambda name: known[name])
+    return corner, known[corner]
+
+
+def worst(figures, target):
+    """The corner of the least value of a target's figure over the corners of figures, and that value."""
+    return pick({corner: found.get(target.figure) for corner, found in figures.items()}, "min")
