@@ -40,19 +40,26 @@ NETLIST_CELLS :=
 netlist:
 	$(WINGSPAN) netlist $(foreach cell,$(NETLIST_CELLS),--cell $(cell))
 
-# Prove the Miller amplifier of both kits at every corner of its set and write reports/sizing
+# Prove the Miller amplifier and the folded-cascode OTA of both kits at every corner of their sets and write reports/sizing
+BLOCKS := miller folded_cascode
 prove:
-	for kit in sky130 sg13g2; do $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --every-corner --report || exit 1; done
+	for block in $(BLOCKS); do for kit in sky130 sg13g2; do \
+	  $(WINGSPAN) size $$(echo $$block | tr _ -) --targets blocks/$${block}_$$kit.toml --cell cells/$$kit/$$block.spice --every-corner --report || exit 1; \
+	done; done
 
-# Prove both kits at tt only, as CI does, side by side on two cores with each line marked by its kit
+# Prove every block at tt only, as CI does, each kit on its own core with each line marked by its block and kit
 prove-tt:
 	mkdir -p build/sizing
 	rm -f build/sizing/prove_tt_*.status
-	for kit in sky130 sg13g2; do \
-	  ( $(WINGSPAN) size miller --targets blocks/miller_$$kit.toml --cell cells/$$kit/miller.spice --out build/sizing/miller_$${kit}_tt; \
-	    echo $$? > build/sizing/prove_tt_$$kit.status ) 2>&1 | sed -u "s/^/$$kit: /" & \
-	done; wait
-	for kit in sky130 sg13g2; do test "$$(cat build/sizing/prove_tt_$$kit.status 2>/dev/null)" = 0 || { echo "prove-tt: $$kit failed"; exit 1; }; done
+	for block in $(BLOCKS); do \
+	  for kit in sky130 sg13g2; do \
+	    ( $(WINGSPAN) size $$(echo $$block | tr _ -) --targets blocks/$${block}_$$kit.toml --cell cells/$$kit/$$block.spice --out build/sizing/$${block}_$${kit}_tt; \
+	      echo $$? > build/sizing/prove_tt_$${block}_$$kit.status ) 2>&1 | sed -u "s/^/$$block $$kit: /" & \
+	  done; wait; \
+	done
+	for block in $(BLOCKS); do for kit in sky130 sg13g2; do \
+	  test "$$(cat build/sizing/prove_tt_$${block}_$$kit.status 2>/dev/null)" = 0 || { echo "prove-tt: $$block on $$kit failed"; exit 1; }; \
+	done; done
 
 # Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
 margin: $(STAMP)

@@ -126,10 +126,13 @@ def test_table_is_rebuilt_only_when_its_inputs_change(tmp_path):
 def test_slow_low_supply_corner_shares_the_cold_slow_table():
     for kit in kits.KITS.values():
         low = next(name for name, corner in kit.corners.items() if corner.vdd < kit.vdd)
-        print(f"{kit.name}: {low} uses the table of {kit.table_corner(low)}")
+        print(f"{kit.name}: {low} uses the table of {kit.table_corner(low)}; tables at {', '.join(kit.table_corners())}")
         assert kit.table_corner(low) == "ss_cold"
         assert low not in kit.table_corners()
-        assert len(kit.table_corners()) == 7
+        # Expect the seven spec tables in their order, then one a headroom corner
+        headroom = tuple(name for name, corner in kit.corners.items() if not corner.spec)
+        assert len(headroom) == 2
+        assert kit.table_corners() == tuple(name for name in kit.spec_corners() if name != low) + headroom
 
 
 def test_every_device_grid_starts_at_its_least_length():

@@ -1,10 +1,11 @@
 """Kit facts and model set-up"""
 
 import math
+import tomllib
 
 import pytest
 
-from wingspan import kits
+from wingspan import ROOT, kits
 
 # Drain current from the design review, finding R12
 SKY130_REFERENCE_UA = 32.89
@@ -33,7 +34,8 @@ def test_unknown_kit_names_the_kits():
         assert name in str(error.value)
 
 
-@pytest.mark.parametrize("kit_name, corner", [("sky130", "slow_1v08"), ("sg13g2", "slow_1v62"), ("sky130", "typical")])
+@pytest.mark.parametrize("kit_name, corner", [("sky130", "slow_1v08"), ("sg13g2", "slow_1v62"), ("sky130", "typical"),
+                                              ("sky130", "sf_1v08"), ("sg13g2", "fs_1v62")])
 def test_unknown_corner_names_the_corners(kit_name, corner):
     kit = kits.kit(kit_name)
     with pytest.raises(kits.KitError) as error:
@@ -42,6 +44,35 @@ def test_unknown_corner_names_the_corners(kit_name, corner):
     assert kit.name in str(error.value)
     for name in kit.corners:
         assert name in str(error.value)
+
+
+@pytest.mark.parametrize("kit_name, name, process, vdd", [
+    ("sky130", "sf_1v62", "sf", 1.62), ("sky130", "fs_1v62", "fs", 1.62),
+    ("sg13g2", "sf_1v08", "sf", 1.08), ("sg13g2", "fs_1v08", "fs", 1.08),
+])
+def test_headroom_corners_sit_at_minus_40_and_the_lowest_supply(kit_name, name, process, vdd):
+    kit = kits.kit(kit_name)
+    corner = kit.corner(name)
+    print(f"{kit.name}: {corner}, table {kit.table_corner(name)}")
+    assert (corner.process, corner.temp, corner.vdd) == (process, -40, vdd)
+    assert corner.vdd == kit.vdd_low
+    assert (corner.res, corner.cap) == ("typ", "typ")
+    # Check that the corner is no spec corner and has a table of its own
+    assert not corner.spec and name not in kit.spec_corners()
+    assert kit.table_corner(name) == name and name in kit.table_corners()
+
+
+@pytest.mark.parametrize("kit_name, limits", [("sky130", "r2r_opamp.limits.toml"), ("sg13g2", "r2r_opamp_sg13g2.limits.toml")])
+def test_spec_corners_are_those_of_the_locked_limits_and_come_first(kit_name, limits):
+    kit = kits.kit(kit_name)
+    entries = tomllib.loads((ROOT / "signoff" / limits).read_text())["corner"]
+    names = tuple(entry["name"] for entry in entries)
+    print(f"{kit.name}: spec {', '.join(kit.spec_corners())}; all {', '.join(kit.corners)}")
+    assert kit.spec_corners() == names
+    assert tuple(kit.corners)[:len(names)] == names
+    for entry in entries:
+        corner = kit.corner(entry["name"])
+        assert (corner.process, corner.temp, corner.vdd) == (entry["process"], entry["temp"], entry["vdd"]), entry["name"]
 
 
 def test_sky130_models_come_from_the_combined_set(ngspice):

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wingspan import kits, spice
+from wingspan import kits, prove, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = {"tian": ROOT / "benches" / "miller_loop.spice", "lc": ROOT / "benches" / "miller_loop_lc.spice"}
+BENCHES = {"tian": ROOT / "benches" / "buffer_loop.spice", "lc": ROOT / "benches" / "buffer_loop_lc.spice"}
 LOOP_FILES = {"tian": "loop.txt", "lc": "loop_lc.txt"}
 IDEAL = ROOT / "tests" / "cases" / "miller_ideal.spice"
 NAMES = ("gain_db", "ugf_mhz", "pm_deg", "iq_ua")
@@ -89,7 +89,7 @@ def run_bench(folder, bench, cell, text=None):
     values = " ".join(f"{name}={value:g}" for name, value in PARAMETERS.items())
     body = BENCHES[bench].read_text() if text is None else text
     deck = [f"* {bench} loop bench on {Path(cell).name}", f".temp {kit.corner('tt').temp:g}", f".param {values}",
-            f".include {cell}", body, ".end"]
+            f".include {cell}", *prove.wrapper("miller"), body, ".end"]
     print(f"running {BENCHES[bench].name} on {Path(cell).name} in {folder}")
     done = spice.run(kit, folder, bench, "\n".join(deck) + "\n")
     figures = {}

@@ -11,15 +11,15 @@ import pytest
 
 from wingspan import kits, prove, spice
 from wingspan.cli import main
-from wingspan.sizing import SizingError, miller, search
+from wingspan.sizing import SizingError, folded_cascode, miller, search
 from wingspan.commands.size import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOICE = miller.Choice(pair_gm_id=16.0, pair_l=1.0, load_gm_id=11.0, load_l=1.0, sink_gm_id=12.0, sink_l=2.0)
 
 
-def report_rows(kit_name):
-    path = ROOT / "reports/sizing" / f"miller_{kit_name}.csv"
+def report_rows(kit_name, block="miller"):
+    path = ROOT / "reports/sizing" / f"{block}_{kit_name}.csv"
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     return {row["figure"]: row for row in csv.DictReader(lines)}
 
@@ -178,27 +178,40 @@ def test_predicted_gbw_agrees_with_gm1_over_two_pi_cc(kit_name):
     assert 0.7 < simulated / hand < 1.45
 
 
+@pytest.mark.parametrize("block", ["miller", "folded_cascode"])
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_two_ways_of_breaking_the_loop_agree_on_the_cell(kit_name, tmp_path):
+def test_two_ways_of_breaking_the_loop_agree_on_the_cell(kit_name, block, tmp_path):
     kit = kits.kit(kit_name)
-    targets = miller.load_targets(ROOT / f"blocks/miller_{kit_name}.toml")
-    ibias = float(report_rows(kit_name)["ibias"]["predicted"]) * 1e-6
-    cell = ROOT / "cells" / kit_name / "miller.spice"
+    targets = miller.load_targets(ROOT / f"blocks/{block}_{kit_name}.toml", block=block)
+    ibias = float(report_rows(kit_name, block)["ibias"]["predicted"]) * 1e-6
+    cell = ROOT / "cells" / kit_name / f"{block}.spice"
     loops = {}
-    for name, bench, data in (("tian", "miller_loop.spice", "loop.txt"), ("lc", "miller_loop_lc.spice", "loop_lc.txt")):
-        deck = "\n".join([f"* {name} loop of miller on {kit_name}", *kit.header_lines("tt"), f".temp {kit.corner('tt').temp}",
+    for name, bench, data in (("tian", "buffer_loop.spice", "loop.txt"), ("lc", "buffer_loop_lc.spice", "loop_lc.txt")):
+        deck = "\n".join([f"* {name} loop of {block} on {kit_name}", *kit.header_lines("tt"), f".temp {kit.corner('tt').temp}",
                           f".param vdd={kit.vdd:g} cm={targets.cm:g} cl={targets.cl:.6g} ibias={ibias:.6g}",
-                          f".include {cell}", (ROOT / "benches" / bench).read_text(), ".end"]) + "\n"
+                          f".include {cell}", *prove.wrapper(block), (ROOT / "benches" / bench).read_text(), ".end"]) + "\n"
+        print(f"running {bench} on {cell.relative_to(ROOT)}")
         done = spice.run(kit, tmp_path / name, name, deck, init=prove.init_lines())
         print(f"{name}: ngspice exited with {done.returncode} in {done.seconds:.1f} s")
         assert done.returncode == 0
         loops[name] = np.array(prove.read_loop(tmp_path / name / data))
     tian, lc = loops["tian"], loops["lc"]
     assert np.allclose(tian[:, 0], lc[:, 0])
+    # Expect the Tian probe to read the load of INN's gate on OUT, which the LC break leaves out
+    shift = 0.0
+    if block == "folded_cascode":
+        sizing = folded_cascode.sizing_from_netlist(targets, cell.read_text(), ibias)
+        predicted = folded_cascode.predict(sizing, "tt", folded_cascode.Tables(targets))
+        devices = predicted["devices"]
+        gate = devices["M2"]["cgg"]
+        load = targets.cl + devices["M6"]["cdd"] + devices["M8"]["cdd"]
+        shift = 20 * np.log10(load / (load + gate))
+        print(f"INN's gate adds {gate * 1e15:.0f} fF to {load * 1e15:.0f} fF on OUT, {shift:.2f} dB of loop gain where "
+              f"the output's capacitance sets it")
     crossing = tian[np.argmax(tian[:, 1] < 0), 0]
     for frequency in (crossing, crossing / 10):
         index = int(np.argmin(abs(tian[:, 0] - frequency)))
-        magnitude = tian[index, 1] - lc[index, 1]
+        magnitude = tian[index, 1] - lc[index, 1] - shift
         phase = tian[index, 2] - lc[index, 2]
         print(f"{kit_name} at {tian[index, 0] / 1e6:.3g} MHz: Tian {tian[index, 1]:.3f} dB {tian[index, 2]:.2f} deg, "
               f"LC {lc[index, 1]:.3f} dB {lc[index, 2]:.2f} deg")

@@ -11,8 +11,9 @@ def parser():
     parser = argparse.ArgumentParser(prog="wingspan", description="Sizes amplifiers from gm/ID tables and proves them in ngspice.")
     commands = parser.add_subparsers(dest="command", required=True)
     netlist_command = commands.add_parser("netlist", help="render cells/sky130/minsel.spice and input_stage.spice from "
-                                          "blocks/r2r_opamp.toml and size cells/<kit>/miller.spice from blocks/miller_<kit>.toml")
-    netlist_command.add_argument("--cell", action="append", choices=["minsel", "input_stage", "miller"],
+                                          "blocks/r2r_opamp.toml and size cells/<kit>/miller.spice and folded_cascode.spice "
+                                          "from their block files")
+    netlist_command.add_argument("--cell", action="append", choices=["minsel", "input_stage", "miller", "folded_cascode"],
                                  help="a cell to write; default every cell")
     layout = commands.add_parser("layout", help="write layout/*.tcl and build build/layout/ with Magic")
     layout.add_argument("--tcl-only", action="store_true", help="write the Tcl and stop")
@@ -45,7 +46,7 @@ def parser():
     plot.add_argument("--vds", type=float, help="VDS in volts; default half the supply")
     plot.add_argument("--vsb", type=float, default=0.0)
     size = commands.add_parser("size", help="size a block from the tables, write its netlist and record, and prove it in ngspice")
-    size.add_argument("block", choices=["miller"])
+    size.add_argument("block", choices=["miller", "folded-cascode"])
     size.add_argument("--targets", help="a block file such as blocks/miller_sky130.toml; the options below override it")
     size.add_argument("--kit", help="sky130 or sg13g2")
     size.add_argument("--cl", help="load capacitance, in SPICE notation such as 2p")
@@ -60,7 +61,8 @@ def parser():
     size.add_argument("--report", action="store_true", help="also write reports/sizing/<block>_<kit>.csv")
     size.add_argument("--no-prove", action="store_true", help="size and write the netlist only")
     size.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
-    commands.add_parser("bench-sizing", help="time one Miller sizing and its tt proof per kit and write reports/sizing/benchmark.md")
+    commands.add_parser("bench-sizing", help="time one sizing and its tt proof of each block and kit and write "
+                        "reports/sizing/benchmark.md")
     commands.add_parser("ci-time", help="run .ci/run on a clean clone pinned to two cores and write reports/ci_time.md")
     bench = commands.add_parser("bench-tables", help="time one table build against a reference sweep and write reports/tables/benchmark.md")
     bench.add_argument("--kit", default="sky130")
@@ -74,7 +76,7 @@ def main(argv=None):
     if arguments.command == "netlist":
         from wingspan import netlist
         from wingspan.sizing import SizingError
-        cells = arguments.cell or ["minsel", "input_stage", "miller"]
+        cells = arguments.cell or ["minsel", "input_stage", "miller", "folded_cascode"]
         rail_to_rail = [cell for cell in cells if cell in netlist.CELLS]
         if rail_to_rail:
             try:
@@ -82,12 +84,13 @@ def main(argv=None):
             except (SizingError, kits.KitError) as error:
                 print(f"netlist: {error}")
                 return 1
-        if "miller" in cells:
-            try:
-                netlist.write_miller()
-            except (SizingError, kits.KitError) as error:
-                print(f"netlist: {error}")
-                return 1
+        for block in ("miller", "folded_cascode"):
+            if block in cells:
+                try:
+                    netlist.write_sized(block)
+                except (SizingError, kits.KitError) as error:
+                    print(f"netlist: {error}")
+                    return 1
     elif arguments.command == "layout":
         from wingspan import layout
         layout.build(run_magic=not arguments.tcl_only)

@@ -100,6 +100,8 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    # Mark the corners that the locked limits name; the others serve the sizers' headroom checks alone
+    spec: bool = True
 
 
 @dataclass(frozen=True)
@@ -204,6 +206,14 @@ class Kit:
             raise KitError(f"kit {self.name}: the L grid of {device.name} does not start at its least L of {device.least_l} um")
         return grid
 
+    def headroom_corners(self):
+        """The corners that serve the sizers' headroom checks alone."""
+        return tuple(name for name, corner in self.corners.items() if not corner.spec)
+
+    def spec_corners(self):
+        """The corners of the locked limits, in the kit's order, without the headroom corners."""
+        return tuple(name for name, corner in self.corners.items() if corner.spec)
+
     def table_corner(self, corner_name):
         """The corner whose table serves this one: the first with the same model corner and temperature."""
         corner = self.corner(corner_name)
@@ -262,11 +272,23 @@ _CORNER_TABLE = [
 ]
 
 
-def _corners(vdd, low_name, vdd_low, passive):
+# Check headroom at sf and fs at -40 C and the lowest supply too, with passives typical as at sf and fs
+_HEADROOM_TABLE = [
+    ("sf", "sf", -40, "typ"),
+    ("fs", "fs", -40, "typ"),
+]
+
+
+def _corners(vdd, vdd_low, low_suffix, passive):
+    """The spec corners in the order of the locked limits, then the headroom corners at the lowest supply."""
     found = {}
     for name, process, temp, speed in _CORNER_TABLE:
         found[name] = Corner(name, process, vdd, temp, passive[speed], passive[speed])
+    low_name = f"slow_{low_suffix}"
     found[low_name] = Corner(low_name, "ss", vdd_low, -40, passive["high"], passive["high"])
+    for prefix, process, temp, speed in _HEADROOM_TABLE:
+        name = f"{prefix}_{low_suffix}"
+        found[name] = Corner(name, process, vdd_low, temp, passive[speed], passive[speed], spec=False)
     return found
 
 
@@ -284,6 +306,13 @@ SKY130_REFUSALS = (
     Refusal("nfet_lvt", EVERY_CORNER_BUT_FF_HOT, 3.284, 3.9996, "gds misses the dense sweep by up to 1.7%"),
     Refusal("pfet_lvt", ("ff_cold",), 0.82099, 0.9999, "gm misses the dense sweep by up to 1.9%"),
     Refusal("pfet_lvt", ("ss_cold",), 1.108, 1.4998, "gm misses the dense sweep by up to 2.1%"),
+    # Headroom corners, from their own dense sweep
+    Refusal("nfet", ("sf_1v62",), 0.59582, 0.69001, "gds misses the dense sweep by up to 1.1%"),
+    Refusal("nfet", ("fs_1v62",), 0.53197, 0.69001, "gds misses the dense sweep by up to 1.1%"),
+    Refusal("nfet_lvt", ("sf_1v62", "fs_1v62"), 2, 2.76, "gds misses the dense sweep by up to 6.0%"),
+    Refusal("nfet_lvt", ("sf_1v62", "fs_1v62"), 3.284, 3.9996, "gds misses the dense sweep by up to 1.3%"),
+    Refusal("pfet_lvt", ("fs_1v62",), 0.82099, 0.9999, "gm misses the dense sweep by up to 2.3%"),
+    Refusal("pfet_lvt", ("sf_1v62",), 1.108, 1.4998, "gm misses the dense sweep by up to 2.7%"),
 )
 
 SKY130 = Kit(
@@ -296,7 +325,7 @@ SKY130 = Kit(
         "nfet_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 0.15, 0.42),
         "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 0.35, 0.42),
     },
-    corners=_corners(1.8, "slow_1v62", 1.62, {"typ": "typ", "high": "high", "low": "low"}),
+    corners=_corners(1.8, 1.62, "1v62", {"typ": "typ", "high": "high", "low": "low"}),
     environment={"PDK": "sky130A"},
     init=("set ngbehavior=hsa",),
     sweep=Sweep(vgs_step=0.025, vds_start=0.05, vds_step=0.05, vsb_step=0.2, vsb_stop=1.2),
@@ -328,7 +357,7 @@ SG13G2 = Kit(
         "nfet": Device("sg13_lv_nmos", "n", 0.13, 0.15),
         "pfet": Device("sg13_lv_pmos", "p", 0.13, 0.15),
     },
-    corners=_corners(1.2, "slow_1v08", 1.08, {"typ": "typ", "high": "wcs", "low": "bcs"}),
+    corners=_corners(1.2, 1.08, "1v08", {"typ": "typ", "high": "wcs", "low": "bcs"}),
     # The kit's .spiceinit finds the PSP library through $PDK, and this machine exports PDK=sky130A.
     environment={"PDK": "ihp-sg13g2"},
     # Copy the kit's own .spiceinit beside each deck, because only it loads the PSP models (OSDI).

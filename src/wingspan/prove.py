@@ -10,17 +10,54 @@ from pathlib import Path
 
 from wingspan import ROOT, kits, netlist, spice
 from wingspan.gmid import check
-from wingspan.sizing import miller, square_law
+from wingspan.sizing import folded_cascode, miller, square_law
 
-BENCH = ROOT / "benches/miller_loop.spice"
-SECOND_BENCH = ROOT / "benches/miller_loop_lc.spice"
-INSTANCE = "xamp"
+BENCH = ROOT / "benches/buffer_loop.spice"
+SECOND_BENCH = ROOT / "benches/buffer_loop_lc.spice"
+# The bench's instance of dut, and dut's instance of the block
+INSTANCE = "xamp.xblock"
 FIGURES = ("gain_db", "ugf_mhz", "pm_deg", "iq_ua")
-# Bench nodes of the cell's nets
-NODES = {"INP": "inp", "INN": "inn", "OUT": "out", "VDD": "vdd", "IBIAS": "ibias", "N1": f"{INSTANCE}.n1",
-         "N2": f"{INSTANCE}.n2", "TAIL": f"{INSTANCE}.tail"}
-WIRING = {"M1": ("N1", "INN", "TAIL"), "M2": ("N2", "INP", "TAIL"), "M3": ("N1", "N1", "VDD"), "M4": ("N2", "N1", "VDD"),
-          "M5": ("TAIL", "IBIAS", "VSS"), "M6": ("OUT", "N2", "VDD"), "M7": ("OUT", "IBIAS", "VSS"), "M8": ("IBIAS", "IBIAS", "VSS")}
+OUTER_NODES = {"INP": "inp", "INN": "inn", "OUT": "out", "VDD": "vdd", "IBIAS": "xamp.ibias"}
+
+
+@dataclass(frozen=True)
+class Block:
+    """What a proof needs of a block: its sizer, its inner nets, its devices' wiring and the figures it records."""
+    name: str
+    title: str
+    sizer: object
+    nets: tuple
+    wiring: dict
+    # Predicted figures recorded without a simulated value: key, report name, unit and scale
+    recorded: tuple
+
+    def nodes(self):
+        """Bench nodes of the cell's nets."""
+        return {**OUTER_NODES, **{net: f"{INSTANCE}.{net.lower()}" for net in self.nets}}
+
+
+BLOCKS = {
+    "miller": Block(
+        "miller", "Miller amplifier", miller, ("N1", "N2", "TAIL"),
+        {"M1": ("N1", "INN", "TAIL"), "M2": ("N2", "INP", "TAIL"), "M3": ("N1", "N1", "VDD"), "M4": ("N2", "N1", "VDD"),
+         "M5": ("TAIL", "IBIAS", "VSS"), "M6": ("OUT", "N2", "VDD"), "M7": ("OUT", "IBIAS", "VSS"),
+         "M8": ("IBIAS", "IBIAS", "VSS")},
+        (("gbw_hand", "gbw_hand", "MHz", 1e-6), ("ibias", "ibias", "uA", 1e6), ("second_pole", "second_pole", "MHz", 1e-6),
+         ("zero", "zero", "MHz", 1e-6), ("mirror_pole", "mirror_pole", "MHz", 1e-6), ("cc", "cc", "pF", 1e12),
+         ("rz", "rz", "kohm", 1e-3))),
+    "folded_cascode": Block(
+        "folded_cascode", "folded-cascode OTA", folded_cascode,
+        ("X1", "X2", "Y1", "Z1", "Z2", "TAIL", "VBP", "VBPC", "VBNC", "PSTACK", "NSTACK"),
+        {name: wiring[:3] for name, wiring in folded_cascode.WIRING.items()},
+        (("gbw_hand", "gbw_hand", "MHz", 1e-6), ("ibias", "ibias", "uA", 1e6), ("tail", "tail", "uA", 1e6),
+         ("fold_pole", "fold_pole", "MHz", 1e-6), ("mirror_pole", "mirror_pole", "MHz", 1e-6))),
+}
+
+
+def block_of(sizing):
+    return BLOCKS[sizing.targets.block]
+
+
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 FIELDS = ["figure", "unit", "predicted", "simulated", "error", "bound", "target", "verdict", "square_law", "square_law_error"]
 CORNER_FIELDS = ["corner", *FIELDS]
@@ -39,6 +76,8 @@ class Simulated:
     folder: Path
     seconds: float
     loop: list = field(default_factory=list)
+    # Figures of the step and swing benches, where they ran at this corner
+    large: dict = field(default_factory=dict)
 
 
 def init_lines():
@@ -46,12 +85,23 @@ def init_lines():
     return [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
 
 
-def deck(sizing, corner, cell, bench=BENCH):
+def wrapper(block_name):
+    """The subcircuit dut around a block: its ports, and its bias current taken from VDD into IBIAS."""
+    return [".subckt dut INP INN OUT VDD VSS", f"XBLOCK INP INN OUT VDD VSS IBIAS {block_name}",
+            "IBIAS VDD IBIAS {ibias}", ".ends dut"]
+
+
+def deck(sizing, corner, cell, bench=BENCH, operating_points=True, parameters=None):
+    """A deck of one bench around the block at one corner; parameters adds bench parameters by name."""
     kit = kits.kit(sizing.targets.kit)
     vdd = kit.corner(corner).vdd
-    lines = [f"* proof of miller on {kit.name} at {corner}", *kit.header_lines(corner), f".temp {kit.corner(corner).temp}",
+    block = sizing.targets.block
+    # Set bench parameters after the bench text, because ngspice keeps the last .param line of a name
+    extra = [f".param {name}={value:.6g}" for name, value in (parameters or {}).items()]
+    lines = [f"* proof of {block} on {kit.name} at {corner}", *kit.header_lines(corner), f".temp {kit.corner(corner).temp}",
              f".param vdd={vdd:g} cm={sizing.targets.cm:g} cl={sizing.targets.cl:.6g} ibias={sizing.ibias:.6g}",
-             f".include {cell}", Path(bench).read_text().rstrip(), *op_block(sizing), ".end"]
+             f".include {cell}", *wrapper(block), Path(bench).read_text().rstrip(), *extra,
+             *(op_block(sizing) if operating_points else []), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -64,7 +114,7 @@ def op_block(sizing):
         for quantity in ("gm", "gds", "id"):
             vector = kit.op_vector(device.key, f"{INSTANCE}.x{name.lower()}", names[quantity])
             lines += [f"let {name.lower()}_{quantity} = {vector}", f"print {name.lower()}_{quantity}"]
-    for net, node in NODES.items():
+    for net, node in block_of(sizing).nodes().items():
         lines += [f"let net_{net.lower()} = v({node})", f"print net_{net.lower()}"]
     lines += ["echo proof done", ".endc"]
     return lines
@@ -94,19 +144,43 @@ def simulate(sizing, corner, folder, cell, bench=BENCH):
     done = spice.run(kit, folder, "proof", deck(sizing, corner, cell, bench), init=init_lines())
     if done.returncode != 0 or "proof done" not in done.stdout:
         raise ProofError(f"the proof run at {corner} failed in {folder}:\n{spice.tail(done.log)}")
+    block = block_of(sizing)
     names = list(FIGURES) + [f"{name.lower()}_{quantity}" for name in sizing.devices for quantity in ("gm", "gds", "id")]
-    names += [f"net_{net.lower()}" for net in NODES]
+    names += [f"net_{net.lower()}" for net in block.nodes()]
     values = read_printed(done.stdout, names, folder)
-    nodes = {net: values[f"net_{net.lower()}"] for net in NODES}
+    nodes = {net: values[f"net_{net.lower()}"] for net in block.nodes()}
     nodes["VSS"] = 0.0
     devices = {}
     for name in sizing.devices:
-        drain, gate, source = WIRING[name]
+        drain, gate, source = block.wiring[name]
         devices[name] = {"gm": values[f"{name.lower()}_gm"], "gds": values[f"{name.lower()}_gds"],
                          "id": abs(values[f"{name.lower()}_id"]), "vgs": abs(nodes[gate] - nodes[source]),
                          "vds": abs(nodes[drain] - nodes[source])}
     figures = {name: values[name] for name in FIGURES}
     return Simulated(corner, figures, devices, nodes, folder, done.seconds, read_loop(folder / "loop.txt"))
+
+
+LARGE_BENCHES = {"step": ("slew_rise_vus", "slew_fall_vus", "slew_vus"), "swing": ("swing_low_mv", "swing_high_mv")}
+
+
+def simulate_large(sizing, corner, folder, cell):
+    """The step and swing benches at one corner, each judged by its post script: their printed figures in one dict."""
+    import subprocess
+    import sys
+
+    kit = kits.kit(sizing.targets.kit)
+    found = {}
+    for name, figures in LARGE_BENCHES.items():
+        run = Path(folder) / name
+        done = spice.run(kit, run, name, deck(sizing, corner, cell, ROOT / f"benches/{name}.spice", operating_points=False),
+                         init=init_lines())
+        if done.returncode != 0:
+            raise ProofError(f"the {name} run at {corner} failed in {run}:\n{spice.tail(done.log)}")
+        post = subprocess.run([sys.executable, str(ROOT / f"benches/{name}.py"), str(run)], capture_output=True, text=True)
+        if post.returncode != 0:
+            raise ProofError(f"benches/{name}.py refused the run in {run}: {(post.stderr or post.stdout).strip()}")
+        found.update(read_printed(post.stdout, figures, run))
+    return found
 
 
 def read_loop(path):
@@ -150,16 +224,24 @@ def compare(sizing, predicted, simulated):
     add("gain", "dB", predicted["gain_db"], sim["gain_db"], predicted["gain_db"] - sim["gain_db"], bounds["gain_db"],
         targets.gain_db)
     add("iq", "uA", predicted["iq"] * 1e6, sim["iq_ua"], _error_pct(predicted["iq"] * 1e6, sim["iq_ua"]))
-    add("gbw_hand", "MHz", predicted["gbw_hand"] / 1e6)
-    add("ibias", "uA", sizing.ibias * 1e6)
-    add("second_pole", "MHz", predicted["second_pole"] / 1e6)
-    add("zero", "MHz", predicted["zero"] / 1e6)
-    add("mirror_pole", "MHz", predicted["mirror_pole"] / 1e6)
-    add("slew", "V/us", predicted["slew"] / 1e6)
-    add("swing_low", "V", predicted["swing_low"])
-    add("swing_high", "V", predicted["swing_high"])
-    add("cc", "pF", predicted["cc"] * 1e12)
-    add("rz", "kohm", predicted["rz"] / 1e3)
+    for key, figure, unit, scale in block_of(sizing).recorded:
+        add(figure, unit, (sizing.ibias if key == "ibias" else predicted[key]) * scale)
+    large = simulated.large
+    for key, unit, scale, bound in (("slew", "V/us", 1e-6, bounds["slew_pct"]), ("slew_rise", "V/us", 1e-6, None),
+                                    ("slew_fall", "V/us", 1e-6, None)):
+        value = predicted[key] * scale
+        if f"{key}_vus" in large:
+            measured = large[f"{key}_vus"]
+            add(key, unit, value, measured, _error_pct(value, measured), bound)
+        else:
+            add(key, unit, value)
+    for key in ("swing_low", "swing_high"):
+        value = predicted[key] * 1e3
+        if f"{key}_mv" in large:
+            measured = large[f"{key}_mv"]
+            add(key, "mV", value, measured, value - measured, bounds["swing_mv"])
+        else:
+            add(key, "mV", value)
     for name, device in sizing.devices.items():
         table = predicted["devices"][name]
         measured = simulated.devices[name]
@@ -193,8 +275,8 @@ def _text(value):
     return f"{value:.5g}"
 
 
-def miss_key(kit_name, corner, figure):
-    return f"miss:sizing:miller_{kit_name}:{corner}:{figure}"
+def miss_key(block, kit_name, corner, figure):
+    return f"miss:sizing:{block}_{kit_name}:{corner}:{figure}"
 
 
 def write_report(path, rows, fields, title):
@@ -233,14 +315,19 @@ PLOTS = ROOT / "build/plots"
 
 
 def sizing_record(sizing):
-    """The sizing as TOML lines: devices, bias current, Cc and Rz, and the choice behind them."""
-    choice = sizing.choice
-    lines = [f"# Sizing of the Miller amplifier on {sizing.targets.kit} from {sizing.targets.source}", "",
-             f"kit = \"{sizing.targets.kit}\"", f"ibias_ua = {sizing.ibias * 1e6:.6g}", f"cc_pf = {sizing.cc * 1e12:.6g}",
-             f"cc_side_um = {sizing.cc_side:g}", f"rz_kohm = {sizing.rz / 1e3:.6g}", f"rz_length_um = {sizing.rz_length:g}", "",
-             "[choice]", f"pair_gm_id = {choice.pair_gm_id:g}", f"pair_l_um = {choice.pair_l:g}",
-             f"load_gm_id = {choice.load_gm_id:g}", f"load_l_um = {choice.load_l:g}", f"sink_gm_id = {choice.sink_gm_id:g}",
-             f"sink_l_um = {choice.sink_l:g}", "", "[device]"]
+    """The sizing as TOML lines: devices, bias current, any passives, and the choice behind them."""
+    import dataclasses
+
+    block = block_of(sizing)
+    lines = [f"# Sizing of the {block.title} on {sizing.targets.kit} from {sizing.targets.source}", "",
+             f"kit = \"{sizing.targets.kit}\"", f"ibias_ua = {sizing.ibias * 1e6:.6g}"]
+    if block.name == "miller":
+        lines += [f"cc_pf = {sizing.cc * 1e12:.6g}", f"cc_side_um = {sizing.cc_side:g}", f"rz_kohm = {sizing.rz / 1e3:.6g}",
+                  f"rz_length_um = {sizing.rz_length:g}"]
+    lines += ["", "[choice]"]
+    for name, value in dataclasses.asdict(sizing.choice).items():
+        lines.append(f"{name}_um = {value:g}" if name.endswith("_l") else f"{name} = {value:g}")
+    lines += ["", "[device]"]
     for name, device in sizing.devices.items():
         lines.append(f"{name} = {{ type = \"{device.key}\", w = {device.w:g}, l = {device.l:g}, units = {device.units} }}")
     return "\n".join(lines) + "\n"
@@ -265,7 +352,7 @@ def plot_loops(sizing, simulated, path):
         lower.semilogx(frequency, [row[2] for row in run.loop], label=corner)
     upper.axhline(0, color="grey", linewidth=0.5)
     lower.axhline(-180, color="grey", linewidth=0.5)
-    upper.set(ylabel="|T| (dB)", title=f"Miller loop gain on {sizing.targets.kit}, Tian probe")
+    upper.set(ylabel="|T| (dB)", title=f"{block_of(sizing).title} loop gain on {sizing.targets.kit}, Tian probe")
     lower.set(xlabel="frequency (Hz)", ylabel="phase of T (deg)")
     upper.legend(fontsize=7)
     upper.grid(True, which="both", linewidth=0.3)
@@ -292,9 +379,10 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
         raise ProofError(f"no pending list {error.filename}") from None
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    sizing = miller.size(targets, tables_root=tables_root, progress=progress)
-    netlist_path = out / "miller.spice"
-    netlist_path.write_text(netlist.render_miller(sizing, f"Generated by `{command}`; do not edit."))
+    block = BLOCKS[targets.block]
+    sizing = block.sizer.size(targets, tables_root=tables_root, progress=progress)
+    netlist_path = out / f"{block.name}.spice"
+    netlist_path.write_text(netlist.render_block(sizing, f"Generated by `{command}`; do not edit."))
     (out / "sizing.toml").write_text(sizing_record(sizing))
     progress(f"prove: wrote {netlist_path} and {out / 'sizing.toml'}")
     if cell is not None:
@@ -307,24 +395,35 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
     if missing:
         raise ProofError(f"corner {missing[0]} is not in the corner set of {targets.source}")
     simulated = run_corners(sizing, corners, out / "runs", netlist_path, jobs, progress)
+    # Run the step and swing benches at tt only, as the proof in CI does
+    if "tt" in corners:
+        simulated["tt"].large = simulate_large(sizing, "tt", out / "runs" / "tt_large", netlist_path)
+        large = simulated["tt"].large
+        progress(f"prove: tt step and swing: slew {large['slew_rise_vus']:.3g} V/us rising and {large['slew_fall_vus']:.3g} "
+                 f"falling, reach {large['swing_low_mv']:.0f} mV from VSS and {large['swing_high_mv']:.0f} mV from VDD")
     kit = sizing.targets.kit
+    # Predict the output's reach by the swing bench's rule at each corner proved
+    tables = block.sizer.Tables(targets, tables_root)
+    for corner in corners:
+        low, high = block.sizer.output_reach(sizing, corner, tables, sizing.corners[corner])
+        sizing.corners[corner].update(swing_low=low, swing_high=high)
     rows = {corner: compare(sizing, sizing.corners[corner], simulated[corner]) for corner in corners}
     source = targets.source
-    written = [write_report(out / "record.csv", rows[corners[0]], FIELDS,
-                            f"Miller on {kit} at {corners[0]}, predicted beside simulated; written by `{command}` from {source}")]
+    title = f"{block.title} on {kit}"
+    name = f"{block.name}_{kit}"
+    first = f"{title} at {corners[0]}, predicted beside simulated; written by `{command}` from {source}"
+    every_title = f"{title} at every corner of the set; written by `{command}` from {source}"
+    written = [write_report(out / "record.csv", rows[corners[0]], FIELDS, first)]
     if len(corners) > 1:
         every = [{"corner": corner, **row} for corner in corners for row in rows[corner]]
-        written.append(write_report(out / "corners.csv", every, CORNER_FIELDS,
-                                    f"Miller on {kit} at every corner of the set; written by `{command}` from {source}"))
+        written.append(write_report(out / "corners.csv", every, CORNER_FIELDS, every_title))
     if reports is not None:
         reports = Path(reports)
-        written.append(write_report(reports / f"miller_{kit}.csv", rows[corners[0]], FIELDS,
-                                    f"Miller on {kit} at {corners[0]}, predicted beside simulated; written by `{command}` from {source}"))
+        written.append(write_report(reports / f"{name}.csv", rows[corners[0]], FIELDS, first))
         if len(corners) > 1:
-            written.append(write_report(reports / f"miller_{kit}_corners.csv", every, CORNER_FIELDS,
-                                        f"Miller on {kit} at every corner of the set; written by `{command}` from {source}"))
+            written.append(write_report(reports / f"{name}_corners.csv", every, CORNER_FIELDS, every_title))
     # Draw a block file's proof into build/plots and any other sizing beside its record
-    written.append(plot_loops(sizing, simulated, Path(plots if reports is not None else out) / f"miller_{kit}_loop.png"))
+    written.append(plot_loops(sizing, simulated, Path(plots if reports is not None else out) / f"{name}_loop.png"))
     for path in written:
         progress(f"prove: wrote {path}")
     unlisted = []
@@ -332,7 +431,7 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
         for row in rows[corner]:
             if row["verdict"] != "miss":
                 continue
-            key = miss_key(kit, corner, row["figure"])
+            key = miss_key(block.name, kit, corner, row["figure"])
             state = "listed miss" if key in listed else "not listed"
             progress(f"prove: {row['figure']} at {corner} misses: predicted {row['predicted']}, simulated {row['simulated']} "
                      f"{row['unit']}, error {row['error']} against bound {row['bound'] or 'none'} and target "
@@ -342,5 +441,5 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
     if unlisted:
         progress(f"prove: {len(unlisted)} misses are not listed in signoff/pending")
         return 1
-    progress(f"prove: miller on {kit} proved at {', '.join(corners)}")
+    progress(f"prove: {block.name} on {kit} proved at {', '.join(corners)}")
     return 0

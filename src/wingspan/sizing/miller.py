@@ -32,7 +32,8 @@ FREQUENCIES = np.logspace(-1, 10, 11 * 40 + 1)
 SEARCH_FREQUENCIES = np.logspace(0, 10, 10 * 12 + 1)
 # The first point reads the DC gain
 ESTIMATE_FREQUENCIES = np.concatenate([[1e-3], SEARCH_FREQUENCIES])
-BOUNDS = {"gbw_pct": 5.0, "pm_deg": 3.0, "gain_db": 2.0, "gm_pct": 5.0, "gds_pct": 5.0}
+BOUNDS = {"gbw_pct": 5.0, "pm_deg": 3.0, "gain_db": 2.0, "gm_pct": 5.0, "gds_pct": 5.0, "slew_pct": 15.0, "swing_mv": 50.0}
+SIZER_NAMES = {"miller": "Miller", "folded_cascode": "folded-cascode"}
 CHOICES_KEPT = 6
 # Screen each choice at two Cc shares with the zero on the second pole, because one share alone ranks some kits badly
 SCREEN_CC_SHARES = (0.2, 0.4)
@@ -63,6 +64,7 @@ class Targets:
     pair: str = "nfet"
     load: str = "pfet"
     source: str = "command line"
+    block: str = BLOCK
 
 
 @dataclass(frozen=True)
@@ -134,8 +136,8 @@ class HeadroomError(SizingError):
 
 # Targets
 
-def load_targets(path):
-    """The targets of one instance from its block file."""
+def load_targets(path, block=BLOCK):
+    """The targets of one instance from its block file, which must name the block."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -143,8 +145,8 @@ def load_targets(path):
         raise SizingError(f"no targets file {path}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: {error}") from None
-    if data.get("block") != BLOCK:
-        raise SizingError(f"{path}: block is {data.get('block')!r}, the Miller sizer reads block = \"{BLOCK}\"")
+    if data.get("block") != block:
+        raise SizingError(f"{path}: block is {data.get('block')!r}, the {SIZER_NAMES[block]} sizer reads block = \"{block}\"")
     entry = data.get("targets", {})
     try:
         return make_targets(
@@ -153,7 +155,7 @@ def load_targets(path):
             gain_db=_number(entry, "gain_db", path), cm=entry.get("cm", 0.5),
             headroom=entry.get("headroom_mv", 50) / 1000, corners=tuple(data.get("prove", {}).get("corners", ("tt",))),
             bounds=data.get("bounds"), pair=data.get("devices", {}).get("pair", "nfet"),
-            load=data.get("devices", {}).get("load", "pfet"), source=str(path))
+            load=data.get("devices", {}).get("load", "pfet"), source=str(path), block=block)
     except TypeError as error:
         raise SizingError(f"{path}: {error}") from None
 
@@ -166,7 +168,7 @@ def _number(entry, key, path):
 
 
 def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, cm=0.5, headroom=0.05, corners=("tt",),
-                 bounds=None, pair="nfet", load="pfet", source="command line"):
+                 bounds=None, pair="nfet", load="pfet", source="command line", block=BLOCK):
     kit = kits.kit(kit_name)
     vdd = kit.vdd if vdd is None else float(vdd)
     for name in corners:
@@ -179,7 +181,7 @@ def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, 
         raise SizingError(f"{source}: cm is a fraction of vdd between 0 and 1, not {cm!r}")
     kit.device(pair), kit.device(load)
     if kit.device(pair).polarity != "n" or kit.device(load).polarity != "p":
-        raise SizingError(f"{source}: the Miller template takes an NMOS pair and a PMOS load")
+        raise SizingError(f"{source}: the {SIZER_NAMES[block]} template takes an NMOS pair and PMOS loads")
     merged = dict(BOUNDS)
     for key, value in (bounds or {}).items():
         if key not in BOUNDS:
@@ -188,7 +190,7 @@ def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, 
             raise SizingError(f"{source}: bound {key} = {value} is looser than {BOUNDS[key]}")
         merged[key] = float(value)
     return Targets(kit.name, vdd, float(cl), float(gbw), float(pm), float(gain_db), float(cm), float(headroom),
-                   tuple(corners), merged, pair, load, source)
+                   tuple(corners), merged, pair, load, source, block)
 
 
 # Device points from the tables
@@ -947,14 +949,38 @@ def predict(sizing, corner, tables, parts=None):
     at_corner = replace(sizing, cc=parts_c.capacitance(sizing.cc_side, sizing.cc_side), rz=parts_c.resistance(sizing.rz_length))
     values, nodes, currents = operating_point(at_corner, corner, tables)
     found = figures(at_corner, values, {"rz_parasitic": parts_c.resistor_capacitance(sizing.rz_length)})
-    vdd = tables.vdd(corner)
     found.update({
         "iq": sizing.ibias + currents["i5"] + currents["i7"],
         "slew": min(currents["i5"] / at_corner.cc, currents["i7"] / (at_corner.cc + sizing.targets.cl)),
-        "swing_low": values["M7"]["vdsat"], "swing_high": vdd - values["M6"]["vdsat"],
+        "slew_rise": currents["i5"] / at_corner.cc,
+        "slew_fall": min(currents["i5"] / at_corner.cc, currents["i7"] / (at_corner.cc + sizing.targets.cl)),
+        # Give each swing as the distance of the output's reach from its rail
+        "swing_low": values["M7"]["vdsat"], "swing_high": values["M6"]["vdsat"],
         "cc": at_corner.cc, "rz": at_corner.rz, "devices": values, "nodes": nodes,
     })
     return found
+
+
+def output_reach(sizing, corner, tables, predicted, drop_db=None):
+    """Distances of the output's reach from VSS and VDD, where the DC gain falls drop_db under its peak.
+
+    The output devices M6 and M7 keep the second stage's current while OUT moves; the first stage stays as it is.
+    """
+    from wingspan.sizing import reach
+
+    drop_db = reach.DROP_DB if drop_db is None else drop_db
+    values = predicted["devices"]
+    vdd = tables.vdd(corner)
+    load, sink = tables.table(corner, "load"), tables.table(corner, "sink")
+    devices = sizing.devices
+    first = values["M1"]["gm"] / (values["M2"]["gds"] + values["M4"]["gds"])
+
+    def gain_db(level):
+        source = reach.device_at(load, devices["M6"].l, devices["M6"].units, vdd - level, 0.0, values["M6"]["id"])
+        sink_device = reach.device_at(sink, devices["M7"].l, devices["M7"].units, level, 0.0, values["M7"]["id"])
+        return 20 * math.log10(first * source["gm"] / (source["gds"] + sink_device["gds"]))
+
+    return reach.reach(gain_db, vdd, predicted["nodes"]["OUT"], drop_db)
 
 
 def predict_corners(sizing, tables):

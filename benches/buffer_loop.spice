@@ -1,17 +1,18 @@
-* miller loop gain, Tian probe
-* The miller cell as a unity-gain buffer, its loop broken between OUT and INN by the probe of
+* buffer loop gain, Tian probe
+* The amplifier as a unity-gain buffer, its loop broken between OUT and INN by the probe of
 * benches/tian_probe.spice. To put the same probe in another loop bench, include that file as here
 * and copy the two sweeps below, which the probe file also lists.
+* The deck defines the subcircuit dut with the ports INP INN OUT VDD VSS, the block under test with
+* its bias inside (bench guide, section "Decks of the amplifier benches").
 * Prints gain_db, ugf_mhz, pm_deg and iq_ua, and writes loop.txt (frequency, dB, degrees).
 .include benches/tian_probe.spice
 
-* supply, bias and input level
+* supply and input level
 VDD vdd 0 {vdd}
-IBIAS vdd ibias {ibias}
 VINP inp 0 {cm*vdd}
 
 * buffer through the probe
-XAMP inp inn out vdd 0 ibias miller
+XAMP inp inn out vdd 0 dut
 XTIAN inn out tian_probe
 CL out 0 {cl}
 
@@ -66,7 +67,7 @@ set wr_vecnames
 wrdata loop.txt loop_db loop_deg
 
 * quiescent current
-* iq_ua counts all the current that VDD delivers, the bias current fed into IBIAS included,
+* iq_ua counts all the current that VDD delivers, the bias current that dut takes from VDD included,
 * because the supply provides that current too in the real circuit.
 op
 let iq_ua = -1e6*i(vdd)

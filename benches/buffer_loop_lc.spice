@@ -1,20 +1,21 @@
-* miller loop gain, LC break
-* The miller cell as a unity-gain buffer, its loop closed at DC by LLOOP from OUT to INN and driven
+* buffer loop gain, LC break
+* The amplifier as a unity-gain buffer, its loop closed at DC by LLOOP from OUT to INN and driven
 * through CINJECT, so that T = -v(out)/v(inn). This is the second reading of the loop gain of
-* benches/miller_loop.spice, with the same figures. OUT does not see the load of INN here, which
+* benches/buffer_loop.spice, with the same figures. OUT does not see the load of INN here, which
 * the Tian probe keeps, so a large input capacitance shows as a difference between the two.
+* The deck defines the subcircuit dut with the ports INP INN OUT VDD VSS, the block under test with
+* its bias inside (bench guide, section "Decks of the amplifier benches").
 * Prints gain_db, ugf_mhz, pm_deg and iq_ua, and writes loop_lc.txt (frequency, dB, degrees).
 
-* supply, bias and input level
+* supply and input level
 VDD vdd 0 {vdd}
-IBIAS vdd ibias {ibias}
 VINP inp 0 {cm*vdd}
 
 * buffer broken for AC
 * LLOOP and CINJECT resonate at 1/(2 pi sqrt(1e12 * 1)) = 0.16 uHz, six decades below the sweep's
 * 0.1 Hz. At 0.1 Hz LLOOP is 630 Gohm from OUT and CINJECT 1.6 ohm at INN, so that against an
 * output resistance of 1 Mohm the break changes T by less than 2e-6.
-XAMP inp inn out vdd 0 ibias miller
+XAMP inp inn out vdd 0 dut
 LLOOP out inn 1e12
 CINJECT inject inn 1
 VINJECT inject 0 dc 0 ac 1
@@ -60,7 +61,7 @@ set wr_vecnames
 wrdata loop_lc.txt loop_db loop_deg
 
 * quiescent current
-* iq_ua counts all the current that VDD delivers, the bias current fed into IBIAS included,
+* iq_ua counts all the current that VDD delivers, the bias current that dut takes from VDD included,
 * because the supply provides that current too in the real circuit.
 op
 let iq_ua = -1e6*i(vdd)

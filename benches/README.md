@@ -11,6 +11,10 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 | `minsel_dc` | `minsel` | `err_pct`, `cross_pct` | minsel_err, minsel_cross |
 | `gm_stage` | `input_stage` | `gm_dev_pct` | none; the study "Rail-to-rail input stage" and the stage's sizing record |
 | `gm_stage_op` | `input_stage` | `gm_op_us` at five common modes | none; the second reading of `gm_stage` in `tests/test_input_stage.py` |
+| `buffer_loop` | any amplifier block, through the wrapper `dut` | `gain_db`, `ugf_mhz`, `pm_deg`, `iq_ua`, loop gain by the Tian probe | none yet; the Miller and folded-cascode proofs (sizing guide) |
+| `buffer_loop_lc` | any amplifier block, through the wrapper `dut` | the same, with the loop broken by a large inductor and capacitor | none; the second reading of `buffer_loop` in the tests |
+| `step` | any amplifier block, through the wrapper `dut` | `slew_rise_vus`, `slew_fall_vus`, `slew_vus` | slew, once the lead amplifier exists |
+| `swing` | any amplifier block, through the wrapper `dut` | `swing_low_mv`, `swing_high_mv`, `headroom_mv` | swing, once the lead amplifier exists |
 
 ### minsel_dc
 
@@ -226,6 +230,233 @@ operating point, half the sum of the four devices' `@m...[gm]`, because each dev
 input. It prints `gm_op_us` after a line that names the common mode. It runs on the schematic only, because an
 extracted netlist renumbers the devices. `tests/test_input_stage.py` runs both decks through
 `signoff sim --schematic` at tt and holds the two readings within 2% at the five common modes.
+
+### Decks of the amplifier benches
+
+`buffer_loop`, `buffer_loop_lc`, `step` and `swing` serve any amplifier block with the ports `INP INN OUT VDD
+VSS` and its bias, such as the Miller two-stage amplifier, the folded-cascode OTA and later the lead amplifier.
+`wingspan.prove` writes its decks this way. Each bench instantiates
+`XDUT ... dut` and supplies `VDD vdd 0 {vdd}`. It reads `vdd`, `cm` and `cl` but never defines them. Your deck
+holds these parts in this order.
+
+| part | lines |
+|---|---|
+| header | the kit's model lines and `.temp` |
+| parameters | one `.param` line with `vdd`, `cm` (the input common mode as a fraction of vdd), `cl` in farads, and the block's own parameters such as `ibias` |
+| cell | `.include` of the cell file |
+| wrapper | the subcircuit `dut`, which feeds the block's bias, as below |
+| bench | the text of the bench, such as `benches/step.spice` |
+| bench parameters | `.param` lines that set the bench's own parameters, where you want other values than the defaults |
+| end | `.end` |
+
+```
+.subckt dut INP INN OUT VDD VSS
+XBLOCK INP INN OUT VDD VSS IBIAS miller
+IBIAS VDD IBIAS {ibias}
+.ends dut
+```
+
+Each bench defines a default for each of its own parameters with a `.param` line. You set a bench parameter
+with a `.param` line after the bench text, never on the parameter line of the header. ngspice 45 keeps the
+last definition of a name and uses it everywhere in the deck, in the lines above it too, so a value on the
+header's line is replaced by the bench's default without a warning. `signoff` writes its `.param` lines after
+the deck, so a row's `at` table sets a bench parameter as it should. The test
+`test_step_parameters_set_by_deck` runs the same setting in both places and holds both outcomes.
+
+A second behaviour of ngspice 45 comes with a name defined twice. The last parameter defined in the deck is
+then unknown to a line that uses it without braces, and the run stops with `Error on line ...`. Both benches
+write every use of a parameter in braces, and you should do the same in a deck that sets one.
+
+Each bench's text begins with a comment line, because it stands inside your deck and not at its top.
+
+`signoff` does not run either bench yet. A row of the lead amplifier needs a deck that defines `dut` around
+the cell and then holds the bench text, and a `[[bench]]` entry with the bench's `post` script.
+
+### step
+
+The deck measures the slew rate of the block as a unity-gain buffer. OUT drives INN and CL, and INP steps up
+and back down.
+
+| time | INP |
+|---|---|
+| 0 to `step_hold` | `step_low` |
+| `step_hold` to `step_hold + step_ramp` | ramps up to `step_high` |
+| to `2 step_hold` | `step_high` |
+| `2 step_hold` to `2 step_hold + step_ramp` | ramps down to `step_low` |
+| to `3 step_hold`, where the run ends | `step_low` |
+
+| parameter | default | what it sets |
+|---|---|---|
+| `step_low` | `(cm - 0.15) vdd` | the input's low level in volts |
+| `step_high` | `(cm + 0.15) vdd` | the input's high level in volts |
+| `step_hold` | 5 µs | the time at each level |
+| `step_ramp` | 1 ns | the time of each input edge |
+| `step_max` | 1 ns | the largest time step of the transient |
+
+The step of 0.3 vdd, 0.54 V at 1.8 V and 0.36 V at 1.2 V, is more than the differential input that steers a
+whole tail current through one device of a pair, about 1.4 times the overdrive, so the pair slews on both
+edges. It stays near cm, inside the input range of a block whose input is not rail to rail. For the Miller
+block at cm = 0.6 it spans 0.81 V to 1.35 V, which the sky130 cell followed within 0.1 mV in the trial under
+"Run time of step and swing".
+
+The hold of 5 µs gives a block of 1 V/µs 0.5 µs to slew 0.5 V and 4.5 µs more to settle. A block too slow for
+the hold fails the settling check below rather than giving a false figure. An input edge of 1 ns is 540 V/µs
+at 1.8 V, far faster than any block here.
+
+The time step limit sets how well the bench times an edge. On a slewing edge the output is a straight line,
+which linear interpolation follows exactly. On an edge that settles as one exponential of time constant tau,
+interpolation between points h apart errs by about 0.09 (h/tau)² of the 20% to 80% time. At 1 ns and
+tau = 10 ns, a 20% to 80% time of 13.9 ns or 23 V/µs on the default step at 1.8 V, the test
+`test_step_exponential_edge` reads 0.09% high. For a faster block, set a smaller `step_max`.
+
+The deck writes every point that ngspice solved to `step.txt`, and `step.py` reads it. The input's corners are
+breakpoints, so a solved point lies at the start of each edge.
+
+| column | what it is |
+|---|---|
+| `time` | the time in seconds |
+| `input` | v(inp) in volts |
+| `output` | v(out) in volts |
+| `hold` | `step_hold` in seconds, the same on every row |
+
+#### Levels and figures
+
+`step.py` takes two settled levels of the output. L is the output at the start of the rising edge, at
+`step_hold`, and H is the output at the start of the falling edge, at `2 step_hold`. Both edges are timed
+between these two levels. The rising edge is timed from L + 0.2 (H - L) to L + 0.8 (H - L), and the falling
+edge from H - 0.2 (H - L) to H - 0.8 (H - L). Because L and H are the output's own levels, an offset of the
+buffer moves both and leaves the figures alone. The falling edge is judged toward L, not toward the output's
+level at the end of the run, so an output that does not come back fails.
+
+Each crossing is the first time after the edge's start at which the output reaches the level, interpolated
+linearly between the two solved points around it. The 80% crossing is searched from the 20% crossing on.
+
+| figure | what it is |
+|---|---|
+| `slew_rise_vus` | 0.6 (H - L) / (t80 - t20) of the rising edge, in V/µs |
+| `slew_fall_vus` | the same of the falling edge |
+| `slew_vus` | the smaller of the two, the slower edge |
+
+The script prints a further line that names the input's and the output's levels.
+
+| check before the figures | limit |
+|---|---|
+| the spread of the output over the last fifth of the hold before each edge | 0.1% of the input step |
+| the output's step H - L against the input's step | within 10% |
+| the input at the end of the run against its low level | 1 µV |
+| the hold on each row against the first row's | one part in 10^9 |
+
+You can run the script by hand on a run folder that holds `step.txt`:
+
+    python3 benches/step.py RUN_FOLDER
+
+#### Failures
+
+`step.py` prints no figure and exits 1 with a message that starts with `step:` in each of these cases.
+
+| case | what the message names |
+|---|---|
+| `step.txt` is missing, empty, cut mid-line or garbled, has the wrong header or a row of the wrong length, or holds fewer than two rows | the file, and the line where there is one |
+| a value is not a finite number | the file, line and column |
+| the hold is not positive or differs between rows | the line |
+| the run does not start at 0 s, a time comes before the one above it, or the run ends before three holds | the line |
+| the input does not step up, or does not return to its low level | the levels and times |
+| the output moves more than 0.1% of the input step over the last fifth of the hold before an edge | the edge, the spread and the window |
+| the output's step differs from the input's by more than 10% | both steps |
+| an edge never reaches 20% or 80% of the way between L and H before the next edge or the end | the edge, the level and the window |
+| an edge passes 20% and 80% at the same solved time | the edge |
+
+### swing
+
+The deck measures how far the output reaches toward each rail before the block's open-loop gain falls. The
+block runs as an inverting amplifier of gain -1 about its input common mode. INP sits at cm vdd, and
+RFEEDBACK from OUT and RSET from the source SET, 1 Gohm each, meet at FEEDBACK, which LSERVO ties to INN at
+DC. While the loop holds, OUT sits at 2 cm vdd - v(SET) and both inputs stay at cm vdd. CINJECT opens the loop
+for AC as in `buffer_loop_lc.spice`, so that INN carries the 1 V of VINJECT.
+
+The deck holds the inputs still because in a buffer the input common mode follows the output, and the bench
+would then read the narrower of the input range and the output swing. In the Miller trial under "Run time of
+step and swing", a buffer form of this deck read 45 dB at 1.5 V of output where this deck reads 74 dB, because
+the NMOS pair leaves saturation as its common mode rises toward VDD. With the inputs at cm the bench reads the
+output stage alone, as the swing row asks.
+
+The deck steps the set level of OUT from 0 V to vdd in N equal steps, where N = ceil(vdd / `swing_step`),
+which gives 180 steps of 10 mV at 1.8 V. At each step it reads the output's DC level from `.op` and the gain
+|v(out) / (v(inp) - v(inn))| from `.ac` at 0.1 Hz.
+
+| parameter | default | what it sets |
+|---|---|---|
+| `swing_drop` | 6 dB | the fall of the gain under its peak that marks an edge |
+| `swing_step` | 10 mV | the largest step of the set output level, which `swing.py` holds to 10 mV or less |
+| `swing_load` | 1e12 ohm | RLOAD from OUT to VMID at vdd/2, in effect no load |
+
+The lead amplifier's swing row sets `swing_load` to 10 kohm in its `at` table.
+
+A drop of 6 dB halves the gain, which doubles the error of the block in its loop. It lies well past the
+2 dB by which the Miller cell's gain varies between 0.3 V and 1.3 V of output in the trial below, so the
+gentle slope of the middle range does not set the edge. It marks where the output stage still amplifies, where a
+much larger drop would mark where it has all but stopped.
+
+The deck writes `swing.txt`, one row a step, and `swing.py` reads it.
+
+| column | what it is |
+|---|---|
+| `level` | the set output level in volts, from 0 to vdd |
+| `output` | the output's DC level from `.op` in volts |
+| `gain_db` | the open-loop gain in dB |
+| `vdd` | the supply of the run, the same on every row |
+| `drop_db` | `swing_drop`, the same on every row |
+
+#### Edges and figures
+
+`swing.py` finds the greatest gain and walks from its point toward VSS and toward VDD. On each side the edge
+lies at the first point whose gain falls more than `drop_db` under the peak. The script interpolates the
+output level at which the gain crosses peak - `drop_db`, linearly in dB between that point and the one before
+it. A dip on the way counts as the edge, even if the gain recovers further out.
+
+| figure | what it is |
+|---|---|
+| `swing_low_mv` | the low edge's distance above VSS in mV |
+| `swing_high_mv` | VDD less the high edge, in mV |
+| `headroom_mv` | the larger of the two, the worse side |
+
+The script prints a further line that names the peak gain and the output level where it lies.
+
+You can run the script by hand on a run folder that holds `swing.txt`:
+
+    python3 benches/swing.py RUN_FOLDER
+
+#### Failures
+
+`swing.py` prints no figure and exits 1 with a message that starts with `swing:` in each of these cases.
+
+| case | what the message names |
+|---|---|
+| `swing.txt` is missing, empty, cut mid-line or garbled, has the wrong header or a row of the wrong length, or holds fewer than three rows | the file, and the line where there is one |
+| a value is not a finite number | the file, line and column |
+| vdd differs between rows by more than 1 nV, the drop by more than 1e-9 dB, or the drop is not positive | the line |
+| the set level does not start at 0 V or end at vdd within 1 µV, does not rise, takes a step over 10 mV, or takes steps that differ by more than 1 µV | the line |
+| the gain never falls `drop_db` under its peak on one side | the side, the peak and the last point's gain, and the other side's reading where there is one |
+
+A side without an edge gives no figure for either side, so that no reading stands for a side that was not
+found. The other side's distance appears in the message only.
+
+### Run time of step and swing
+
+The tests run each bench on behavioural cells, and a trial ran each twice on the Miller cell of
+`cells/sky130/miller.spice` at tt, with the kit's models, `ibias` of 1.8251 µA from the cell's sizing record,
+cm = 0.6 and cl = 2 pF. The trial's run folders were scratch copies and were not kept. Each time is one
+ngspice run with one thread. The trial read `slew_rise_vus` 9.66, `slew_fall_vus` 3.04, `swing_low_mv` 200.0
+and `swing_high_mv` 222.2, the same in both runs.
+
+| bench | cell | time |
+|---|---|---|
+| `step` | the behavioural cells of `tests/test_step_swing.py` | 0.08 s to 0.11 s |
+| `swing` | the behavioural cells of `tests/test_step_swing.py` | 0.12 s to 0.18 s |
+| `step` | the Miller cell at tt | 0.7 s to 0.8 s |
+| `swing` | the Miller cell at tt | 2.0 s to 2.2 s |
+
+Neither bench has run on an extracted netlist yet.
 
 ## Benches still to write
 

@@ -1,6 +1,6 @@
 # Sizing and proving a block
 
-The sizer turns a block's targets and the gm/ID tables into a netlist of kit devices, predicts every small-signal figure of that netlist from the tables, and proves the prediction in batch ngspice. This guide covers the first block, the Miller two-stage amplifier, on both kits.
+The sizer turns a block's targets and the gm/ID tables into a netlist of kit devices, predicts every small-signal figure of that netlist from the tables, and proves the prediction in batch ngspice. This guide covers the first two blocks on both kits, the Miller two-stage amplifier and, in the section "Folded-cascode OTA", the folded-cascode OTA.
 
 ## The design
 
@@ -42,11 +42,14 @@ You size and prove one block in one command. It prints its progress as the searc
 
     wingspan size miller --targets blocks/miller_sky130.toml
     wingspan size miller --kit sky130 --cl 2p --gbw 10meg --pm 60 --gain 60 --cm 0.6 --out build/sizing/mine
+    wingspan size folded-cascode --targets blocks/folded_cascode_sg13g2.toml
+
+The folded cascode takes the same options as the Miller amplifier. Its files are named `folded_cascode` where the Miller amplifier's are named `miller`.
 
 | option | meaning |
 |---|---|
 | `--targets FILE` | a block file; the options below override its targets |
-| `--kit`, `--cl`, `--gbw`, `--pm`, `--gain`, `--cm` | targets in SPICE notation, such as `2p` and `10meg`; without a block file the sizer sizes for every corner of the kit |
+| `--kit`, `--cl`, `--gbw`, `--pm`, `--gain`, `--cm` | targets in SPICE notation, such as `2p` and `10meg`; without a block file the sizer sizes for every corner of the locked limits, which leaves out the headroom corners (guide "gm/ID tables") |
 | `--out DIR` | the folder for `miller.spice`, `sizing.toml`, `record.csv` and the runs (default `build/sizing/miller_<kit>`) |
 | `--corner C`, `--every-corner` | the corners to prove (default `tt`); each must be a corner of the kit and of the block file |
 | `--cell FILE` | a committed netlist that must equal the sizing's, apart from its first line |
@@ -58,16 +61,16 @@ Every value must be a positive number with at most one SPICE suffix (`f`, `p`, `
     size: --cl '2x' has the unknown suffix 'x'; the suffixes are f, p, n, u, m, k, meg, g, t
     size: --cl '-2p' is not a positive number
     size: --kit 'nokit': no kit 'nokit'; the kits are sky130, sg13g2
-    size: --corner 'nocorner': kit sky130 has no such corner; it has tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs, slow_1v62
+    size: --corner 'nocorner': kit sky130 has no such corner; it has tt, ss_hot, ss_cold, ff_hot, ff_cold, sf, fs, slow_1v62, sf_1v62, fs_1v62
 
 The Make targets run the block files.
 
 | target | what it does |
 |---|---|
-| `make netlist` | sizes each kit's block file and writes `cells/<kit>/miller.spice` |
-| `make prove` | sizes, checks the committed netlist, runs every corner of the block file, writes `reports/sizing/` and draws the loop gain of every corner into `build/plots/miller_<kit>_loop.png` |
+| `make netlist` | sizes each kit's block files and writes `cells/<kit>/miller.spice` and `cells/<kit>/folded_cascode.spice` |
+| `make prove` | for both blocks and kits, sizes, checks the committed netlist, runs every corner of the block file and the step and swing benches at `tt`, writes `reports/sizing/` and draws the loop gain of every corner into `build/plots/<block>_<kit>_loop.png` |
 | `make prove-tt` | the same at `tt` only, into `build/sizing/`; CI runs this |
-| `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
+| `make bench-sizing` | times one sizing and its `tt` loop proof for each block and kit and writes `reports/sizing/benchmark.md` |
 
 ## How the sizer works
 
@@ -94,13 +97,13 @@ When no candidate meets every aim, the sizer reports the best figure of the targ
 
 ## How a sizing is proved
 
-`wingspan.prove` writes a deck a corner from the kit's models at that corner, passives included, the cell, and `benches/miller_loop.spice`. The bench ties the cell as a unity-gain buffer and breaks the loop between OUT and INN with Tian's double-injection probe (`benches/tian_probe.spice`), which another bench can include. It prints `gain_db`, `ugf_mhz`, `pm_deg` and `iq_ua`, and writes the loop gain to `loop.txt`. A second control block prints gm, gds and drain current of every device and the voltage of every net. One ngspice run a corner, one run at a time a worker.
+`wingspan.prove` writes a deck a corner from the kit's models at that corner, passives included, the cell, a subcircuit `dut` that feeds the cell its bias current from VDD, and `benches/buffer_loop.spice` (bench guide, section "Decks of the amplifier benches"). The bench ties the cell as a unity-gain buffer and breaks the loop between OUT and INN with Tian's double-injection probe (`benches/tian_probe.spice`), which another bench can include. It prints `gain_db`, `ugf_mhz`, `pm_deg` and `iq_ua`, and writes the loop gain to `loop.txt`. A second control block prints gm, gds and drain current of every device and the voltage of every net. One ngspice run a corner, one run at a time a worker.
 
 The record has a row a figure and a row a device quantity.
 
 | column | meaning |
 |---|---|
-| `figure`, `unit` | `gbw`, `pm`, `gain`, `iq`, the poles and zero, slew, swing, Cc, Rz, bias current, and `M<n>.gm`, `.gds`, `.id`, `.vgs`, `.vds` |
+| `figure`, `unit` | `gbw`, `pm`, `gain`, `iq`, the poles and zero, slew, swing, Cc, Rz, bias current, and `M<n>.gm`, `.gds`, `.id`, `.vgs`, `.vds` for every device |
 | `predicted`, `simulated` | the sizer's figure and the simulation's |
 | `error` | percent for GBW, Iq, gm, gds and current, degrees for PM, dB for gain and mV for voltages |
 | `bound`, `target` | the block file's bound and target, where the figure has one |
@@ -109,9 +112,26 @@ The record has a row a figure and a row a device quantity.
 
 A negative `zero` lies in the left half-plane. `gbw_hand` is gm1 / (2 pi Cc) from the sizing's own numbers.
 
-A sizing is proved when every row passes. A row that misses fails the command unless `signoff/pending` lists it as `miss:sizing:miller_<kit>:<corner>:<figure>`.
+A sizing is proved when every row passes. A row that misses fails the command unless `signoff/pending` lists it as `miss:sizing:<block>_<kit>:<corner>:<figure>`.
 
-Two tests check the proof itself. One runs `benches/miller_loop_lc.spice` on each committed cell at `tt`, which closes the loop through a large inductor and injects through a large capacitor, and holds both loop gains within 0.5 dB and 1° at the unity-gain frequency and a tenth of it. The other compares the predicted GBW with gm1 / (2 pi Cc) from the report, tightly enough to catch a factor of 2.
+Two tests check the proof itself. One runs `benches/buffer_loop_lc.spice` on each committed cell of both blocks at `tt`, which closes the loop through a large inductor and injects through a large capacitor, and holds both loop gains within 0.5 dB and 1° at the unity-gain frequency and a tenth of it. The LC break leaves INN's gate off OUT, so for the folded cascode, whose pair is wide, the test first takes out the share of loop gain that the gate's capacitance costs where the output's capacitance sets the gain (1.7 dB on SG13G2). The other compares the predicted GBW with gm1 / (2 pi Cc) from the report, tightly enough to catch a factor of 2.
+
+### Step and swing
+
+At `tt` the proof also runs `benches/step.spice` and `benches/swing.spice` on the same cell (bench guide, sections "step" and "swing") and records the slew of each edge and the output's reach toward each rail beside the prediction, with bounds of 15% for the slew (the worse edge) and 50 mV for each reach. The rising and falling slews are recorded without a bound.
+
+The sizer predicts the reach by the bench's rule. It holds the output devices at their currents, moves OUT from rail to rail in the tables, reads the DC gain at each level from the devices' gm and gds, and finds where the gain falls 6 dB under its peak on each side. The Miller amplifier's slew is I5 / Cc rising and the lesser of I5 / Cc and I7 / (Cc + CL) falling. The folded cascode's is the lesser of the tail and the folding-source current over the output's capacitance, on each edge.
+
+These figures come from `make prove` on the working tree on top of commit ceb99e1, before its changes were committed.
+
+| block | kit | slew rising, predicted / simulated (V/µs) | slew falling, predicted / simulated (V/µs) | reach from VSS, predicted / simulated (mV) | reach from VDD, predicted / simulated (mV) |
+|---|---|---|---|---|---|
+| Miller | SKY130 | 8.99 / 9.66 | 3.89 / 3.04 | 203 / 200 | 219 / 222 |
+| Miller | SG13G2 | 22.65 / 23.14 | 10.49 / 8.20 | 180 / 168 | 190 / 194 |
+| folded cascode | SKY130 | 17.63 / 17.76 | 17.63 / 17.06 | 487 / 484 | 431 / 437 |
+| folded cascode | SG13G2 | 51.45 / 53.79 | 51.45 / 48.97 | 410 / 396 | 401 / 395 |
+
+Every reach lies within 15 mV of its prediction. The Miller amplifier's falling edge is 22% slower than I7 / (Cc + CL) on both kits, past the 15% bound, and stays in `signoff/pending` as a listed miss. On that edge M6 must turn off before M7's current reaches the load, and N2 rises to cut M6 only as fast as the first stage charges it, which the prediction leaves out. The rising edges agree within 7%.
 
 ## Results
 
@@ -152,6 +172,107 @@ SG13G2:
 
 Every corner of both kits meets its targets in simulation, and no prediction error comes near its bound. The `tt` GBW stands well above the target, because the sizer sizes for the corners with the least GBW, `ff_hot` on SKY130 and `ss_hot` on SG13G2, where the ideal bias current meets lower mobility. The least phase margin is at `ff_hot` on both kits.
 
+## Folded-cascode OTA
+
+### Design
+
+The folded cascode has an NMOS input pair on an NMOS tail. The pair's drains fold at X1 and X2 into PMOS current sources (M3, M4) and PMOS cascodes (M5, M6). Under them, NMOS cascodes (M7, M8) sit over a wide-swing NMOS mirror (M9, M10), whose gates take the diode side's drain Y1 above its cascode, and the mirror turns the output single ended at OUT. The load capacitance compensates the amplifier, so the cell holds no capacitor.
+
+The cell takes one bias current into the NMOS diode MB1 and makes every other bias voltage from it with kit devices only. MB2 copies the current into the PMOS diode MB3, which sets VBP for the folding sources. Each cascode gate comes from a stack on a copy of the current: a diode copy of its cascode (MB6, MB8) over a device whose gate shares the diode's gate (MB5, MB9). That lower device runs in the triode region, and its size sets the room that the cascode leaves the folding source or the mirror below it. The summing stage of the lead amplifier needs the same folding branches and cascode stacks.
+
+| port | direction | meaning |
+|---|---|---|
+| `INP` | input | non-inverting input, the gate of M1 on the mirror's diode side |
+| `INN` | input | inverting input, the gate of M2 on the output side |
+| `OUT` | output | the drains of the output cascodes M6 and M8 |
+| `VDD`, `VSS` | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+| `IBIAS` | input | takes the bias current into the NMOS diode MB1 |
+
+| devices | role | kit device |
+|---|---|---|
+| M0, MB1, MB2, MB4 | tail and bias sinks, one density | NMOS |
+| M1, M2 | input pair | NMOS |
+| M3, M4, MB3, MB7 | folding sources and their diode, one density | PMOS |
+| M5, M6, MB6 | PMOS cascodes and their diode copy | PMOS |
+| MB5 | the PMOS stack's lower device | PMOS |
+| M7, M8, MB8 | NMOS cascodes and their diode copy | NMOS |
+| M9, M10, MB9 | mirror and the NMOS stack's lower device | NMOS |
+
+One template, `templates/folded_cascode.spice.j2`, renders `cells/sky130/folded_cascode.spice` and `cells/sg13g2/folded_cascode.spice`. The block files hold CL 5 pF, GBW 20 MHz, PM 65° and gain 65 dB at 1.8 V with the input at 0.6 of the supply on SKY130, and CL 2 pF, GBW 50 MHz, PM 65° and gain 50 dB at 1.2 V with the input at 0.55 of the supply on SG13G2. Both prove at every corner of their kit, the low-supply corner among them.
+
+### How its sizer works
+
+`wingspan.sizing.folded_cascode` uses the Miller sizer's small-signal network, its capacitance matrices and its per-corner search. It picks gm/ID and L for the pair, the folding sources, the cascodes (one gm/ID, and one L for each polarity), the mirror and the sinks, the room that each stack leaves over the VDSAT of the device under its cascode at `tt` (60, 80 or 100 mV), and the folding sources' current as 1 or 1.25 times the tail. At 1 the slew is the same on both edges. Above 1 neither cascode cuts off when one side takes the whole tail, at the cost of current and gain.
+
+The sizer first drops every choice whose stacks do not fit at `tt`, at the low-supply corner and at the headroom corners `sf_1v62` and `fs_1v62` (`sf_1v08` and `fs_1v08` on SG13G2), which are `sf` and `fs` at -40 °C and the lowest supply, or whose intrinsic gain misses the gain aim by more than 1 dB at some corner. For the rest it finds the fewest tail units that meet the GBW aim at the corner that bound the GBW last and judges the candidate at every corner from per-ampere curves, the pair and the cascodes at the VDS that their neighbours leave them. This estimate reads the DC gain up to 2 dB high where a stack leaves its cascode less room at a hot corner than planned, so it passes candidates within 1.5 dB under the gain aim.
+
+The estimate's candidates are then drawn, their stacks sized at `tt`, and judged by the full prediction, which solves the operating point of every device, the bias stacks included, at each corner and alone decides. It judges the eight cheapest and then the eight of highest estimated gain. A candidate that misses only the GBW gets one more tail unit, up to three. The winner must then keep every stack at the stack corners and, at `ff_hot`, leave each folding source and mirror device VDSAT plus 50 mV under its cascode's gate. A check that fails names the stack, the corner and the shortfall in millivolts, for example `headroom: stack mirror M9 under the cascode gate VBNC at slow_1v08 is 8 mV short (room 226 mV, needs 234 mV)`.
+
+The folding node's pole, gm6 over the capacitance at X2, and the mirror's pole at Y1 are recorded beside the figures. They are part of the network, which gives the phase margin.
+
+### Results
+
+These figures come from `make prove` on the working tree on top of commit ceb99e1, before its changes were committed, in `reports/sizing/`.
+
+| kit | M1, M2 | M3, M4 | M5, M6 | M7, M8 | M9, M10 | M0 | bias current | Iq |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | 17 × 5/0.75 | 96 × 5/4 | 25 × 5/0.5 | 13 × 5/2 | 3 × 5/2 | 12 × 5/2 | 8.13 µA | 231 µA |
+| SG13G2 | 19 × 5/1 | 32 × 5/1 | 26 × 5/0.3 | 20 × 5/1 | 2 × 5/1 | 16 × 5/2 | 8.61 µA | 345 µA |
+
+Sizes are units × W/L in µm, and Iq is simulated at `tt` with the bias current counted. Both sizings carry the folding sources at the tail current.
+
+Predicted beside simulated at every corner, SKY130:
+
+| corner | GBW predicted (MHz) | GBW simulated (MHz) | PM predicted (°) | PM simulated (°) | gain predicted (dB) | gain simulated (dB) | Iq (µA) | largest gm error (%) | largest gds error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.17 | 27.67 | 73.7 | 73.4 | 73.0 | 73.0 | 230.8 | 0.18 | 1.04 |
+| ss_hot | 22.60 | 23.00 | 75.5 | 75.2 | 72.5 | 72.5 | 233.5 | 0.10 | 0.38 |
+| ss_cold | 30.13 | 30.74 | 71.2 | 70.8 | 71.9 | 72.0 | 226.9 | 0.25 | 1.98 |
+| ff_hot | 22.99 | 23.40 | 76.1 | 75.8 | 72.8 | 72.8 | 234.5 | 0.10 | 0.37 |
+| ff_cold | 30.83 | 31.44 | 72.2 | 71.9 | 72.4 | 72.5 | 228.2 | 0.13 | 1.08 |
+| sf | 27.15 | 27.66 | 72.8 | 72.5 | 72.1 | 72.2 | 230.3 | 0.15 | 0.91 |
+| fs | 27.14 | 27.65 | 74.5 | 74.2 | 73.7 | 73.8 | 231.3 | 0.15 | 0.85 |
+| slow_1v62 | 29.63 | 30.20 | 71.1 | 70.7 | 71.3 | 71.4 | 223.0 | 0.26 | 2.23 |
+
+SG13G2:
+
+| corner | GBW predicted (MHz) | GBW simulated (MHz) | PM predicted (°) | PM simulated (°) | gain predicted (dB) | gain simulated (dB) | Iq (µA) | largest gm error (%) | largest gds error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 75.50 | 79.40 | 72.1 | 71.0 | 54.3 | 54.3 | 345.4 | 0.27 | 0.34 |
+| ss_hot | 53.91 | 56.50 | 70.5 | 69.4 | 51.1 | 51.0 | 342.0 | 0.30 | 0.76 |
+| ss_cold | 90.67 | 95.31 | 71.5 | 70.4 | 55.8 | 55.8 | 329.5 | 0.23 | 0.55 |
+| ff_hot | 53.27 | 55.86 | 68.3 | 67.2 | 51.2 | 51.1 | 360.8 | 0.95 | 1.10 |
+| ff_cold | 95.96 | 101.29 | 71.4 | 70.2 | 56.0 | 56.0 | 353.4 | 0.32 | 1.30 |
+| sf | 74.78 | 78.57 | 72.5 | 71.4 | 54.2 | 54.2 | 345.7 | 0.24 | 0.84 |
+| fs | 76.21 | 80.21 | 71.5 | 70.4 | 54.4 | 54.4 | 345.2 | 0.30 | 1.46 |
+| slow_1v08 | 87.91 | 92.37 | 71.4 | 70.3 | 54.7 | 54.7 | 316.3 | 0.37 | 0.69 |
+
+Every corner of both kits meets its targets in simulation. The GBW reads 1.5% to 5.3% above its prediction and the phase margin about 1° under it, both with the sign of a little capacitance that the network counts and the simulation does not see. At `ff_cold` on SG13G2 the GBW is 5.26% above the prediction, past the 5% bound, and stays in `signoff/pending` as a listed miss. The least gain on SG13G2 is 51.0 dB at `ss_hot`, 1 dB over the target.
+
+The square law, set up as in the section "The square law beside the tables", would predict these gm values at `tt`, against gm from the tables, which the simulation holds within 1%:
+
+| kit | device | gm, tables (µS) | gm, square law (µS) | square-law gm error (%) |
+|---|---|---|---|---|
+| SKY130 | M2 pair | 952 | 1556 | +64 |
+| SKY130 | M4 folding source | 1065 | 1210 | +14 |
+| SKY130 | M6 PMOS cascode | 764 | 1237 | +62 |
+| SKY130 | M8 NMOS cascode | 769 | 836 | +9 |
+| SKY130 | M10 mirror | 407 | 401 | -1 |
+| SG13G2 | M2 pair | 1372 | 2048 | +50 |
+| SG13G2 | M4 folding source | 1711 | 1890 | +11 |
+| SG13G2 | M6 PMOS cascode | 1536 | 2284 | +49 |
+| SG13G2 | M8 NMOS cascode | 1551 | 2270 | +47 |
+| SG13G2 | M10 mirror | 676 | 718 | +6 |
+
+The pair and the cascodes sit at gm/ID 16 to 20, where the square law overestimates gm by about half. A spreadsheet sizing would set the tail for a GBW a third to a half too high.
+
+### Special cases
+
+- The SG13G2 block file sets the gain bound to 1 dB and the stack margin to 25 mV, against 2 dB and 50 mV on SKY130. The sizer aims each target plus its bound at every corner. With 2 dB it aims for 52 dB, and the search found no candidate whose full prediction reached it at `ss_hot` and `ff_hot` together with PM 68° at 52.5 MHz into 2 pF. The best full predictions reached about 51.4 dB. With 50 mV of margin the candidates nearest the gain aim left the mirror M9 8 to 38 mV short at `slow_1v08`. The proof holds the tighter gain bound at every corner (largest error 0.1 dB), and the cascode gates keep their 50 mV at `ff_hot` on both kits.
+- The triode device of each stack tracks the VDSAT of the device under its cascode only in part. At hot corners its VDS rises faster than that VDSAT and squeezes the cascode above, and at cold corners it falls. That is where the estimate reads the gain high.
+- A stack whose lower device cannot reach its room within 25 mV at `tt`, with up to four times the bias current, L from its own device's L to 8 µm and up to 64 units, cannot be drawn, and the sizer goes on with the next candidate.
+- The bias current is an ideal source in the bench, as for the Miller amplifier.
+
 ## The square law beside the tables
 
 A team that sizes from square-law spreadsheets sees here what the spreadsheet would have predicted for the same devices at the same currents. Its constants come from each kit's `tt` table at L = 1 µm, half the supply and VSB = 0: the threshold and µCox from the tangent of sqrt(ID) against VGS at its steepest point, as a lab extracts them from a measured device (`wingspan.sizing.square_law`). The square law ignores body effect and channel-length modulation.
@@ -189,6 +310,7 @@ The SG13G2 case needs a large second stage, because the GBW at `ff_cold` is 1.8 
 - A kit that does not exist, such as `nokit`, a corner that the kit or the block file does not have, a missing or garbled block file, a value with an unknown suffix, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
 - Cc must fit one plate of the kit's capacitor (4 to 30 µm a side on SKY130, 4 to 70 µm on SG13G2) and Rz one resistor of 0.5 to 100 µm above the resistor's fixed head resistance. The search drops a candidate outside these and goes on with the others.
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
+- The Miller amplifier's falling slew misses its 15% bound on both kits (section "Step and swing"). The two rows are listed misses.
 - The bias current is an ideal source in the bench and is the same at every corner. A real bias generator moves it with the corner, which this proof does not cover.
 - `make bench-sizing` times one sizing and its `tt` proof and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. On the working tree on top of commit 48f7719, before its changes were committed, pinned to two cores, SKY130 took 25.8 s (25.5 s sizing) and SG13G2 19.0 s (18.8 s sizing), with the tables that grid each SKY130 bin on its own.
 - Predicting every corner of every candidate instead of stopping at the first miss chose the same SKY130 sizing in 19.3 s against 17.2 s, in one run of each pinned to two cores on the same tree. The saving is small here, because the first-stage current is set at one corner before judging and the gate voltages and curves of every choice at every corner take several seconds on their own.

@@ -43,7 +43,7 @@ You build every table of both kits with one command.
 
     make tables
 
-It runs one ngspice process a device and corner, as many at a time as the machine has cores, and prints each table as it is finished. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<device>/`. The deck loads the models once, holds one instance an L and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. That keeps the build folder under 3 GB, past which signoff leaves built files out of a fault's copy and runs the clean spec again for each fault.
+It runs one ngspice process a device and corner, as many at a time as the machine has cores, and prints each table as it is finished. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<device>/`. The deck loads the models once, holds one instance an L and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for a SKY130 table, one timing each), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
 
 You can build one kit and corner alone.
 
@@ -60,7 +60,16 @@ You can build one kit and corner alone.
 
 A table is rebuilt only when its inputs change. Its header holds one hash over the rendered deck, the `.spiceinit` lines, the kit's model files and the ngspice version, and the build compares it with the hash of the table on disk. The header also records the kit, corner, device, W, the grids, the model lines, the model files' hash and the ngspice version.
 
-The corners are those of the locked limits. The slow corner at the low supply (`slow_1v62`, `slow_1v08`) uses the same model corner and temperature as `ss_cold`, so it reads the `ss_cold` table. Both kits therefore have seven tables for each device.
+The corners are those of the locked limits, followed by two headroom corners. The slow corner at the low supply (`slow_1v62`, `slow_1v08`) uses the same model corner and temperature as `ss_cold`, so it reads the `ss_cold` table. The sizers check headroom at `sf` and `fs` at -40 °C and the lowest supply as well, so each kit has these two corners with tables of their own. Both kits therefore have nine tables for each device.
+
+| corner | kit | process | temperature (°C) | supply (V) | resistors and capacitors |
+|---|---|---|---|---|---|
+| `sf_1v62` | SKY130 | `sf` | -40 | 1.62 | typical |
+| `fs_1v62` | SKY130 | `fs` | -40 | 1.62 | typical |
+| `sf_1v08` | SG13G2 | `sf` | -40 | 1.08 | typical |
+| `fs_1v08` | SG13G2 | `fs` | -40 | 1.08 | typical |
+
+The headroom corners are corners of the kit, so `kit.corner("sf_1v62")` answers and a block file may name them. They are not corners of the locked limits. `kit.spec_corners()` gives the locked limits' corners alone, in their order, and `kit.corners` lists the headroom corners after them.
 
 ## Looking figures up
 
@@ -110,6 +119,17 @@ These are the figures of `wingspan tables` on the changes that became commit f1c
 
 Each of the 11 `between` points past 1% is a `miss:tables` row of `signoff/pending` with its figures. Eight of them lie at VDS under 0.1 V, in the first or second VDS cell of the grid, where the current bends most against VDS. The worst SG13G2 point, for example, sits at VDS 0.058 V. These misses come from the VDS axis as much as from L, and a finer VDS grid near zero is not tried yet.
 
+At the headroom corners the check on the uncommitted headroom-corner changes over commit ceb99e1 found four points past 1%. Each is a `miss:tables` row of `signoff/pending` with its figures.
+
+| kit | corner | device | point | values past 1% | bias | drain current at the point |
+|---|---|---|---|---|---|---|
+| SKY130 | `fs_1v62` | `nfet_01v8` | `between_10` | gds -1.000% | L 0.8671 µm, VGS 0.1564 V, VDS 0.137 V, VSB 1.183 V | 2.3 aA |
+| SG13G2 | `sf_1v08` | `sg13_lv_pmos` | `between_8` | gm -99.5%, gds -3.0% | L 2.4073 µm, VGS 0.0725 V, VDS 0.1329 V, VSB 0.4739 V | 52 fA |
+| SG13G2 | `fs_1v08` | `sg13_lv_pmos` | `weak` | gm +90.8% | L 1.0279 µm, VGS 0.03 V, VDS 0.62 V, VSB 0.05 V | 60 fA |
+| SG13G2 | `fs_1v08` | `sg13_lv_pmos` | `between_6` | id -1.31%, gm -1.31% | L 0.65591 µm, VGS 1.0713 V, VDS 0.058 V, VSB 0.2132 V | 28 µA |
+
+The first three lie where the device is off. The last lies in the first two VDS cells, as most of the earlier misses do. The `weak` point at `fs_1v08` is not in weak inversion, because the peak gm/ID at its bias comes from leakage (see "Special cases").
+
 ### Refused L ranges
 
 A dense L sweep (16 values a bin, VSB 0 and 0.6 V on SKY130, 61 values and VSB 0 and 0.4 V on SG13G2, the full VGS and VDS grids, every corner) was compared with the built tables at every dense L off the grid. Where the table missed the sweep by more than 1% at any bias, the lookup refuses the stretch between the two grid values around that L, and the check draws no point there. A refused lookup raises `gmid.LookupRangeError` with the range and the figure, for example `sky130_fd_pr__nfet_01v8_lvt at tt: L = 2.3 um is in the refused range 2 < L < 2.76 um, where gds misses the dense sweep by up to 13.4%`. The grid values at both ends still answer. The ranges are kit facts in `wingspan.kits`.
@@ -126,12 +146,22 @@ A dense L sweep (16 values a bin, VSB 0 and 0.6 V on SKY130, 61 values and VSB 0
 | `nfet_01v8_lvt` | every corner but `ff_hot` | 3.284 to 3.9996 | gds 1.7% |
 | `pfet_01v8_lvt` | `ff_cold` | 0.82099 to 0.9999 | gm 1.9% |
 | `pfet_01v8_lvt` | `ss_cold` | 1.108 to 1.4998 | gm 2.1% |
+| `nfet_01v8` | `sf_1v62` | 0.59582 to 0.69001 | gds 1.1% |
+| `nfet_01v8` | `fs_1v62` | 0.53197 to 0.69001 | gds 1.1% |
+| `nfet_01v8_lvt` | `sf_1v62`, `fs_1v62` | 2 to 2.76 | gds 6.0% |
+| `nfet_01v8_lvt` | `sf_1v62`, `fs_1v62` | 3.284 to 3.9996 | gds 1.3% |
+| `pfet_01v8_lvt` | `fs_1v62` | 0.82099 to 0.9999 | gm 2.3% |
+| `pfet_01v8_lvt` | `sf_1v62` | 1.108 to 1.4998 | gm 2.7% |
 
-The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there were the gm of `sg13_lv_pmos` at VGS under 0.1 V, where leakage drives gm through zero (see "Special cases"). The dense sweep ran at two VSB values, so a miss that appears only at another VSB is found by the `between` check alone.
+The rows of the headroom corners come from a dense sweep of their own on the uncommitted headroom-corner changes over commit ceb99e1, with 16 values a bin spaced evenly in log L and the same VSB values and grids. The same sweep at `sf` and `ss_cold` found exactly the ranges that the table lists for those corners, so the two sweeps agree on where a lookup fails. Their worst figures differ a little (gm 2.6% against 2.1% for `pfet_01v8_lvt` at `ss_cold`), because the dense L values lie in other places.
+
+The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there were the gm of `sg13_lv_pmos` at VGS under 0.1 V, where leakage drives gm through zero (see "Special cases"). At `sf_1v08` and `fs_1v08` the misses also lie only where the device is off, at VGS up to 0.14 V and drain currents under 1.1 pA at W 5 µm. The dense sweep ran at two VSB values, so a miss that appears only at another VSB is found by the `between` check alone.
 
 ## Build time and lookup time
 
 On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the changes that became commit f1c8794. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass. Asked for one trace at a time, spicelib 1.6.4 kept about a whole file's worth of memory for each trace, so the parse grew with the square of the L values. A table of 71 L values took 23 GB before the sweep was stopped.
+
+The headroom corners add 12 tables. On two cores (`taskset -c 0,1`), building and checking only their tables took 121.9 s, 104.2 s for SKY130 and 17.6 s for SG13G2. The `sf` corner of both kits took 63.2 s in the same way. `wingspan tables --force` then built all 54 tables and checked them in 478.6 s, 1.4 s under the budget of 8 minutes, so the table build has no room left for another corner. All 54 tables in single precision took 1.9 GB with compression. These runs are on the uncommitted headroom-corner changes over commit ceb99e1, before the tables were stored without compression, which also takes about 2 s off each table's write. The report "CI time on two cores" holds the table stage of the committed build.
 
 `make bench-tables` times one kit and corner of the build and three kinds of lookup, and writes `reports/tables/benchmark.md`. Its run on two cores on the same changes gave these times a point, 10,000 points a call.
 
@@ -148,4 +178,5 @@ On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables o
 - A raw file that is missing, cut or garbled, or whose sweep does not follow the grid, stops the build of that table with `gmid.TableError` and writes no table. A table file that is cut, garbled or lacks a quantity fails to load with the same error.
 - Where gm falls under 1% of the drain current, the lookup holds it at 1% of the drain current, so that gm/ID stays defined. This happens only where the device is off, for example where leakage turns the SG13G2 PMOS's gm negative near VGS = 0 at high VDS and VSB.
 - No device can exceed gm/ID = 1/UT. Points above that bound come from leakage at very low VGS, and the peak search and the gm/ID lookup leave them out.
+- Leakage can also fake a peak under that bound. `sg13_lv_pmos` at `fs_1v08`, L 1.0279 µm, VDS 0.62 V and VSB 0.05 V reads gm/ID 45.4 /V at VGS 0.02 V, above its real plateau of about 41.5 /V and under 1/UT of 49.8 /V at -40 °C. A lookup by gm/ID at that bias therefore answers from the leakage, for example VGS 0.034 V for gm/ID 38. Check the VGS of a gm/ID lookup at the SG13G2 headroom corners before you trust it.
 - `wingspan plot-gmid --kit sky130 --device nfet` draws gm/ID against ID/W and gm/gds against gm/ID at several L into `build/plots/`. `make plots` draws every device at `tt`.

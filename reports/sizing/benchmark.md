@@ -1,8 +1,10 @@
 # Sizing benchmark, written by `make bench-sizing`
 
-This report was written by `make bench-sizing` at commit 48f7719 with uncommitted changes, 2026-12-25, 2 cores, ngspice-45 : Circuit level simulation program. It times one sizing of the Miller amplifier from its block file, judged at every corner of the file, and its proof at tt, for each kit. The plan's budget for one sizing and its tt proof is 30 s. The proof time counts writing the netlist, one ngspice run and reading it back.
+This report was written by `make bench-sizing` at commit ceb99e1 with uncommitted changes, 2026-12-25, 2 cores, ngspice-45 : Circuit level simulation program. It times one sizing of each block from its block file, judged at every corner of the file, and its proof at tt. The plan's budget for one sizing and its tt proof is 30 s. The proof time counts writing the netlist, the loop run, the step and swing runs with their post scripts, and reading them back; the ngspice column counts the loop run alone.
 
-| kit | block file | sizing (s) | tt proof (s) | total (s) | of which ngspice (s) | within budget |
-|---|---|---|---|---|---|---|
-| sky130 | `blocks/miller_sky130.toml` | 25.5 | 0.3 | 25.8 | 0.3 | yes |
-| sg13g2 | `blocks/miller_sg13g2.toml` | 18.8 | 0.3 | 19.0 | 0.3 | yes |
+| block | kit | block file | sizing (s) | tt proof (s) | total (s) | loop run in ngspice (s) | within budget |
+|---|---|---|---|---|---|---|---|
+| miller | sky130 | `blocks/miller_sky130.toml` | 20.0 | 3.3 | 23.2 | 0.3 | yes |
+| miller | sg13g2 | `blocks/miller_sg13g2.toml` | 17.0 | 2.5 | 19.6 | 0.3 | yes |
+| folded_cascode | sky130 | `blocks/folded_cascode_sky130.toml` | 17.3 | 5.3 | 22.6 | 0.4 | yes |
+| folded_cascode | sg13g2 | `blocks/folded_cascode_sg13g2.toml` | 19.3 | 10.6 | 29.9 | 0.4 | yes |
