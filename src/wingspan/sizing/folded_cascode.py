@@ -195,6 +195,10 @@ def stack_voltage(bottom, bottom_l, bottom_units, diode, diode_l, diode_units, c
     return vds, curve.vgs
 
 
+# Share of each update that the operating point's iteration takes
+STEP = 0.85
+
+
 def operating_point(sizing, corner, tables):
     """Every device's bias and small-signal values at one corner, solved from the tables.
 
@@ -253,7 +257,7 @@ def operating_point(sizing, corner, tables):
         now = {"tail": tail, "x1": x1, "x2": x2, "y1": y1, "z1": z1, "z2": z2, "share": share}
         change = max(abs(updates[key] - now[key]) for key in now if key != "share")
         change = max(change, abs(updates["share"] - share) * 0.1)
-        tail, x1, x2, y1, z1, z2 = (0.5 * (now[key] + updates[key]) for key in ("tail", "x1", "x2", "y1", "z1", "z2"))
+        tail, x1, x2, y1, z1, z2 = (now[key] + STEP * (updates[key] - now[key]) for key in ("tail", "x1", "x2", "y1", "z1", "z2"))
         share = 0.5 * (share + updates["share"])
         if change < 2e-5:
             break

@@ -455,6 +455,11 @@ and `swing_high_mv` 222.2, the same in both runs.
 | `swing` | the behavioural cells of `tests/test_step_swing.py` | 0.12 s to 0.18 s |
 | `step` | the Miller cell at tt | 0.7 s to 0.8 s |
 | `swing` | the Miller cell at tt | 2.0 s to 2.2 s |
+| `swing` | the SG13G2 folded cascode of `cells/sg13g2/folded_cascode.spice` at tt, one run | 8.6 s |
+
+The swing bench on the SG13G2 folded cascode is the slowest proof run. ngspice reached 203 of its 242 operating
+points, the `op` and the `.ac` of each of 121 steps, only through dynamic gmin stepping, because each starts from
+no initial guess. That run was one scratch copy of the proof's run folder on the tree of this change and was not kept.
 
 Neither bench has run on an extracted netlist yet.
 

@@ -122,13 +122,13 @@ At `tt` the proof also runs `benches/step.spice` and `benches/swing.spice` on th
 
 The sizer predicts the reach by the bench's rule. It holds the output devices at their currents, moves OUT from rail to rail in the tables, reads the DC gain at each level from the devices' gm and gds, and finds where the gain falls 6 dB under its peak on each side. The Miller amplifier's slew is I5 / Cc rising and the lesser of I5 / Cc and I7 / (Cc + CL) falling. The folded cascode's is the lesser of the tail and the folding-source current over the output's capacitance, on each edge.
 
-These figures come from `make prove` on the working tree on top of commit ceb99e1, before its changes were committed.
+These figures come from `make prove` on the working tree on top of commit ddd7191, before its changes were committed.
 
 | block | kit | slew rising, predicted / simulated (V/µs) | slew falling, predicted / simulated (V/µs) | reach from VSS, predicted / simulated (mV) | reach from VDD, predicted / simulated (mV) |
 |---|---|---|---|---|---|
 | Miller | SKY130 | 8.99 / 9.66 | 3.89 / 3.04 | 203 / 200 | 219 / 222 |
 | Miller | SG13G2 | 22.65 / 23.14 | 10.49 / 8.20 | 180 / 168 | 190 / 194 |
-| folded cascode | SKY130 | 17.63 / 17.76 | 17.63 / 17.06 | 487 / 484 | 431 / 437 |
+| folded cascode | SKY130 | 17.24 / 18.06 | 17.24 / 17.01 | 474 / 473 | 471 / 469 |
 | folded cascode | SG13G2 | 51.45 / 53.79 | 51.45 / 48.97 | 410 / 396 | 401 / 395 |
 
 Every reach lies within 15 mV of its prediction. The Miller amplifier's falling edge is 22% slower than I7 / (Cc + CL) on both kits, past the 15% bound, and stays in `signoff/pending` as a listed miss. On that edge M6 must turn off before M7's current reaches the load, and N2 rises to cut M6 only as fast as the first stage charges it, which the prediction leaves out. The rising edges agree within 7%.
@@ -212,11 +212,11 @@ The folding node's pole, gm6 over the capacitance at X2, and the mirror's pole a
 
 ### Results
 
-These figures come from `make prove` on the working tree on top of commit ceb99e1, before its changes were committed, in `reports/sizing/`.
+These figures come from `make prove` on the working tree on top of commit ddd7191, before its changes were committed, in `reports/sizing/`.
 
 | kit | M1, M2 | M3, M4 | M5, M6 | M7, M8 | M9, M10 | M0 | bias current | Iq |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | 17 × 5/0.75 | 96 × 5/4 | 25 × 5/0.5 | 13 × 5/2 | 3 × 5/2 | 12 × 5/2 | 8.13 µA | 231 µA |
+| SKY130 | 17 × 5/0.75 | 48 × 5/2 | 50 × 5/1 | 13 × 5/2 | 2 × 5/1 | 12 × 5/2 | 8.13 µA | 227 µA |
 | SG13G2 | 19 × 5/1 | 32 × 5/1 | 26 × 5/0.3 | 20 × 5/1 | 2 × 5/1 | 16 × 5/2 | 8.61 µA | 345 µA |
 
 Sizes are units × W/L in µm, and Iq is simulated at `tt` with the bias current counted. Both sizings carry the folding sources at the tail current.
@@ -225,14 +225,14 @@ Predicted beside simulated at every corner, SKY130:
 
 | corner | GBW predicted (MHz) | GBW simulated (MHz) | PM predicted (°) | PM simulated (°) | gain predicted (dB) | gain simulated (dB) | Iq (µA) | largest gm error (%) | largest gds error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27.17 | 27.67 | 73.7 | 73.4 | 73.0 | 73.0 | 230.8 | 0.18 | 1.04 |
-| ss_hot | 22.60 | 23.00 | 75.5 | 75.2 | 72.5 | 72.5 | 233.5 | 0.10 | 0.38 |
-| ss_cold | 30.13 | 30.74 | 71.2 | 70.8 | 71.9 | 72.0 | 226.9 | 0.25 | 1.98 |
-| ff_hot | 22.99 | 23.40 | 76.1 | 75.8 | 72.8 | 72.8 | 234.5 | 0.10 | 0.37 |
-| ff_cold | 30.83 | 31.44 | 72.2 | 71.9 | 72.4 | 72.5 | 228.2 | 0.13 | 1.08 |
-| sf | 27.15 | 27.66 | 72.8 | 72.5 | 72.1 | 72.2 | 230.3 | 0.15 | 0.91 |
-| fs | 27.14 | 27.65 | 74.5 | 74.2 | 73.7 | 73.8 | 231.3 | 0.15 | 0.85 |
-| slow_1v62 | 29.63 | 30.20 | 71.1 | 70.7 | 71.3 | 71.4 | 223.0 | 0.26 | 2.23 |
+| tt | 26.82 | 27.32 | 72.5 | 72.2 | 76.7 | 76.7 | 227.2 | 0.10 | 0.84 |
+| ss_hot | 22.22 | 22.61 | 74.0 | 73.7 | 75.4 | 75.5 | 229.9 | 0.04 | 0.38 |
+| ss_cold | 30.02 | 30.64 | 71.8 | 71.4 | 76.4 | 76.5 | 223.1 | 0.33 | 2.31 |
+| ff_hot | 22.56 | 22.96 | 74.2 | 73.9 | 75.5 | 75.5 | 230.9 | 0.05 | 0.31 |
+| ff_cold | 30.54 | 31.16 | 72.0 | 71.6 | 76.4 | 76.6 | 224.2 | 0.32 | 2.18 |
+| sf | 26.91 | 27.41 | 72.2 | 71.9 | 76.6 | 76.6 | 226.7 | 0.09 | 0.68 |
+| fs | 26.72 | 27.22 | 72.9 | 72.5 | 76.7 | 76.8 | 227.6 | 0.11 | 0.92 |
+| slow_1v62 | 29.53 | 30.11 | 71.7 | 71.3 | 75.6 | 75.7 | 219.2 | 0.30 | 2.56 |
 
 SG13G2:
 
@@ -240,24 +240,24 @@ SG13G2:
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 75.50 | 79.40 | 72.1 | 71.0 | 54.3 | 54.3 | 345.4 | 0.27 | 0.34 |
 | ss_hot | 53.91 | 56.50 | 70.5 | 69.4 | 51.1 | 51.0 | 342.0 | 0.30 | 0.76 |
-| ss_cold | 90.67 | 95.31 | 71.5 | 70.4 | 55.8 | 55.8 | 329.5 | 0.23 | 0.55 |
+| ss_cold | 90.68 | 95.31 | 71.5 | 70.4 | 55.8 | 55.8 | 329.5 | 0.23 | 0.55 |
 | ff_hot | 53.27 | 55.86 | 68.3 | 67.2 | 51.2 | 51.1 | 360.8 | 0.95 | 1.10 |
 | ff_cold | 95.96 | 101.29 | 71.4 | 70.2 | 56.0 | 56.0 | 353.4 | 0.32 | 1.30 |
 | sf | 74.78 | 78.57 | 72.5 | 71.4 | 54.2 | 54.2 | 345.7 | 0.24 | 0.84 |
 | fs | 76.21 | 80.21 | 71.5 | 70.4 | 54.4 | 54.4 | 345.2 | 0.30 | 1.46 |
-| slow_1v08 | 87.91 | 92.37 | 71.4 | 70.3 | 54.7 | 54.7 | 316.3 | 0.37 | 0.69 |
+| slow_1v08 | 87.92 | 92.37 | 71.4 | 70.3 | 54.7 | 54.7 | 316.3 | 0.37 | 0.69 |
 
-Every corner of both kits meets its targets in simulation. The GBW reads 1.5% to 5.3% above its prediction and the phase margin about 1° under it, both with the sign of a little capacitance that the network counts and the simulation does not see. At `ff_cold` on SG13G2 the GBW is 5.26% above the prediction, past the 5% bound, and stays in `signoff/pending` as a listed miss. The least gain on SG13G2 is 51.0 dB at `ss_hot`, 1 dB over the target.
+Every corner of both kits meets its targets in simulation. The GBW reads 1.3% to 5.3% above its prediction and the phase margin about 1° under it, both with the sign of a little capacitance that the network counts and the simulation does not see. At `ff_cold` on SG13G2 the GBW is 5.26% above the prediction, past the 5% bound, and stays in `signoff/pending` as a listed miss. The least gain on SG13G2 is 51.0 dB at `ss_hot`, 1 dB over the target.
 
 The square law, set up as in the section "The square law beside the tables", would predict these gm values at `tt`, against gm from the tables, which the simulation holds within 1%:
 
 | kit | device | gm, tables (µS) | gm, square law (µS) | square-law gm error (%) |
 |---|---|---|---|---|
 | SKY130 | M2 pair | 952 | 1556 | +64 |
-| SKY130 | M4 folding source | 1065 | 1210 | +14 |
-| SKY130 | M6 PMOS cascode | 764 | 1237 | +62 |
-| SKY130 | M8 NMOS cascode | 769 | 836 | +9 |
-| SKY130 | M10 mirror | 407 | 401 | -1 |
+| SKY130 | M4 folding source | 1048 | 1199 | +14 |
+| SKY130 | M6 PMOS cascode | 740 | 1213 | +64 |
+| SKY130 | M8 NMOS cascode | 748 | 820 | +10 |
+| SKY130 | M10 mirror | 437 | 455 | +4 |
 | SG13G2 | M2 pair | 1372 | 2048 | +50 |
 | SG13G2 | M4 folding source | 1711 | 1890 | +11 |
 | SG13G2 | M6 PMOS cascode | 1536 | 2284 | +49 |
@@ -312,5 +312,5 @@ The SG13G2 case needs a large second stage, because the GBW at `ff_cold` is 1.8 
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
 - The Miller amplifier's falling slew misses its 15% bound on both kits (section "Step and swing"). The two rows are listed misses.
 - The bias current is an ideal source in the bench and is the same at every corner. A real bias generator moves it with the corner, which this proof does not cover.
-- `make bench-sizing` times one sizing and its `tt` proof and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. On the working tree on top of commit 48f7719, before its changes were committed, pinned to two cores, SKY130 took 25.8 s (25.5 s sizing) and SG13G2 19.0 s (18.8 s sizing), with the tables that grid each SKY130 bin on its own.
+- `make bench-sizing` times one sizing and its `tt` proof, the step and swing runs included, and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. On the working tree on top of commit ddd7191, before its changes were committed, pinned to two cores, the Miller amplifier took 23.6 s on SKY130 and 21.1 s on SG13G2, and the folded cascode 22.0 s and 27.1 s. The SG13G2 folded cascode has the least room, because its swing run takes about 9 s (bench guide, section "Run time of step and swing").
 - Predicting every corner of every candidate instead of stopping at the first miss chose the same SKY130 sizing in 19.3 s against 17.2 s, in one run of each pinned to two cores on the same tree. The saving is small here, because the first-stage current is set at one corner before judging and the gate voltages and curves of every choice at every corner take several seconds on their own.
