@@ -3,8 +3,10 @@
 {{ line }}
 {% endfor -%}
 .temp {{ temp }}
-{% for length in lengths -%}
-xl{{ loop.index0 }} d g 0 b {{ device }} w={{ width }}{{ unit }} l={{ length }}{{ unit }}
+{% for device in devices -%}
+{% for length in device.lengths -%}
+{{ device.prefix }}{{ loop.index0 }} d g 0 b {{ device.name }} w={{ device.width }}{{ unit }} l={{ length }}{{ unit }}
+{% endfor -%}
 {% endfor -%}
 vd d 0 {{ sign * vds[0] }}
 vg g 0 {{ sign * vgs[0] }}

@@ -171,3 +171,33 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
     with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
         spice.run(kits.SG13G2, tmp_path / "run", "deck", "* empty\n.end\n")
+
+
+def test_a_group_of_devices_in_one_run_agrees_with_each_device_alone(tmp_path):
+    kit = kits.SKY130
+    group = [sweep.Plan(kit, "tt", key, lengths=(0.5, 1.0), vsb=(0.0, 0.6), prefix=f"x{key}_") for key in ("nfet", "nfet_lvt")]
+    folder = tmp_path / "group"
+    print(f"run {' and '.join(plan.name for plan in group)} in one deck")
+    sweep.run_ngspice(group[0], folder, sweep.group_deck(group))
+    together = sweep.parse_group(group, folder)
+    for plan, arrays in zip(group, together):
+        alone = tmp_path / plan.device_key
+        print(f"run {plan.name} alone")
+        sweep.run_ngspice(plan, alone, plan.deck())
+        single = sweep.parse(plan, alone)
+        for quantity, values in arrays.items():
+            # Newton may stop a part in 10^7 apart at a few points, as the runs solve different circuits
+            assert np.allclose(values, single[quantity], rtol=1e-6, atol=0), (plan.name, quantity)
+
+
+def test_a_group_of_mixed_polarity_is_refused():
+    group = [sweep.Plan(kits.SKY130, "tt", "nfet"), sweep.Plan(kits.SKY130, "tt", "pfet")]
+    with pytest.raises(TableError, match="polarity"):
+        sweep.group_deck(group)
+
+
+def test_the_plans_group_by_kit_corner_and_polarity():
+    found = sweep.groups(sweep.plans(["sky130"], ["tt"]))
+    names = [[plan.device_key for plan in group] for group in found]
+    print(f"groups at tt: {names}")
+    assert sorted(map(sorted, names)) == [["nfet", "nfet_lvt"], ["pfet", "pfet_lvt"]]

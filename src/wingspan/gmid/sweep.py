@@ -51,8 +51,9 @@ def raw_name(index):
 class Plan:
     """One sweep run: a device of a kit at one corner, every L of its grid."""
 
-    def __init__(self, kit, corner, device_key, lengths=None, vsb=None):
+    def __init__(self, kit, corner, device_key, lengths=None, vsb=None, prefix="xl"):
         self.kit = kit
+        self.prefix = prefix
         self.corner = kit.table_corner(corner)
         self.device_key = kit.device_key(device_key)
         self.device = kit.device(self.device_key)
@@ -80,7 +81,7 @@ class Plan:
         return f"{self.kit.name}/{self.corner}/{self.device_key}"
 
     def instances(self):
-        return [f"xl{index}" for index in range(len(self.lengths))]
+        return [f"{self.prefix}{index}" for index in range(len(self.lengths))]
 
     def vectors(self):
         """The saved vector of every quantity and instance, with the overlap terms to add."""
@@ -96,15 +97,7 @@ class Plan:
         return found
 
     def deck(self):
-        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
-                                         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-        corner = self.kit.corner(self.corner)
-        return environment.get_template(TEMPLATE).render(
-            title=f"gm/ID sweep of {self.device.name} on {self.kit.name} at {self.corner}, rendered from templates/{TEMPLATE}",
-            model_lines=self.kit.model_lines(self.corner), temp=corner.temp, lengths=[f"{length:g}" for length in self.lengths],
-            device=self.device.name, width=f"{self.width:g}", unit=self.kit.length_unit, sign=self.sign,
-            vgs=list(self.vgs), vds=list(self.vds), vsbs=list(self.vsb), vgs_step=self.kit.sweep.vgs_step,
-            vds_step=self.kit.sweep.vds_step, saves=sorted(set(self.vectors().values())), raw_name=raw_name)
+        return group_deck([self])
 
     def header(self, deck, models, version):
         inputs = hashlib.sha256("\n".join([deck, *self.kit.spiceinit(), models, version, str(FORMAT)]).encode()).hexdigest()
@@ -147,34 +140,65 @@ def _trace(traces, vector, path):
     raise TableError(f"raw file {path} has no trace {vector}")
 
 
+def group_deck(plans):
+    """One deck that sweeps every plan of a group: one kit, corner, polarity and grid, the models loaded once."""
+    first = plans[0]
+    if len({(plan.kit.name, plan.corner, plan.sign, len(plan.vsb)) for plan in plans}) != 1:
+        raise TableError("a sweep group must share its kit, corner, polarity and VSB steps")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    corner = first.kit.corner(first.corner)
+    names = " and ".join(plan.device.name for plan in plans)
+    devices = [{"prefix": plan.prefix, "name": plan.device.name, "width": f"{plan.width:g}",
+                "lengths": [f"{length:g}" for length in plan.lengths]} for plan in plans]
+    saves = sorted({vector for plan in plans for vector in plan.vectors().values()})
+    return environment.get_template(TEMPLATE).render(
+        title=f"gm/ID sweep of {names} on {first.kit.name} at {first.corner}, rendered from templates/{TEMPLATE}",
+        model_lines=first.kit.model_lines(first.corner), temp=corner.temp, devices=devices, unit=first.kit.length_unit,
+        sign=first.sign, vgs=list(first.vgs), vds=list(first.vds), vsbs=list(first.vsb), vgs_step=first.kit.sweep.vgs_step,
+        vds_step=first.kit.sweep.vds_step, saves=saves, raw_name=raw_name)
+
+
 def parse(plan, folder):
     """The table arrays of one finished run, shaped (L, VSB, VDS, VGS)."""
-    shape = (len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs))
-    arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
-    rows = len(plan.vds) * len(plan.vgs)
+    return parse_group([plan], folder)[0]
+
+
+def parse_group(plans, folder):
+    """The table arrays of every plan of a finished group run, each raw file read once."""
+    found = [{quantity: np.empty((len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs))) for quantity in QUANTITIES}
+             for plan in plans]
+    for step in range(len(plans[0].vsb)):
+        path = folder / raw_name(step)
+        traces = None
+        for plan, arrays in zip(plans, found):
+            if traces is None:
+                traces = read_raw(path, len(plan.vds) * len(plan.vgs))
+            _fill(plan, arrays, step, traces, path)
+    return found
+
+
+def _fill(plan, arrays, step, traces, path):
+    """Put one VSB step of one plan's traces into its arrays."""
     operating_point = plan.kit.operating_point
     vectors = plan.vectors()
     expected_vgs = np.tile(plan.vgs, len(plan.vds)) * plan.sign
     expected_vds = np.repeat(plan.vds, len(plan.vgs)) * plan.sign
-    for step in range(len(plan.vsb)):
-        path = folder / raw_name(step)
-        traces = read_raw(path, rows)
-        # Check the sweep order against the grid, because a mismatch would silently scramble the table
-        for node, expected in (("v(g)", expected_vgs), ("v(d)", expected_vds)):
-            if node not in traces or not np.allclose(traces[node], expected, atol=1e-6):
-                raise TableError(f"raw file {path}: {node} does not follow the grid of VGS inside VDS")
-        for index, instance in enumerate(plan.instances()):
-            for quantity in QUANTITIES:
-                values = _trace(traces, vectors[(instance, quantity)], path).copy()
-                if quantity in operating_point.negate:
-                    values = -values
-                for term in operating_point.overlap.get(quantity, ()):
-                    values = values + _trace(traces, vectors[(instance, term)], path)
-                # Keep magnitudes, so that both polarities read alike
-                if quantity in ("id", "vth", "vdsat"):
-                    values = np.abs(values)
-                arrays[quantity][index, step] = values.reshape(len(plan.vds), len(plan.vgs))
-    return arrays
+    # Check the sweep order against the grid, because a mismatch would silently scramble the table
+    for node, expected in (("v(g)", expected_vgs), ("v(d)", expected_vds)):
+        if node not in traces or traces[node].shape != expected.shape or not np.allclose(traces[node], expected, atol=1e-6):
+            raise TableError(f"raw file {path}: {node} does not follow the grid of VGS inside VDS")
+    for index, instance in enumerate(plan.instances()):
+        for quantity in QUANTITIES:
+            values = _trace(traces, vectors[(instance, quantity)], path).copy()
+            if quantity in operating_point.negate:
+                values = -values
+            for term in operating_point.overlap.get(quantity, ()):
+                values = values + _trace(traces, vectors[(instance, term)], path)
+            # Keep magnitudes, so that both polarities read alike
+            if quantity in ("id", "vth", "vdsat"):
+                values = np.abs(values)
+            arrays[quantity][index, step] = values.reshape(len(plan.vds), len(plan.vgs))
 
 
 def write_table(path, header, arrays):
@@ -217,25 +241,44 @@ def run_ngspice(plan, folder, deck):
 
 def build_one(plan, models, version, root=None, runs=None, force=False, simulate=None):
     """Build one table unless it is current; returns (status, path, points, seconds)."""
-    deck = plan.deck()
-    header = plan.header(deck, models, version)
-    path = table_path(plan.kit.name, plan.corner, plan.device_key, root)
-    points = int(np.prod([len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs)]))
-    old = current_header(path)
-    if not force and old is not None and old.get("inputs") == header["inputs"]:
-        return "current", path, points, 0.0
+    return build_group([plan], models, version, root, runs, force, simulate)[0]
+
+
+def build_group(plans, models, version, root=None, runs=None, force=False, simulate=None):
+    """Build the tables of a group from one run unless every one is current; returns (status, path, points, seconds) each.
+
+    The group's plans share one deck, so the models load once for all of them. A group whose table is stale runs
+    again whole.
+    """
+    deck = group_deck(plans)
+    headers = [plan.header(deck, models, version) for plan in plans]
+    paths = [table_path(plan.kit.name, plan.corner, plan.device_key, root) for plan in plans]
+    points = [int(np.prod([len(plan.lengths), len(plan.vsb), len(plan.vds), len(plan.vgs)])) for plan in plans]
+    olds = [current_header(path) for path in paths]
+    if not force and all(old is not None and old.get("inputs") == header["inputs"] for old, header in zip(olds, headers)):
+        return [("current", path, count, 0.0) for path, count in zip(paths, points)]
     started = time.perf_counter()
-    folder = (runs or RUNS) / plan.kit.name / plan.corner / plan.device_key
-    (simulate or run_ngspice)(plan, folder, deck)
-    arrays = parse(plan, folder)
+    first = plans[0]
+    folder = (runs or RUNS) / first.kit.name / first.corner / "_".join(plan.device_key for plan in plans)
+    (simulate or run_ngspice)(first, folder, deck)
+    found = parse_group(plans, folder)
     seconds = time.perf_counter() - started
-    header["build_seconds"] = round(seconds, 2)
-    write_table(path, header, arrays)
-    # Remove the raw files once the table holds them, because they outweigh the tables and signoff copies the
+    for path, header, arrays in zip(paths, headers, found):
+        header["build_seconds"] = round(seconds, 2)
+        write_table(path, header, arrays)
+    # Remove the raw files once the tables hold them, because they outweigh the tables and signoff copies the
     # build folder into every fault's copy of the project
     for raw in folder.glob("*.raw"):
         raw.unlink()
-    return "built", path, points, seconds
+    return [("built", path, count, seconds) for path, count in zip(paths, points)]
+
+
+def groups(found):
+    """The plans in groups of one kit, corner and polarity, each group swept by one run, in the order of the plans."""
+    grouped = {}
+    for plan in found:
+        grouped.setdefault((plan.kit.name, plan.corner, plan.sign), []).append(plan)
+    return list(grouped.values())
 
 
 def plans(kit_names, corners=None, devices=None):
@@ -251,7 +294,7 @@ def plans(kit_names, corners=None, devices=None):
                 table_corners.append(corner)
         for corner in table_corners:
             for key in devices or kit.devices:
-                found.append(Plan(kit, corner, key))
+                found.append(Plan(kit, corner, key, prefix=f"x{key}_"))
     return found
 
 
@@ -274,19 +317,21 @@ def build(kit_names, corners=None, devices=None, jobs=None, root=None, runs=None
     failures = []
     started = time.perf_counter()
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {pool.submit(build_one, plan, models[plan.kit.name], version, root, runs, force): plan for plan in todo}
+        futures = {pool.submit(build_group, group, models[group[0].kit.name], version, root, runs, force): group
+                   for group in groups(todo)}
         for future in as_completed(futures):
-            plan = futures[future]
+            group = futures[future]
             try:
-                status, path, points, seconds = future.result()
+                built = future.result()
             except (TableError, spice.SpiceError) as error:
-                failures.append(str(error))
-                print(f"tables: {plan.name} failed: {error}", flush=True)
+                failures += [str(error)] * len(group)
+                print(f"tables: {' and '.join(plan.name for plan in group)} failed: {error}", flush=True)
                 continue
-            rate = f", {points / seconds:,.0f} points/s" if seconds else ""
-            print(f"tables: [{len(results) + len(failures) + 1}/{len(todo)}] {plan.name} {status} "
-                  f"({points:,} points, {seconds:.1f} s{rate})", flush=True)
-            results.append({"plan": plan, "status": status, "path": path, "points": points, "seconds": seconds})
+            for plan, (status, path, points, seconds) in zip(group, built):
+                rate = f", {points / seconds:,.0f} points/s" if seconds else ""
+                print(f"tables: [{len(results) + len(failures) + 1}/{len(todo)}] {plan.name} {status} "
+                      f"({points:,} points, {seconds:.1f} s for its group{rate})", flush=True)
+                results.append({"plan": plan, "status": status, "path": path, "points": points, "seconds": seconds})
     wall = time.perf_counter() - started
     print(f"tables: {len(results)} of {len(todo)} tables ready in {wall:.1f} s", flush=True)
     if failures:
