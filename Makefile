@@ -20,9 +20,10 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/python -m pip install -e .
 	touch $@
 
-# Run the tests on two workers, the cores that CI has
+# Run the tests on two workers, the cores that CI has. Let an idle worker take tests queued on the other, because
+# a few tests take half a minute each and the default split left one worker idle for about 25 s.
 test: $(STAMP)
-	$(VENV)/bin/python -m pytest -n 2
+	$(VENV)/bin/python -m pytest -n 2 --dist worksteal
 
 # Build and check every table of both kits; only tables whose inputs changed are rebuilt
 tables: $(STAMP)
