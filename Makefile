@@ -48,19 +48,18 @@ prove:
 	  $(WINGSPAN) size $$(echo $$block | tr _ -) --targets blocks/$${block}_$$kit.toml --cell cells/$$kit/$$block.spice --every-corner --report || exit 1; \
 	done; done
 
-# Prove every block at tt only, as CI does, each kit on its own core with each line marked by its block and kit
+# Prove every block at tt only, as CI does, two at a time with each line marked by its block and kit. Start the
+# longest first, because the SG13G2 folded cascode's swing run alone takes about 9 s.
+PROVE_TT_ORDER := folded_cascode:sg13g2 miller:sky130 folded_cascode:sky130 miller:sg13g2
 prove-tt:
 	mkdir -p build/sizing
 	rm -f build/sizing/prove_tt_*.status
-	for block in $(BLOCKS); do \
-	  for kit in sky130 sg13g2; do \
-	    ( $(WINGSPAN) size $$(echo $$block | tr _ -) --targets blocks/$${block}_$$kit.toml --cell cells/$$kit/$$block.spice --out build/sizing/$${block}_$${kit}_tt; \
-	      echo $$? > build/sizing/prove_tt_$${block}_$$kit.status ) 2>&1 | sed -u "s/^/$$block $$kit: /" & \
-	  done; wait; \
-	done
-	for block in $(BLOCKS); do for kit in sky130 sg13g2; do \
+	printf '%s\n' $(PROVE_TT_ORDER) | xargs -P 2 -I{} sh -c 'block=$${1%%:*}; kit=$${1##*:}; \
+	  ( $(WINGSPAN) size $$(echo $$block | tr _ -) --targets blocks/$${block}_$$kit.toml --cell cells/$$kit/$$block.spice --out build/sizing/$${block}_$${kit}_tt; \
+	    echo $$? > build/sizing/prove_tt_$${block}_$$kit.status ) 2>&1 | sed -u "s/^/$$block $$kit: /"' sh {}
+	for pair in $(PROVE_TT_ORDER); do block=$${pair%%:*}; kit=$${pair##*:}; \
 	  test "$$(cat build/sizing/prove_tt_$${block}_$$kit.status 2>/dev/null)" = 0 || { echo "prove-tt: $$block on $$kit failed"; exit 1; }; \
-	done; done
+	done
 
 # Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
 margin: $(STAMP)

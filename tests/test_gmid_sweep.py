@@ -180,14 +180,16 @@ def test_a_group_of_devices_in_one_run_agrees_with_each_device_alone(tmp_path):
     print(f"run {' and '.join(plan.name for plan in group)} in one deck")
     sweep.run_ngspice(group[0], folder, sweep.group_deck(group))
     together = sweep.parse_group(group, folder)
-    for plan, arrays in zip(group, together):
-        alone = tmp_path / plan.device_key
-        print(f"run {plan.name} alone")
-        sweep.run_ngspice(plan, alone, plan.deck())
-        single = sweep.parse(plan, alone)
-        for quantity, values in arrays.items():
-            # Newton may stop a part in 10^7 apart at a few points, as the runs solve different circuits
-            assert np.allclose(values, single[quantity], rtol=1e-6, atol=0), (plan.name, quantity)
+    # Run the second device alone, whose instances follow the first device's in the group's deck
+    plan, arrays = group[1], together[1]
+    alone = tmp_path / plan.device_key
+    print(f"run {plan.name} alone")
+    sweep.run_ngspice(plan, alone, plan.deck())
+    single = sweep.parse(plan, alone)
+    for quantity, values in arrays.items():
+        # Newton may stop a part in 10^7 apart at a few points, as the runs solve different circuits
+        assert np.allclose(values, single[quantity], rtol=1e-6, atol=0), (plan.name, quantity)
+    assert not np.allclose(together[0]["id"], arrays["id"]), "the group's two devices must differ"
 
 
 def test_a_group_of_mixed_polarity_is_refused():

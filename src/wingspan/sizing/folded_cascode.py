@@ -54,7 +54,6 @@ CASCODE_MARGIN = 0.05
 CASCODE_CHECK_CORNER = "ff_hot"
 FREQUENCIES = np.logspace(-1, 10, 11 * 40 + 1)
 SEARCH_FREQUENCIES = np.logspace(0, 10, 10 * 12 + 1)
-ESTIMATE_FREQUENCIES = np.concatenate([[1e-3], SEARCH_FREQUENCIES])
 # Window of the estimate around each goal: the GBW ratio and the PM and gain differences it passes
 ESTIMATE_WINDOW = {"gbw": 1.0, "pm": 0.0, "gain_db": -1.5}
 # Candidates that the full prediction judges, cheapest first

@@ -202,7 +202,7 @@ One template, `templates/folded_cascode.spice.j2`, renders `cells/sky130/folded_
 
 ### How its sizer works
 
-`wingspan.sizing.folded_cascode` uses the Miller sizer's small-signal network, its capacitance matrices and its per-corner search. It picks gm/ID and L for the pair, the folding sources, the cascodes (one gm/ID, and one L for each polarity), the mirror and the sinks, the room that each stack leaves over the VDSAT of the device under its cascode at `tt` (60, 80 or 100 mV), and the folding sources' current as 1 or 1.25 times the tail. At 1 the slew is the same on both edges. Above 1 neither cascode cuts off when one side takes the whole tail, at the cost of current and gain.
+`wingspan.sizing.folded_cascode` uses the Miller sizer's small-signal network, its capacitance matrices and its per-corner search. It picks gm/ID and L for the pair, the folding sources, the cascodes (one gm/ID, and one L for each polarity) and the mirror, keeps the tail and bias sinks at gm/ID 12 and L 2 µm, and picks the room that each stack leaves over the VDSAT of the device under its cascode at `tt` (60, 80 or 100 mV), and the folding sources' current as 1 or 1.25 times the tail. At 1 the slew is the same on both edges. Above 1 neither cascode cuts off when one side takes the whole tail, at the cost of current and gain.
 
 The sizer first drops every choice whose stacks do not fit at `tt`, at the low-supply corner and at the headroom corners `sf_1v62` and `fs_1v62` (`sf_1v08` and `fs_1v08` on SG13G2), which are `sf` and `fs` at -40 °C and the lowest supply, or whose intrinsic gain misses the gain aim by more than 1 dB at some corner. For the rest it finds the fewest tail units that meet the GBW aim at the corner that bound the GBW last and judges the candidate at every corner from per-ampere curves, the pair and the cascodes at the VDS that their neighbours leave them. This estimate reads the DC gain up to 2 dB high where a stack leaves its cascode less room at a hot corner than planned, so it passes candidates within 1.5 dB under the gain aim.
 
