@@ -1,9 +1,12 @@
 """step post script"""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+# Find the shared reader beside this script, however the script is started or imported
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
 
 FILE = "step.txt"
 COLUMNS = ("time", "input", "output", "hold")
@@ -26,35 +29,7 @@ class MeasurementError(Exception):
 def read_response(path):
     """Return the columns of one wrdata file as a dict of name to values, with "line" holding the line number
     of each row."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    if not text.strip():
-        raise MeasurementError(f"{path} is empty")
-    # Refuse a file that stops mid-line, since a cut number still reads as a number.
-    if not text.endswith("\n"):
-        raise MeasurementError(f"{path} ends mid-line, so it was cut short")
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    header_number, header_line = lines[0]
-    if tuple(header_line.split()) != COLUMNS:
-        raise MeasurementError(f"{path} line {header_number}: expected columns {' '.join(COLUMNS)}, "
-                               f"found {header_line.strip()!r}")
-    columns = {name: [] for name in (*COLUMNS, "line")}
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasurementError(f"{path} line {number}: expected {len(COLUMNS)} numbers, found {line.strip()!r}")
-        for name, field in zip(COLUMNS, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path} line {number}: column {name} holds {field!r}, not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path} line {number}: column {name} holds {field!r}, not a finite number")
-            columns[name].append(value)
-        columns["line"].append(number)
+    columns = wrdata.read_columns(path, COLUMNS, MeasurementError)
     if len(columns["time"]) < 2:
         raise MeasurementError(f"{path} holds {len(columns['time'])} rows, too few for a step")
     return columns

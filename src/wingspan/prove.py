@@ -1,9 +1,12 @@
 """Sizing proofs in batch ngspice"""
 
 import csv
+import dataclasses
 import math
 import os
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -165,9 +168,6 @@ LARGE_BENCHES = {"step": ("slew_rise_vus", "slew_fall_vus", "slew_vus"), "swing"
 
 def simulate_large(sizing, corner, folder, cell):
     """The step and swing benches at one corner, each judged by its post script: their printed figures in one dict."""
-    import subprocess
-    import sys
-
     kit = kits.kit(sizing.targets.kit)
     found = {}
     for name, figures in LARGE_BENCHES.items():
@@ -316,8 +316,6 @@ PLOTS = ROOT / "build/plots"
 
 def sizing_record(sizing):
     """The sizing as TOML lines: devices, bias current, any passives, and the choice behind them."""
-    import dataclasses
-
     block = block_of(sizing)
     lines = [f"# Sizing of the {block.title} on {sizing.targets.kit} from {sizing.targets.source}", "",
              f"kit = \"{sizing.targets.kit}\"", f"ibias_ua = {sizing.ibias * 1e6:.6g}"]
@@ -403,7 +401,7 @@ def prove_block(targets, corners, out, command, cell=None, reports=None, plots=P
                  f"falling, reach {large['swing_low_mv']:.0f} mV from VSS and {large['swing_high_mv']:.0f} mV from VDD")
     kit = sizing.targets.kit
     # Predict the output's reach by the swing bench's rule at each corner proved
-    tables = block.sizer.Tables(targets, tables_root)
+    tables = sizing.tables or block.sizer.Tables(targets, tables_root)
     for corner in corners:
         low, high = block.sizer.output_reach(sizing, corner, tables, sizing.corners[corner])
         sizing.corners[corner].update(swing_low=low, swing_high=high)

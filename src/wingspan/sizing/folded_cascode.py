@@ -8,7 +8,7 @@ from functools import partial
 import numpy as np
 
 from wingspan import gmid, kits
-from wingspan.sizing import SizingError, reach, search
+from wingspan.sizing import SizingError, miller, reach, search
 from wingspan.sizing.miller import (SMALL_SIGNAL, Device, HeadroomError, Stack, Targets, _at_current, _curve,
                                     device_text, diode_voltage, gate_voltage, load_targets as _load_targets, point)
 from wingspan.sizing.network import Network, crossing
@@ -70,24 +70,11 @@ def load_targets(path):
 
 # Tables
 
-class Tables:
-    """The NMOS and PMOS tables at every corner that a sizing needs."""
+class Tables(miller.Tables):
+    """The NMOS and PMOS tables at every corner that a sizing needs, by polarity."""
 
     def __init__(self, targets, root=None):
-        self.targets = targets
-        self.kit = kits.kit(targets.kit)
-        self.keys = {"n": targets.pair, "p": targets.load}
-        self.root = root
-        self.loaded = {}
-
-    def table(self, corner, polarity):
-        key = (self.kit.table_corner(corner), self.keys[polarity])
-        if key not in self.loaded:
-            self.loaded[key] = gmid.load(self.kit.name, corner, self.keys[polarity], root=self.root)
-        return self.loaded[key]
-
-    def vdd(self, corner):
-        return self.kit.corner(corner).vdd
+        super().__init__(targets, root, keys={"n": targets.pair, "p": targets.load})
 
 
 POLARITY = {"sink": "n", "pair": "n", "ncascode": "n", "mirror": "n", "nstack": "n",
@@ -128,6 +115,8 @@ class Sizing:
     figures: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
     headroom: list = field(default_factory=list)
+    # The tables that sized it, so that a proof reads no table again
+    tables: object = field(default=None, repr=False, compare=False)
 
     @property
     def current(self):
@@ -831,6 +820,7 @@ def _search(targets, tables, cache, goals, screened, progress, window=None, chec
             continue
         sizing.corners = predictions
         sizing.figures = predictions["tt"]
+        sizing.tables = tables
         worst_gbw = search.worst(predictions, goals[0])
         worst_pm = search.worst(predictions, goals[1])
         worst_gain = search.worst(predictions, goals[2])

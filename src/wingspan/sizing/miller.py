@@ -104,6 +104,8 @@ class Sizing:
     rz_length: float
     figures: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
+    # The tables that sized it, so that a proof reads no table again
+    tables: object = field(default=None, repr=False, compare=False)
 
     @property
     def current(self):
@@ -196,12 +198,15 @@ def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, 
 # Device points from the tables
 
 class Tables:
-    """The tables of the pair, load and sink devices at every corner that a sizing needs."""
+    """The tables of each role's device at every corner that a sizing needs, loaded once; keys maps a role to a device.
 
-    def __init__(self, targets, root=None):
+    The Miller sizer's roles are the pair, the load and the sink.
+    """
+
+    def __init__(self, targets, root=None, keys=None):
         self.targets = targets
         self.kit = kits.kit(targets.kit)
-        self.keys = {"pair": targets.pair, "load": targets.load, "sink": targets.pair}
+        self.keys = keys or {"pair": targets.pair, "load": targets.load, "sink": targets.pair}
         self.root = root
         self.loaded = {}
 
@@ -861,6 +866,7 @@ def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICE
     if winner is None:
         return None
     sizing = winner.candidate
+    sizing.tables = tables
     sizing.corners = {corner: winner.figures[corner] for corner in targets.corners}
     sizing.figures = sizing.corners["tt"]
     worst_gbw = search.worst(sizing.corners, goals[0])

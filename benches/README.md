@@ -459,7 +459,7 @@ and `swing_high_mv` 222.2, the same in both runs.
 
 The swing bench on the SG13G2 folded cascode is the slowest proof run. ngspice reached 203 of its 242 operating
 points, the `op` and the `.ac` of each of 121 steps, only through dynamic gmin stepping, because each starts from
-no initial guess. That run was one scratch copy of the proof's run folder on the tree of this change and was not kept.
+no initial guess. That run was one scratch copy of the run folder of `make bench-sizing` on the working tree on top of commit ddd7191 and was not kept.
 
 Neither bench has run on an extracted netlist yet.
 

@@ -114,7 +114,7 @@ A negative `zero` lies in the left half-plane. `gbw_hand` is gm1 / (2 pi Cc) fro
 
 A sizing is proved when every row passes. A row that misses fails the command unless `signoff/pending` lists it as `miss:sizing:<block>_<kit>:<corner>:<figure>`.
 
-Two tests check the proof itself. One runs `benches/buffer_loop_lc.spice` on each committed cell of both blocks at `tt`, which closes the loop through a large inductor and injects through a large capacitor, and holds both loop gains within 0.5 dB and 1° at the unity-gain frequency and a tenth of it. The LC break leaves INN's gate off OUT, so for the folded cascode, whose pair is wide, the test first takes out the share of loop gain that the gate's capacitance costs where the output's capacitance sets the gain (1.7 dB on SG13G2). The other compares the predicted GBW with gm1 / (2 pi Cc) from the report, tightly enough to catch a factor of 2.
+Two tests check the proof itself. One runs `benches/buffer_loop_lc.spice` on each committed cell of both blocks at `tt`, which closes the loop through a large inductor and injects through a large capacitor, and holds both loop gains within 0.5 dB and 1° at the unity-gain frequency and a tenth of it. The LC break leaves INN's gate off OUT, so for the folded cascode, whose pair is wide, the test first takes out the share of loop gain that the gate's capacitance costs where the output's capacitance sets the gain (1.7 dB on SG13G2, as the test printed in its run on the working tree on top of commit ceb99e1). The other compares the predicted GBW with gm1 / (2 pi Cc) from the report, tightly enough to catch a factor of 2.
 
 ### Step and swing
 

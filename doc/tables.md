@@ -43,7 +43,7 @@ You build every table of both kits with one command.
 
     make tables
 
-It runs one ngspice process a kit, corner and polarity, as many at a time as the machine has cores, and prints each table as it is finished. On SKY130 one run sweeps `nfet` with `nfet_lvt` and another `pfet` with `pfet_lvt`, because loading the SKY130 models takes about 4.6 s of each run. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. On the tree of this change, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against tables swept device by device, where Newton stopped a little apart, and the sizings drew the same netlists. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for a SKY130 table, one timing each), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
+It runs one ngspice process a kit, corner and polarity, as many at a time as the machine has cores, and prints each table as it is finished. On SKY130 one run sweeps `nfet` with `nfet_lvt` and another `pfet` with `pfet_lvt`, because loading the SKY130 models takes about 4.6 s of each run. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. With `wingspan tables --kit sky130 --corner tt --force` on the working tree on top of commit c7c0b1a, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against the tables of that commit, swept device by device, where Newton stopped a little apart. `make netlist` then drew the same netlists from the tables of every corner built that way. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for the SKY130 `tt` `nfet_01v8` table, one timing each on the working tree on top of commit ceb99e1), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
 
 You can build one kit and corner alone.
 
