@@ -7,7 +7,7 @@ PYTHON = $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 WINGSPAN = PYTHONPATH=src $(PYTHON) -m wingspan.cli
 CONFIG := signoff/r2r_opamp.toml
 
-.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt margin study-input-stage layout signoff ci-time clean
+.PHONY: all install test tables bench-tables bench-sizing plots netlist prove prove-tt relaxed passives margin study-input-stage layout signoff ci-time clean
 .NOTPARALLEL:
 
 all: install tables netlist prove layout signoff
@@ -60,6 +60,14 @@ prove-tt:
 	for pair in $(PROVE_TT_ORDER); do block=$${pair%%:*}; kit=$${pair##*:}; \
 	  test "$$(cat build/sizing/prove_tt_$${block}_$$kit.status 2>/dev/null)" = 0 || { echo "prove-tt: $$block on $$kit failed"; exit 1; }; \
 	done
+
+# Size each pair of tests/cases/relaxed/pairs.toml strict and relaxed and write reports/sizing/relaxed.csv
+relaxed: $(STAMP)
+	$(WINGSPAN) relaxed
+
+# Record each resistor body's value at -40, 27 and 125 C beside its card in reports/passives
+passives: $(STAMP)
+	$(WINGSPAN) passives
 
 # Check the VDS margins of the selector's loop at every corner and write reports/studies/minsel_margin.csv
 margin: $(STAMP)

@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 This table lists every finding of the design review of the first-release plan (R1 to R12), of a
-second review of the plan (C1 and C2), of the review of the changed plan (T1 to T4), and findings U3
-and U5 of the third review ("Design review of the first-release plan", section "Turn 3"). The other
-findings of the third review are not in this table yet. Each row
+second review of the plan (C1 and C2), of the review of the changed plan (T1 to T4), findings U3
+and U5 of the third review ("Design review of the first-release plan", section "Turn 3"), and the
+findings of the fourth review (V1 to V5, section "Turn 4"). The other findings of the third review
+are not in this table yet. Each row
 gives the case that would fail, how much it would cost, the fix, and the test or run that covers
 it. Where the part that a finding concerns is not built yet, the row names the line of
 ``signoff/pending`` that holds it open. You can look up a row there by its key.
@@ -227,3 +228,60 @@ it. Where the part that a finding concerns is not built yet, the row names the l
        were committed: one sizing and its ``tt`` proof took 25.8 s on SKY130 and 19.0 s on SG13G2
        pinned to two cores, as its report "Sizing benchmark" records. ``tests/test_search.py`` checks that
        a miss stops a candidate and that its corner is predicted first for the next one.
+   * - V1
+     - One operating point of the committed input stage at ``tt``, code 8 and a common mode of
+       0.9 V draws 60.1 µA from VDD and 13.9 µA in its bias inputs, 74 µA against the plan's 14.
+       With the plan's other branches the amplifier draws about 223 µA at ``tt`` against the
+       specification's 200 µA, and a PTAT unit over ``res_high_po`` lifts it to about 300 µA at
+       ``ff_hot``.
+     - not rated by the review
+     - Not built. The replicas and sense mirrors are to run at a fraction of the tail, the
+       folding sources to be trimmed, IREF to come from a flatter current, and the sizer to judge
+       UGF, PM and Iq at every corner with that corner's currents.
+     - The issue "The input stage within its supply-current share and alive at code 0 and
+       125 °C", and the pending row ``r2r_opamp:spec:iq*``.
+   * - V2
+     - At ``ff_hot``, code 0 and a common mode of 0.1 V the sense mirror output MSPO puts 324 nA
+       into the selector's IN1 while its replica tail carries 11 nA, because one device of its
+       size leaks 322 nA at VSG = 0, so the P tail gets picoamperes.
+     - not rated by the review
+     - Not built. The mirror outputs are to be cascoded, drawn smaller or of standard-threshold
+       devices, and the sizer to hold each output's off-state leakage at ``ff_hot`` under 5% of
+       its code-0 current.
+     - The issue "The input stage within its supply-current share and alive at code 0 and
+       125 °C", and the pending row ``miss:input_stage:gm_stage:ff_hot:code_0``.
+   * - V3
+     - A ``.dc`` sweep of the stage's common mode at ``tt`` fell back to gmin stepping at 22 of 27
+       points, about 700 Newton iterations a point, and ``itl2`` and ``rshunt`` changed nothing. A
+       transient common-mode ramp loses the DC servo.
+     - not rated by the review
+     - Not built. The ``gm_cm`` bench is to be mended by convergence (the nodes where Newton
+       fails, nodesets from the prediction), and its share settled once the first extracted run
+       is timed.
+     - The issue "The whole amplifier judged by sign-off on its schematic, with the compensation
+       and mirror faults", and the pending row ``release:bench:gm_cm``.
+   * - V4
+     - ngspice 45 applies no temperature coefficient to SKY130's ``res_xhigh_po``: a 147.29 kΩ
+       piece reads 147.25 kΩ at 125 °C against a card's tc1 of -2.47e-3/K. A chooser that picks
+       a bias resistor by area would pick that body, and no run would show the real spread.
+     - not rated by the review
+     - The passives layer marks ``res_xhigh_po`` as a body that never sets a bias current, and it
+       chooses a bias resistor by the least spread of its value over the corners. It records each
+       resistor body's simulated value at -40, 27 and 125 °C beside the change that its card
+       gives.
+     - ``tests/test_passives.py`` runs that record on both kits and holds every body to its card
+       within a quarter of the card's change plus 0.2 percentage points, and picks the bias
+       resistor of least spread from made-up fits in both orders. The five ``res_xhigh_po`` widths
+       differ from their cards and are the listed misses
+       ``miss:passives:sky130:res_xhigh_po_<width>:temperature``.
+   * - V5
+     - The Miller sizer searched Cc and Rz on its six cheapest choices only and the folded cascode
+       judged sixteen candidates in full, so a relaxed target could fill those places with
+       cheaper candidates that all miss, and be refused while the stricter target sized.
+     - not rated by the review
+     - Both sizers go on down their whole ranked list before they refuse, within a budget counted
+       in predictions; a search that spends its budget fails with a message of its own and is
+       not a refusal.
+     - ``make relaxed`` sizes a fixed list of 17 pairs, each a target and a relaxed one, on both
+       blocks and kits, and writes ``reports/sizing/relaxed.csv``. ``tests/test_relaxed.py`` runs
+       the two pairs of the issue "The sizer on ordinary targets it was not tuned to" in CI.

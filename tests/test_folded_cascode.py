@@ -5,12 +5,13 @@ import math
 import re
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from wingspan import kits
 from wingspan.cli import main
-from wingspan.sizing import SizingError, folded_cascode, miller, reach
+from wingspan.sizing import SizingError, folded_cascode, miller, reach, search
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
@@ -233,3 +234,96 @@ def test_a_netlist_with_a_garbled_or_missing_device_fails():
         folded_cascode.sizing_from_netlist(targets, re.sub(r"(XM3 .*) w=5", r"\1 w=five", text), 1e-6)
     with pytest.raises(SizingError, match="lacks MB9"):
         folded_cascode.sizing_from_netlist(targets, re.sub(r"^XMB9 .*$", "", text, flags=re.M), 1e-6)
+
+
+# Search down the ranked list
+
+class Case(SimpleNamespace):
+    """Targets with their tables and screened choices. Print it by name only, because a failing test prints its
+    arguments and the screened choices run to megabytes."""
+
+    def __repr__(self):
+        return f"Case({self.name})"
+
+
+@pytest.fixture(scope="module")
+def sg13g2_at_20meg():
+    """The SG13G2 block file at GBW 20 MHz, with its tables and screened choices, worked out once."""
+    targets = replace(folded_cascode.load_targets(ROOT / "blocks/folded_cascode_sg13g2.toml"), gbw=20e6)
+    tables = folded_cascode.Tables(targets)
+    cache = folded_cascode.RoleCache(targets, tables, folded_cascode.headroom_corners(targets), targets.corners)
+    goals = folded_cascode.aims(targets)
+    print("screening the SG13G2 choices at GBW 20 MHz")
+    screened = folded_cascode.screen_choices(targets, tables, cache, goals, print)
+    return Case(name="SG13G2 at GBW 20 MHz", targets=targets, tables=tables, cache=cache, goals=goals,
+                screened=screened)
+
+
+def searched(case, targets=None, picked=None, budget=None):
+    """The sizing of a search of the case, or None, and its tally; picked holds the fields of one choice to search."""
+    targets = targets or case.targets
+    tally = folded_cascode.Tally()
+    choices = only(case, picked) if picked else case.screened
+    sizing = folded_cascode._search(targets, case.tables, case.cache, folded_cascode.aims(targets), choices, print,
+                                    budget=budget, tally=tally)
+    return sizing, tally
+
+
+def test_a_search_that_spends_its_budget_fails_and_does_not_refuse(sg13g2_at_20meg):
+    with pytest.raises(SizingError) as caught:
+        searched(sg13g2_at_20meg, budget=3)
+    message = str(caught.value)
+    print(message)
+    assert isinstance(caught.value, search.BudgetError) and not isinstance(caught.value, search.ReachError)
+    assert re.match(r"the folded-cascode search ran out of its budget of 3 full predictions after judging \d+ "
+                    r"candidates?, so those not judged may still meet every aim", message)
+    assert "cannot meet" not in message
+
+
+def only(case, fields):
+    """The screened entry of the one choice that the fields pick, in a list."""
+    found = [entry for entry in case.screened
+             if all(getattr(entry[2].choice, name) == value for name, value in fields.items())]
+    assert len(found) == 1, f"{len(found)} choices match {fields}"
+    return found
+
+
+# The choice of the 20 MHz sizing: its least PM is 76.0 deg at ff_hot, and with fewer tail units it loses headroom
+CHOSEN = {"pair_gm_id": 20.0, "pair_l": 0.5, "source_gm_id": 11.0, "source_l": 4.0, "cascode_gm_id": 20.0,
+          "cascode_l": 0.3, "ncascode_l": 1.0, "mirror_gm_id": 8.0, "mirror_l": 2.0, "room": 0.06, "fold": 1.0}
+
+
+def test_a_refusal_names_the_aim_the_corner_and_the_shortfall_that_bind(sg13g2_at_20meg):
+    # Ask for PM 73 deg, an aim of 76 deg, from the chosen choice alone
+    case = sg13g2_at_20meg
+    strict = replace(case.targets, pm=73.0)
+    sizing, tally = searched(case, strict, CHOSEN)
+    assert sizing is None
+    error = folded_cascode.out_of_reach(strict, case.tables, case.cache, folded_cascode.aims(strict),
+                                        only(case, CHOSEN), print, tally)
+    message = str(error)
+    print(message)
+    assert isinstance(error, search.ReachError)
+    found = re.search(r"at GBW 21 MHz the nearest candidate misses PM ([\d.]+) deg against the aim of 76 deg at "
+                      r"(\w+), ([\d.]+) deg short", message)
+    assert found, message
+    value, corner, short = float(found[1]), found[2], float(found[3])
+    assert corner in strict.corners and value < 76.0
+    # The value is worded to four digits
+    assert short == pytest.approx(76.0 - value, abs=0.006)
+
+
+def test_the_back_off_stops_where_a_lower_gbw_cannot_change_the_verdict(sg13g2_at_20meg):
+    # This choice leaves the cascode gate VBPC short of room at ff_hot, which no GBW moves
+    case = sg13g2_at_20meg
+    picked = {**CHOSEN, "cascode_l": 0.5}
+    sizing, tally = searched(case, picked=picked)
+    assert sizing is None
+    lines = []
+    error = folded_cascode.out_of_reach(case.targets, case.tables, case.cache, case.goals, only(case, picked),
+                                        lines.append, tally)
+    message = str(error)
+    print(message)
+    assert not lines, "the back-off was tried"
+    assert re.search(r"the nearest candidate fails headroom: stack .* at \w+ is \d+ mV short", message)
+    assert "lowering the GBW cannot change the verdict, because the candidates fell to a headroom stack (1)" in message

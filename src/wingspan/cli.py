@@ -1,6 +1,7 @@
 """wingspan command line"""
 
 import argparse
+import shlex
 import sys
 
 from wingspan import kits
@@ -61,6 +62,15 @@ def parser():
     size.add_argument("--report", action="store_true", help="also write reports/sizing/<block>_<kit>.csv")
     size.add_argument("--no-prove", action="store_true", help="size and write the netlist only")
     size.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
+    relaxed = commands.add_parser("relaxed", help="size both sides of every pair of tests/cases/relaxed/pairs.toml without "
+                                  "proof, write reports/sizing/relaxed.csv and compare the failing pairs with signoff/pending")
+    relaxed.add_argument("--jobs", type=int, default=2, help="sizings at a time, each in its own process; default 2")
+    relaxed.add_argument("--only", nargs="+", action="extend", metavar="KEY",
+                         help="size only these pairs and write their table into the --out folder")
+    relaxed.add_argument("--out", help="folder of the sizings, one folder a pair and side; default build/relaxed")
+    passives_command = commands.add_parser("passives", help="record each resistor body's simulated value at -40, 27 and "
+                                           "125 C beside its card into reports/passives/<kit>_temperature.csv")
+    passives_command.add_argument("--kit", action="append", help="a kit; repeat it for several; default every kit")
     commands.add_parser("bench-sizing", help="time one sizing and its tt proof of each block and kit and write "
                         "reports/sizing/benchmark.md")
     commands.add_parser("ci-time", help="run .ci/run on a clean clone pinned to two cores and write reports/ci_time.md")
@@ -130,6 +140,31 @@ def main(argv=None):
     elif arguments.command == "size":
         from wingspan.commands import size as size_command
         return size_command.size(arguments, argv if argv is not None else sys.argv[1:])
+    elif arguments.command == "relaxed":
+        from wingspan.commands import relaxed
+        words = argv if argv is not None else sys.argv[1:]
+        return relaxed.main(arguments.jobs, arguments.only, arguments.out, "wingspan " + shlex.join(words))
+    elif arguments.command == "passives":
+        from wingspan.gmid.check import listed_misses
+        from wingspan.sizing import passives
+        unlisted = []
+        for kit_name in arguments.kit or list(kits.KITS):
+            try:
+                rows = passives.temperature_record(kit_name)
+            except (passives.PassiveError, kits.KitError) as error:
+                print(f"passives: {error}")
+                return 1
+            print(f"passives: wrote {passives.write_record(kit_name, rows)}")
+            for row in rows:
+                key = passives.record_key(row)
+                listed = key in listed_misses()
+                print(f"passives: {kit_name} {row['body']}: {row['simulated_change_125_pct']}% at 125 C against "
+                      f"{row['card_change_125_pct']}% by its card, {row['verdict']}{' (listed miss)' if listed else ''}")
+                if row["verdict"] != "pass" and not listed:
+                    unlisted.append(key)
+        if unlisted:
+            print(f"passives: bodies that differ from their cards and are not listed in signoff/pending: {', '.join(unlisted)}")
+            return 1
     elif arguments.command == "bench-sizing":
         from wingspan.commands import sizing_benchmark
         return sizing_benchmark.run()

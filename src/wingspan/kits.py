@@ -83,13 +83,26 @@ class OperatingPoint:
 
 
 @dataclass(frozen=True)
-class Passive:
-    """A kit's capacitor or resistor: its instance line and the drawn sizes it allows, in um."""
+class Body:
+    """One drawn form of a kit's capacitor or resistor: its instance line and the drawn sizes it allows, in um.
+
+    A capacitor's size is the side of a square plate. A resistor's size is its length at the body's fixed width.
+    card holds tc1, tc2 and tnom of the resistor body's model card, as the kit's model file gives them.
+    """
+    key: str
+    kind: str
     model: str
     line: str
     least: float
     most: float
     width: float = 0.0
+    # Leave bodies whose simulated value ignores temperature out of every bias current (design review V4)
+    sets_bias: bool = True
+    card: tuple = ()
+
+    def instance(self, name, plus, minus, body, size):
+        """One instance line of this body at a drawn size."""
+        return self.line.format(name=name, plus=plus, minus=minus, body=body, w=self.width, l=size)
 
 
 @dataclass(frozen=True)
@@ -118,8 +131,8 @@ class Kit:
     operating_point: OperatingPoint = None
     length_unit: str = ""
     model_files: tuple = ()
-    capacitor: Passive = None
-    resistor: Passive = None
+    capacitors: tuple = ()
+    resistors: tuple = ()
     length: LengthGrid = None
     refusals: tuple = ()
 
@@ -136,6 +149,14 @@ class Kit:
             if device.name == name:
                 return key
         raise KitError(f"kit {self.name} has no device {name!r}; it has {', '.join(sorted(self.devices))}")
+
+    def body(self, key):
+        """A capacitor or resistor body by key."""
+        for body in (*self.capacitors, *self.resistors):
+            if body.key == key:
+                return body
+        known = ", ".join(body.key for body in (*self.capacitors, *self.resistors))
+        raise KitError(f"kit {self.name} has no passive body {key!r}; it has {known}")
 
     def corner(self, name):
         if name not in self.corners:
@@ -315,6 +336,34 @@ SKY130_REFUSALS = (
     Refusal("pfet_lvt", ("sf_1v62",), 1.108, 1.4998, "gm misses the dense sweep by up to 2.7%"),
 )
 
+# Resistor bodies in the order that the passives layer tries them: the high-resistance poly first, as the sizers
+# have always drawn Rz, then the low-resistance poly for small values, then the highest-resistance poly last, because
+# ngspice ignores its temperature coefficient (design review V4). Cards from continuous/models_resistors.spice.
+SKY130_HIGH_PO_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+SKY130_RESISTORS = (
+    *(Body(f"res_high_po_{width}", "resistor", f"sky130_fd_pr__res_high_po_{width}",
+           f"X{{name}} {{plus}} {{minus}} {{body}} sky130_fd_pr__res_high_po_{width} l={{l:g}}", least=0.5, most=100.0,
+           width=float(width.replace("p", ".")), card=(0.514e-3, 0.122e-5, 30.0)) for width in SKY130_HIGH_PO_WIDTHS),
+    # The generic poly resistor has no body terminal and no parasitic capacitance in its model
+    *(Body(f"res_generic_po_{width:g}".replace(".", "p"), "resistor", "sky130_fd_pr__res_generic_po",
+           "X{name} {plus} {minus} sky130_fd_pr__res_generic_po w={w:g} l={l:g}", least=0.5, most=100.0, width=width,
+           card=(8.916e-4, 8.443e-7, 27.0)) for width in (0.33, 1.0, 2.0, 5.0)),
+    *(Body(f"res_xhigh_po_{width}", "resistor", f"sky130_fd_pr__res_xhigh_po_{width}",
+           f"X{{name}} {{plus}} {{minus}} {{body}} sky130_fd_pr__res_xhigh_po_{width} l={{l:g}}", least=0.5, most=100.0,
+           width=float(width.replace("p", ".")), sets_bias=False, card=(-2.47e-3, 2.7e-6, 25.0))
+      for width in SKY130_HIGH_PO_WIDTHS),
+)
+
+# SG13G2 resistor bodies: the doped poly first, as the sizers have always drawn Rz, then the high-resistance poly,
+# then the silicided poly for small values. Cards from models/resistors_mod.lib; r3_cmc takes tnom at 27 C.
+SG13G2_RESISTORS = tuple(
+    Body(f"{model}_{width:g}".replace(".", "p"), "resistor", model,
+         f"X{{name}} {{plus}} {{minus}} {{body}} {model} w={{w:g}}u l={{l:g}}u", least=0.5, most=100.0, width=width,
+         card=card)
+    for model, card in (("rppd", (170e-6, 0.4e-6, 27.0)), ("rhigh", (-2300e-6, 2.1e-6, 27.0)),
+                        ("rsil", (3100e-6, 0.3e-6, 27.0)))
+    for width in (0.5, 1.0, 2.0, 5.0))
+
 SKY130 = Kit(
     name="sky130",
     vdd=1.8,
@@ -343,10 +392,9 @@ SKY130 = Kit(
     length=LengthGrid(points=6, power=1.5, longest=8.0, short_points=9, short_below=0.5,
                       bin_files=("sky130A/libs.tech/combined/continuous/models_fet.spice",)),
     refusals=SKY130_REFUSALS,
-    capacitor=Passive("sky130_fd_pr__cap_mim_m3_1", "X{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}",
-                      least=4.0, most=30.0),
-    resistor=Passive("sky130_fd_pr__res_high_po_0p35", "X{name} {plus} {minus} {body} sky130_fd_pr__res_high_po_0p35 l={l:g}",
-                     least=0.5, most=100.0, width=0.35),
+    capacitors=(Body("cap_mim_m3_1", "capacitor", "sky130_fd_pr__cap_mim_m3_1",
+                     "X{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={l:g} l={l:g}", least=4.0, most=30.0),),
+    resistors=SKY130_RESISTORS,
 )
 
 SG13G2 = Kit(
@@ -376,8 +424,9 @@ SG13G2 = Kit(
     model_files=("ihp-sg13g2/libs.tech/ngspice/models/*", "ihp-sg13g2/libs.tech/ngspice/osdi/psp103*.osdi",
                  "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
     length=LengthGrid(points=20, power=1.5, longest=8.0),
-    capacitor=Passive("cap_cmim", "X{name} {plus} {minus} cap_cmim w={w:g}u l={l:g}u", least=4.0, most=70.0),
-    resistor=Passive("rppd", "X{name} {plus} {minus} {body} rppd w=0.5u l={l:g}u", least=0.5, most=100.0, width=0.5),
+    capacitors=(Body("cap_cmim", "capacitor", "cap_cmim", "X{name} {plus} {minus} cap_cmim w={l:g}u l={l:g}u",
+                     least=4.0, most=70.0),),
+    resistors=SG13G2_RESISTORS,
 )
 
 KITS = {"sky130": SKY130, "sg13g2": SG13G2}

@@ -320,8 +320,8 @@ def sizing_record(sizing):
     lines = [f"# Sizing of the {block.title} on {sizing.targets.kit} from {sizing.targets.source}", "",
              f"kit = \"{sizing.targets.kit}\"", f"ibias_ua = {sizing.ibias * 1e6:.6g}"]
     if block.name == "miller":
-        lines += [f"cc_pf = {sizing.cc * 1e12:.6g}", f"cc_side_um = {sizing.cc_side:g}", f"rz_kohm = {sizing.rz / 1e3:.6g}",
-                  f"rz_length_um = {sizing.rz_length:g}"]
+        lines += [f"cc_pf = {sizing.cc * 1e12:.6g}", f"cc_part = \"{sizing.cc_part.describe()}\"",
+                  f"rz_kohm = {sizing.rz / 1e3:.6g}", f"rz_part = \"{sizing.rz_part.describe()}\""]
     lines += ["", "[choice]"]
     for name, value in dataclasses.asdict(sizing.choice).items():
         lines.append(f"{name}_um = {value:g}" if name.endswith("_l") else f"{name} = {value:g}")

@@ -54,7 +54,7 @@ def targets_from(arguments):
         base = SIZERS[block].load_targets(arguments.targets)
         values = {"kit_name": base.kit, "vdd": base.vdd, "cl": base.cl, "gbw": base.gbw, "pm": base.pm, "gain_db": base.gain_db,
                   "cm": base.cm, "headroom": base.headroom, "corners": base.corners, "bounds": base.bounds, "pair": base.pair,
-                  "load": base.load, "source": base.source, "block": block}
+                  "load": base.load, "source": base.source, "block": block, "part_area": base.part_area}
         if kit is not None and kit.name != base.kit:
             raise SizingError(f"--kit {arguments.kit} differs from kit {base.kit} of {arguments.targets}")
     else:

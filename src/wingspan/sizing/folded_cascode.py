@@ -2,6 +2,7 @@
 
 import itertools
 import math
+from collections import Counter
 from dataclasses import dataclass, field, replace
 from functools import partial
 
@@ -56,8 +57,18 @@ FREQUENCIES = np.logspace(-1, 10, 11 * 40 + 1)
 SEARCH_FREQUENCIES = np.logspace(0, 10, 10 * 12 + 1)
 # Window of the estimate around each goal: the GBW ratio and the PM and gain differences it passes
 ESTIMATE_WINDOW = {"gbw": 1.0, "pm": 0.0, "gain_db": -1.5}
-# Candidates that the full prediction judges, cheapest first
+# Candidates that the full prediction judges first, eight cheapest and eight of highest estimated gain; it then
+# judges the rest in rising current
 FULL_CHECKED = 16
+# Full predictions that one search may make, the headroom corners' operating points included. One takes about
+# 0.16 s on one core with its share of the drawing, so the budget keeps a sizing inside 30 s with the screen and the
+# estimate, which take up to 14 s
+SEARCH_BUDGET = 96
+# Full predictions that each search of the GBW back-off of a refusal may make
+REACH_BUDGET = 16
+# Shortfalls that weigh the same when the nearest miss is picked: the default prediction bounds of GBW and PM, a
+# decibel of gain and the SG13G2 block's stack margin
+SHORTFALL_UNITS = {"gbw": 0.05, "pm": 3.0, "gain_db": 1.0, "headroom": 0.025}
 # Choices judged in the estimate, cheapest first
 SEARCHED = 600
 # Tail units that the full prediction may add to one candidate for its GBW
@@ -128,8 +139,40 @@ class Sizing:
 
 # Operating point
 
-def _id(table, length, vds, vsb, vgs):
+class Remembered:
+    """A function of a table and numbers whose results are kept by their exact arguments, up to a count.
+
+    The search solves the same bias branches and role curves for many candidates, and a result taken again is the
+    same as one worked out again. The key holds the table by identity, so an entry keeps its table and is taken only
+    for that same table. Keep the results unchanged, because callers share them.
+    """
+
+    KEPT = 8192
+
+    def __init__(self, function):
+        self.function = function
+        self.found = {}
+
+    def __call__(self, table, *args):
+        key = (id(table), *args)
+        entry = self.found.get(key)
+        if entry is not None and entry[0] is table:
+            return entry[1]
+        value = self.function(table, *args)
+        if len(self.found) >= self.KEPT:
+            self.found.clear()
+        self.found[key] = (table, value)
+        return value
+
+
+def _table_id(table, length, vds, vsb, vgs):
     return table.values(length, _clip(table, "VDS", vds), _clip(table, "VSB", vsb), _clip(table, "VGS", vgs), ("id",))["id"]
+
+
+_id = Remembered(_table_id)
+_diode_voltage = Remembered(diode_voltage)
+# The cascodes of every gm/ID sit at one nominal bias, so their curves repeat
+_role_curve = Remembered(_curve)
 
 
 def _clip(table, axis, value):
@@ -146,15 +189,33 @@ class StackCurve:
     """
 
     POINTS = 81
+    # Curves built so far, by their arguments, and how many to keep
+    built = {}
+    KEPT = 4096
 
     def __init__(self, bottom, bottom_l, diode, diode_l, diode_current, body=None):
-        self.bottom, self.bottom_l = bottom, bottom_l
+        self.bottom, self.bottom_l, self.diode = bottom, bottom_l, diode
         self.low = float(bottom.grids["VDS"][0])
         self.vds = np.linspace(self.low, 0.6 * float(bottom.grids["VDS"][-1]), self.POINTS)
         body = self.low if body is None else body
-        self.vgs = diode_voltage(diode, diode_l, _clip(diode, "VSB", body), diode_current)
+        self.vgs = _diode_voltage(diode, diode_l, _clip(diode, "VSB", body), diode_current)
         gate = np.minimum(self.vds + self.vgs, float(bottom.grids["VGS"][-1]))
         self.current = bottom.values(bottom_l, self.vds, 0.0, gate, ("id",))["id"]
+
+    @classmethod
+    def of(cls, bottom, bottom_l, diode, diode_l, diode_current, body=None):
+        """The curve of these arguments, built once, because the search draws the same stacks for many candidates.
+
+        A curve does not change once built. The key holds the tables by identity, so check that the curve found was
+        built from the same tables before taking it.
+        """
+        key = (id(bottom), bottom_l, id(diode), diode_l, diode_current, body)
+        found = cls.built.get(key)
+        if found is None or found.bottom is not bottom or found.diode is not diode:
+            if len(cls.built) >= cls.KEPT:
+                cls.built.clear()
+            found = cls.built[key] = cls(bottom, bottom_l, diode, diode_l, diode_current, body)
+        return found
 
     def solve(self, units, current):
         """VDS of the bottom device where units of it carry the current with the diode's VGS of this curve."""
@@ -174,7 +235,7 @@ def stack_voltage(bottom, bottom_l, bottom_units, diode, diode_l, diode_units, c
     """
     vds = body
     for _ in range(3):
-        curve = StackCurve(bottom, bottom_l, diode, diode_l, current / diode_units, vds)
+        curve = StackCurve.of(bottom, bottom_l, diode, diode_l, current / diode_units, vds)
         found = curve.solve(bottom_units, current)
         if vds is not None and abs(found - vds) < 1e-4:
             vds = found
@@ -202,11 +263,11 @@ def operating_point(sizing, corner, tables):
     unit = lambda name: devices[name].units
     length = lambda name: devices[name].l
     # bias diode and its copies
-    vbn = diode_voltage(n, length("MB1"), 0.0, sizing.ibias / unit("MB1"))
+    vbn = _diode_voltage(n, length("MB1"), 0.0, sizing.ibias / unit("MB1"))
     vbp = vdd - 0.5 * vdd
     for _ in range(2):
         i_b2 = unit("MB2") * _id(n, length("MB2"), vbp, 0.0, vbn)
-        vsg_bp = diode_voltage(p, length("MB3"), 0.0, i_b2 / unit("MB3"))
+        vsg_bp = _diode_voltage(p, length("MB3"), 0.0, i_b2 / unit("MB3"))
         vbp = vdd - vsg_bp
     # Take each stack's current at its gate voltage of the pass before, because the feeding device's VDS moves it little
     vbpc, stack_p = 0.5 * vdd, None
@@ -379,18 +440,30 @@ def check_headroom(sizing, tables, predictions=None):
     """
     targets = sizing.targets
     found = []
-    for corner in dict.fromkeys([*stack_corners(targets), CASCODE_CHECK_CORNER]):
+    for corner in checked_corners(targets):
         if predictions is not None and corner in predictions:
             values, nodes = predictions[corner]["devices"], predictions[corner]["nodes"]
         else:
             values, nodes, _ = operating_point(sizing, corner, tables)
-        if corner in stack_corners(targets):
-            found += stacks(targets, corner, values, nodes, targets.headroom)
-        if corner == CASCODE_CHECK_CORNER:
-            found += cascode_gates(corner, values, nodes)
+        found += headroom_at(targets, corner, values, nodes)
     short = [stack for stack in found if stack.room < stack.need]
     if short:
         raise HeadroomError(max(short, key=lambda stack: stack.shortfall_mv))
+    return found
+
+
+def checked_corners(targets):
+    """The corners of the headroom check: the stack corners and the cascode gates' corner."""
+    return list(dict.fromkeys([*stack_corners(targets), CASCODE_CHECK_CORNER]))
+
+
+def headroom_at(targets, corner, values, nodes):
+    """The stacks and cascode gates that the headroom check holds at one corner."""
+    found = []
+    if corner in stack_corners(targets):
+        found += stacks(targets, corner, values, nodes, targets.headroom)
+    if corner == CASCODE_CHECK_CORNER:
+        found += cascode_gates(corner, values, nodes)
     return found
 
 
@@ -482,11 +555,11 @@ class RoleCache:
                 found["density"] = float(value["id"])
             found["vgs"][corner], found["vdsat"][corner], found["vds"][corner] = vgs, value["vdsat"], vds
             if corner in self.figure_corners:
-                found["curves"][corner] = _curve(table, length, vds, vsb)
+                found["curves"][corner] = _role_curve(table, length, vds, vsb)
                 if kind in SWEPT:
                     # Keep curves at several VDS too, because the pair and the cascodes sit where their neighbours leave them
                     grid = np.geomspace(max(float(table.grids["VDS"][0]), 0.08), 0.8 * vdd, SWEPT_POINTS)
-                    found["swept"][corner] = (grid, [_curve(table, length, drain, vsb) for drain in grid])
+                    found["swept"][corner] = (grid, [_role_curve(table, length, drain, vsb) for drain in grid])
         return found
 
 
@@ -660,9 +733,10 @@ GAIN_SLACK_DB = 1.0
 def aims(targets):
     """Each target plus its prediction bound, which every corner must meet."""
     bounds = targets.bounds
-    return [search.Target("gbw", targets.gbw * (1 + bounds["gbw_pct"] / 100), "GBW", "MHz", 1e6),
-            search.Target("pm", targets.pm + bounds["pm_deg"], "PM", "deg"),
-            search.Target("gain_db", targets.gain_db + bounds["gain_db"], "gain", "dB")]
+    units = SHORTFALL_UNITS
+    return [search.Target("gbw", targets.gbw * (1 + bounds["gbw_pct"] / 100), "GBW", "MHz", 1e6, True, units["gbw"]),
+            search.Target("pm", targets.pm + bounds["pm_deg"], "PM", "deg", shortfall_unit=units["pm"]),
+            search.Target("gain_db", targets.gain_db + bounds["gain_db"], "gain", "dB", shortfall_unit=units["gain_db"])]
 
 
 def choices():
@@ -679,16 +753,21 @@ def screen_choices(targets, tables, cache, goals, progress):
     worst_stack = None
     best_gain = None
     gain_aim = goals[2].least
+    # Largest stack shortfall of each set of roles, or None where all fit; the fold leaves the stacks as they are
+    shortfalls = {}
     for choice in choices():
         try:
             roles = role_values(choice, cache)
         except gmid.LookupRangeError:
             continue
-        found = [stack for corner in stack_corners(targets)
-                 for stack in estimated_stacks(targets, roles, corner, tables.vdd(corner))]
-        short = [stack for stack in found if stack.room < stack.need]
-        if short:
-            largest = max(short, key=lambda stack: stack.shortfall_mv)
+        key = tuple(id(roles.found[kind]) for kind in ("sink", "pair", "source", "mirror", "pcascode", "ncascode"))
+        if key not in shortfalls:
+            found = [stack for corner in stack_corners(targets)
+                     for stack in estimated_stacks(targets, roles, corner, tables.vdd(corner))]
+            short = [stack for stack in found if stack.room < stack.need]
+            shortfalls[key] = max(short, key=lambda stack: stack.shortfall_mv) if short else None
+        largest = shortfalls[key]
+        if largest is not None:
             if worst_stack is None or largest.shortfall_mv < worst_stack.shortfall_mv:
                 worst_stack = largest
             continue
@@ -748,97 +827,306 @@ def least_tail(fast, roles, gbw_aim, corner, start):
     return at(units)
 
 
-def _search(targets, tables, cache, goals, screened, progress, window=None, checked=FULL_CHECKED):
-    """The least-current sizing that meets the goals at every corner and keeps headroom, or None.
+# Reasons of a fall that a lower GBW aim moves, and each reason in words
+MOVABLE = ("gbw", "pm")
+REASONS = {"gbw": "the GBW aim", "pm": "the PM aim", "gain_db": "the gain aim", "headroom": "a headroom stack",
+           "part": "a bias stack that cannot be drawn", "tables": "the tables' range"}
+
+
+@dataclass
+class Tally:
+    """What the searches of one sizing met: the nearest misses, why candidates fell, and the full predictions spent.
+
+    reasons counts the candidates that fell, by the aim that bound them ("gbw", "pm", "gain_db") or by "headroom",
+    "part" for a bias stack that cannot be drawn, and "tables" for an operating point outside the tables. settled
+    holds the choices that fell for a reason that a lower GBW aim does not move.
+    """
+    nearest: search.Nearest = field(default_factory=search.Nearest)
+    estimated: search.Nearest = field(default_factory=search.Nearest)
+    reasons: Counter = field(default_factory=Counter)
+    settled: set = field(default_factory=set)
+    predictions: int = 0
+    judged: int = 0
+    screened: int = 0
+    examined: int = 0
+
+    @property
+    def movable(self):
+        """Whether some candidate fell to the GBW or PM aim, the only reasons that a lower GBW aim moves."""
+        return any(self.reasons[reason] for reason in MOVABLE)
+
+    def fell(self, reason, choice):
+        """Count a candidate that fell, and settle its choice if a lower GBW aim does not move the reason."""
+        self.reasons[reason] += 1
+        if reason not in MOVABLE:
+            self.settled.add(choice)
+
+    def words(self):
+        """The nearest miss of the full prediction, or of the estimate when no candidate reached the full prediction."""
+        if self.nearest.miss is not None:
+            return self.nearest.words()
+        if self.estimated.miss is not None:
+            return f"{self.estimated.words()} in the estimate, and no candidate reached the full prediction"
+        return ""
+
+    def fallen(self):
+        """The reasons that candidates fell, in words, most frequent first."""
+        return ", ".join(f"{REASONS[reason]} ({count})" for reason, count in self.reasons.most_common())
+
+
+class Estimate:
+    """The estimate of one search: each choice's fewest tail units that meet the GBW aim, judged at every corner.
 
     The estimate passes candidates within the window of each goal (a ratio for the GBW, a difference for the others),
-    because it reads the DC gain a little high where a stack leaves its cascode less room than planned. The cheapest
-    of them are drawn and judged by the full prediction, which alone decides.
+    because it reads the DC gain a little high where a stack leaves its cascode less room than planned.
     """
-    window = dict(ESTIMATE_WINDOW if window is None else window)
-    aimed = [replace(goal, least=goal.least * window[goal.figure] if goal.figure == "gbw" else goal.least + window[goal.figure])
-             for goal in goals]
-    fast = search.Search(list(targets.corners), partial(estimate, targets), aimed, lambda found: found.current)
-    gbw_corner = "tt"
-    found = []
-    for estimate_current, _, roles in screened[:SEARCHED]:
-        if len(found) >= 2 * checked and estimate_current > 1.2 * min(entry.current for entry, _ in found):
-            break
+
+    def __init__(self, targets, goals, window, tally):
+        self.targets, self.tally = targets, tally
+        self.aimed = [replace(goal, least=goal.least * window[goal.figure] if goal.figure == "gbw"
+                              else goal.least + window[goal.figure]) for goal in goals]
+        self.fast = search.Search(list(targets.corners), partial(estimate, targets), self.aimed,
+                                  lambda found: found.current)
+        self.gbw_corner = "tt"
+
+    def candidate(self, estimate_current, roles):
+        """The candidate of one screened choice that meets every aim, as (candidate, least estimated gain), or None."""
+        self.tally.examined += 1
         tail_guess = (estimate_current - 4 * roles.density("sink")) / (2 * roles.choice.fold)
         try:
-            for _ in range(len(targets.corners)):
-                tuned = least_tail(fast, roles, aimed[0].least, gbw_corner, tail_guess)
+            for _ in range(len(self.targets.corners)):
+                tuned = least_tail(self.fast, roles, self.aimed[0].least, self.gbw_corner, tail_guess)
                 if tuned is None:
-                    break
+                    self.tally.fell("gbw", roles.choice)
+                    return None
                 trial, figures = tuned
-                verdict = fast.judge(trial, {gbw_corner: figures})
+                verdict = self.fast.judge(trial, {self.gbw_corner: figures})
                 if verdict.meets:
-                    found.append((trial, min(entry["gain_db"] for entry in verdict.figures.values())))
-                    break
+                    return trial, min(entry["gain_db"] for entry in verdict.figures.values())
                 if [goal.figure for goal in verdict.missed] != ["gbw"]:
                     break
-                gbw_corner = verdict.corner
+                self.gbw_corner = verdict.corner
         except gmid.LookupRangeError:
-            continue
-    progress(f"size: {len(found)} choices come within {-window['gain_db']:g} dB of the gain aim and meet the other aims "
-             f"at every corner in the estimate; {fast.summary()}")
-    if not found:
+            self.tally.fell("tables", roles.choice)
+            return None
+        # Offer the last verdict only, because a miss of the GBW alone is tuned again at its corner
+        self.tally.fell(verdict.bound.figure if verdict.bound else "part", roles.choice)
+        if verdict.bound:
+            self.tally.estimated.offer(self.fast.miss(trial, verdict))
         return None
-    # Judge the cheapest half first, inside each step of a tenth of the least current the highest estimated gain
-    # first, and then those of the highest estimated gain, because the estimate reads the gain up to 2 dB high
+
+
+def rank(estimate, screened, checked):
+    """The estimate's first candidates in the order that the full prediction judges them, and the choices left over.
+
+    The estimate stops at the first choice over 1.2 times the least current once it holds twice `checked` candidates.
+    The first `checked` of them are the cheapest half, inside each step of a tenth of the least current the highest
+    estimated gain first, and then those of the highest estimated gain, because the estimate reads the gain up to 2 dB
+    high. The rest follow in rising current (see by_current()).
+    """
+    found = []
+    left = []
+    for index, (estimate_current, _, roles) in enumerate(screened):
+        if len(found) >= 2 * checked and estimate_current > 1.2 * min(entry.current for entry, _ in found):
+            left = screened[index:]
+            break
+        entry = estimate.candidate(estimate_current, roles)
+        if entry is not None:
+            found.append(entry)
+    if not found:
+        return [], left
     least = min(entry.current for entry, _ in found)
     cheapest = sorted(found, key=lambda entry: (int(entry[0].current / (0.1 * least)), -entry[1]))[:checked // 2]
-    highest = sorted((entry for entry in found if entry not in cheapest), key=lambda entry: -entry[1])
-    found = cheapest + highest
-    full = search.Search(list(targets.corners), partial(_full_figures, tables), goals, lambda sizing: sizing.current)
-    for trial, estimated_gain in found[:checked]:
+    first = {id(entry) for entry in cheapest}
+    highest = sorted((entry for entry in found if id(entry) not in first), key=lambda entry: -entry[1])
+    head = (cheapest + highest)[:checked]
+    first = {id(entry) for entry in head}
+    return head + by_current(entry for entry in found if id(entry) not in first), left
+
+
+def by_current(entries):
+    """Candidates in rising current, the highest estimated gain first among equal currents.
+
+    Whole tail units give many equal currents, and the estimate reads the gain high.
+    """
+    return sorted(entries, key=lambda entry: (entry[0].current, -entry[1]))
+
+
+class FullJudge:
+    """Judges drawn candidates with the full prediction at every corner of the set and their headroom.
+
+    The search holds a fourth aim, the headroom, whose figure at a corner is the largest shortfall of the stacks and
+    cascode gates checked there, as a negative voltage, or 0. So a corner is predicted once for its aims and its
+    headroom, and the corner that bound the last candidate, by either, is predicted first. The headroom corners
+    outside the set follow once every corner of the set passes, the one that bound last first. Every operating
+    point is a prediction of the search and counts against its budget.
+    """
+
+    def __init__(self, targets, tables, goals, budget, tally):
+        self.targets, self.tables, self.tally = targets, tables, tally
+        room = search.Target("headroom", 0.0, "headroom", "mV", 1e-3, shortfall_unit=SHORTFALL_UNITS["headroom"])
+        # Keep the search's own nearest miss apart, because a miss of the GBW alone is judged again with one more
+        # tail unit; the tally takes the last verdict of each candidate only
+        self.search = search.Search(list(targets.corners), partial(_full_figures, tables), [*goals, room],
+                                    lambda sizing: sizing.current, budget=budget)
+        self.outside = [corner for corner in checked_corners(targets) if corner not in targets.corners]
+
+    def judge(self, trial):
+        """The passing sizing of one candidate, or None with the reason in words; BudgetError passes through."""
         try:
             for _ in range(GBW_STEPS + 1):
-                sizing = draw(targets, tables, trial)
-                verdict = full.judge(sizing)
+                sizing = draw(self.targets, self.tables, trial)
+                verdict = self.search.judge(sizing)
                 # Add a tail unit where only the GBW falls short, because the estimate's GBW runs a little high
                 if verdict.meets or [goal.figure for goal in verdict.missed] != ["gbw"]:
                     break
                 trial = candidate(trial.roles, trial.currents["tail"] + trial.ibias)
             if not verdict.meets:
-                goal = verdict.missed[0] if verdict.missed else None
-                reason = (f"misses {goal.show(verdict.figures[verdict.corner].get(goal.figure))} at {verdict.corner}"
-                          if goal else f"leaves the tables at {verdict.corner}")
-                progress(f"size: {_describe(trial)} {reason} in the full prediction, where the estimate's least gain "
-                         f"was {estimated_gain:.2f} dB")
-                continue
-            predictions = {corner: verdict.figures[corner] for corner in targets.corners}
-            sizing.headroom = check_headroom(sizing, tables, predictions)
+                return None, trial, self._missed(sizing, verdict)
+            predictions = {corner: verdict.figures[corner] for corner in self.targets.corners}
+            sizing.headroom = check_headroom(sizing, self.tables, self._outside(sizing, predictions))
+        except search.BudgetError:
+            raise
         except HeadroomError as error:
-            progress(f"size: {_describe(trial)} fails the full headroom check: {error}")
-            continue
+            self._short(sizing, error.stack)
+            return None, trial, f"fails the full headroom check: {error}"
         except gmid.LookupRangeError as error:
-            progress(f"size: {_describe(trial)} leaves the tables in the full prediction: {error}")
-            continue
+            self.tally.fell("tables", trial.choice)
+            return None, trial, f"leaves the tables in the full prediction: {error}"
         except SizingError as error:
-            progress(f"size: {_describe(trial)} cannot be drawn: {error}")
-            continue
+            self.tally.fell("part", trial.choice)
+            return None, trial, f"cannot be drawn: {error}"
         sizing.corners = predictions
         sizing.figures = predictions["tt"]
-        sizing.tables = tables
-        worst_gbw = search.worst(predictions, goals[0])
-        worst_pm = search.worst(predictions, goals[1])
-        worst_gain = search.worst(predictions, goals[2])
-        progress(f"size: full prediction: {full.summary()}")
-        progress(f"size: chose {_describe(trial)}, IBIAS {sizing.ibias * 1e6:.3g} uA, Iq {sizing.current * 1e6:.3g} uA: "
-                 f"least GBW {worst_gbw[1] / 1e6:.3g} MHz at {worst_gbw[0]}, least PM {worst_pm[1]:.1f} deg at "
-                 f"{worst_pm[0]}, least gain {worst_gain[1]:.1f} dB at {worst_gain[0]}")
-        return sizing
-    progress(f"size: full prediction: {full.summary()}")
-    return None
+        sizing.tables = self.tables
+        return sizing, trial, None
+
+    def _missed(self, sizing, verdict):
+        """Tally a failed verdict and word it."""
+        goal, corner = verdict.bound, verdict.corner
+        found = verdict.figures[corner]
+        if goal is None:
+            self.tally.fell("tables", sizing.choice)
+            return f"leaves the tables at {corner} in the full prediction"
+        if goal.figure == "headroom" and "devices" in found:
+            stacks = headroom_at(self.targets, corner, found["devices"], found["nodes"])
+            stack = max(stacks, key=lambda stack: stack.shortfall_mv)
+            self._short(sizing, stack)
+            return f"fails the full headroom check: {HeadroomError(stack)}"
+        self.tally.fell(goal.figure, sizing.choice)
+        self.tally.nearest.offer(self.search.miss(sizing, verdict))
+        return f"misses {goal.show(found.get(goal.figure))} at {corner} in the full prediction"
+
+    def _outside(self, sizing, predictions):
+        """The predictions at every corner of the headroom check; raises HeadroomError at the first corner outside the
+        set that falls short, trying the one that bound last first.
+
+        A corner whose operating point the tables cannot solve is left out, so that the check solves it again and
+        raises what bound it.
+        """
+        found = dict(predictions)
+        for corner in list(self.outside):
+            prediction = self.search.figures_at(sizing, corner)
+            if "devices" not in prediction:
+                continue
+            short = [stack for stack in headroom_at(self.targets, corner, prediction["devices"], prediction["nodes"])
+                     if stack.room < stack.need]
+            if short:
+                self.outside.remove(corner)
+                self.outside.insert(0, corner)
+                raise HeadroomError(max(short, key=lambda stack: stack.shortfall_mv))
+            found[corner] = prediction
+        return found
+
+    def _short(self, sizing, stack):
+        """Tally a stack short of headroom and offer it as a miss, in the same shortfall unit as the headroom aim."""
+        self.tally.fell("headroom", sizing.choice)
+        shortfall = stack.shortfall_mv / 1000 / SHORTFALL_UNITS["headroom"]
+        miss = search.Miss(sizing, shortfall, f"fails headroom: {stack}", stack.corner, sizing.current)
+        self.tally.nearest.offer(miss)
+
+
+def _search(targets, tables, cache, goals, screened, progress, window=None, checked=FULL_CHECKED, budget=None,
+            tally=None):
+    """The least-current sizing that meets the goals at every corner and keeps headroom, or None.
+
+    The estimate ranks the candidates of the cheapest SEARCHED screened choices (see rank()) and the full prediction,
+    which alone decides, judges them in that order until one passes. When none does, the estimate goes on over the
+    choices left over and the full prediction judges their candidates in rising current. So None means that no
+    candidate of those choices passes. The search may make `budget` full predictions; past them it raises BudgetError,
+    because the candidates not judged might pass. tally collects the nearest miss and why the candidates fell.
+    """
+    window = dict(ESTIMATE_WINDOW if window is None else window)
+    budget = SEARCH_BUDGET if budget is None else budget
+    tally = Tally() if tally is None else tally
+    tally.screened += len(screened)
+    estimate = Estimate(targets, goals, window, tally)
+    ranked, left = rank(estimate, screened[:SEARCHED], checked)
+    progress(f"size: {len(ranked)} choices come within {-window['gain_db']:g} dB of the gain aim and meet the other "
+             f"aims at every corner in the estimate; {estimate.fast.summary()}")
+    full = FullJudge(targets, tables, goals, budget, tally)
+    judged = 0
+
+    def passing(candidates, named):
+        """The first candidate that passes in full, or None; the first `named` misses are named, the rest counted."""
+        nonlocal judged
+        for trial, estimated_gain in candidates:
+            judged += 1
+            sizing, trial, reason = full.judge(trial)
+            if sizing is not None:
+                return sizing, trial
+            if judged <= named:
+                progress(f"size: {_describe(trial)} {reason}, where the estimate's least gain was "
+                         f"{estimated_gain:.2f} dB")
+            elif judged % 50 == 0:
+                progress(f"size: judged {judged} candidates in full with {full.search.predictions} predictions; "
+                         f"{tally.words()}")
+        return None, None
+
+    try:
+        sizing, trial = passing(ranked, checked)
+        if sizing is None and left:
+            progress(f"size: none of the {len(ranked)} candidates passes in full; estimating the {len(left)} choices "
+                     f"left over")
+            more = by_current(entry for entry in (estimate.candidate(current, roles) for current, _, roles in left)
+                              if entry is not None)
+            progress(f"size: {len(more)} more choices meet every aim in the estimate; {estimate.fast.summary()}")
+            sizing, trial = passing(more, checked)
+    except search.BudgetError:
+        done = judged - 1
+        raise search.BudgetError(f"the folded-cascode search ran out of its budget of {budget} full predictions after "
+                                 f"judging {done} candidate{'' if done == 1 else 's'}, so those not judged may still "
+                                 f"meet every aim; {tally.words() or 'no candidate missed'}") from None
+    finally:
+        tally.predictions += full.search.predictions
+        tally.judged += judged
+    progress(f"size: full prediction: {full.search.summary()}")
+    if sizing is None:
+        return None
+    predictions = sizing.corners
+    worst_gbw = search.worst(predictions, goals[0])
+    worst_pm = search.worst(predictions, goals[1])
+    worst_gain = search.worst(predictions, goals[2])
+    progress(f"size: chose candidate {judged} in the order of judging, {_describe(trial)}, IBIAS "
+             f"{sizing.ibias * 1e6:.3g} uA, Iq {sizing.current * 1e6:.3g} uA: least GBW {worst_gbw[1] / 1e6:.3g} MHz "
+             f"at {worst_gbw[0]}, least PM {worst_pm[1]:.1f} deg at {worst_pm[0]}, least gain {worst_gain[1]:.1f} dB "
+             f"at {worst_gain[0]}")
+    return sizing
 
 
 def _full_figures(tables, sizing, corner):
-    """predict() for the search; an operating point that the tables cannot solve misses every aim."""
+    """predict() for the search with the headroom figure; an operating point outside the tables misses every aim.
+
+    The headroom figure is the largest shortfall of the stacks and cascode gates checked at the corner, as a negative
+    voltage, or 0 when all fit or none is checked there.
+    """
     try:
-        return predict(sizing, corner, tables)
+        found = predict(sizing, corner, tables)
     except (gmid.LookupRangeError, HeadroomError):
-        return {"gbw": None, "pm": None, "gain_db": None}
+        return {"gbw": None, "pm": None, "gain_db": None, "headroom": None}
+    stacks = headroom_at(sizing.targets, corner, found["devices"], found["nodes"])
+    found["headroom"] = min([0.0, *(stack.room - stack.need for stack in stacks)])
+    return found
 
 
 def _describe(trial):
@@ -850,10 +1138,11 @@ def _describe(trial):
             f"tail {trial.currents['tail'] * 1e6:.3g} uA")
 
 
-def size(targets, tables_root=None, progress=print):
+def size(targets, tables_root=None, progress=print, budget=None):
     """Size the OTA for the targets at every corner of the set: devices and bias current with their predictions.
 
-    A target out of reach raises ReachError with the best figure reached with the other targets held.
+    A target out of reach raises ReachError with the nearest miss and the best GBW reached with the other targets
+    held. A search that spends its budget of full predictions first raises BudgetError, which is no refusal.
     """
     if targets.block != BLOCK:
         raise SizingError(f"{targets.source}: the folded-cascode sizer takes block = \"{BLOCK}\", not {targets.block!r}")
@@ -861,32 +1150,80 @@ def size(targets, tables_root=None, progress=print):
     cache = RoleCache(targets, tables, headroom_corners(targets), targets.corners)
     goals = aims(targets)
     screened = screen_choices(targets, tables, cache, goals, progress)
-    sizing = _search(targets, tables, cache, goals, screened, progress)
+    tally = Tally()
+    sizing = _search(targets, tables, cache, goals, screened, progress, budget=budget, tally=tally)
     if sizing is not None:
         return sizing
-    raise out_of_reach(targets, tables, cache, goals, screened, progress)
+    progress(f"size: no candidate meets every aim at every corner and keeps headroom after {tally.predictions} full "
+             f"predictions; the candidates fell to {tally.fallen() or 'nothing'}")
+    raise out_of_reach(targets, tables, cache, goals, screened, progress, tally)
 
 
-def out_of_reach(targets, tables, cache, goals, screened, progress):
-    """The ReachError of the GBW, with the best GBW reached with the phase margin and gain held."""
+class Unmoved(Exception):
+    """A lower GBW aim whose search failed for reasons that no lower aim moves."""
+
+
+def out_of_reach(targets, tables, cache, goals, screened, progress, tally=None):
+    """The ReachError of the GBW: the nearest miss at the aim and the best GBW reached with the PM and gain held.
+
+    A lower GBW aim moves only candidates that fell to the GBW or PM aim. When none did, every candidate fell to a
+    headroom stack, a part, the gain aim or the tables, and the back-off is not tried. Each search of the back-off
+    leaves out the choices that fell for such a reason at an aim as high or higher, and the back-off stops at the
+    first lower aim whose search shows the same. Each search may make REACH_BUDGET full predictions. One that makes
+    them all without a pass counts as a miss of its aim, so the best GBW reported is then the best found, and a
+    higher one may be met.
+    """
     gbw = goals[0]
+    tally = Tally() if tally is None else tally
+    words = f"PM {targets.pm:g} deg and gain {targets.gain_db:g} dB"
+    head = (f"cannot meet GBW {targets.gbw / 1e6:g} MHz at every corner of the set, which with its prediction bound "
+            f"asks for {gbw.show(gbw.least)} predicted")
+    nearest = f"; at {gbw.show(gbw.least)} {tally.words()}" if tally.words() else ""
+    if tally.examined < tally.screened:
+        nearest += f"; the search estimated the cheapest {tally.examined} of {tally.screened} screened choices"
+    if not tally.movable:
+        return ReachError(f"{head}{nearest}; lowering the GBW cannot change the verdict, because the candidates fell "
+                          f"to {tally.fallen() or 'nothing'} and none to the GBW or PM aim")
+    # The highest aim at which each settled choice fell
+    settled = dict.fromkeys(tally.settled, gbw.least)
+    spent = []
+    met = []
 
     def searched(least):
         changed = [replace(goal, least=least) if goal.figure == "gbw" else goal for goal in goals]
-        progress(f"size: out of reach, trying {gbw.show(least)}")
-        sizing = _search(targets, tables, cache, changed, screened, lambda line: None, checked=4)
-        return None if sizing is None else search.Winner(sizing, sizing.current, sizing.corners)
+        left = [entry for entry in screened if settled.get(entry[2].choice, 0.0) < least]
+        progress(f"size: out of reach, trying {gbw.show(least)} on {len(left)} choices")
+        found = Tally()
+        try:
+            sizing = _search(targets, tables, cache, changed, left, lambda line: None, budget=REACH_BUDGET, tally=found)
+        except search.BudgetError:
+            spent.append(least)
+            return None
+        finally:
+            settled.update((choice, max(least, settled.get(choice, 0.0))) for choice in found.settled)
+        if sizing is None:
+            # Stop the way down where a lower aim cannot help, but not the bisection above an aim met
+            if not met and not found.movable:
+                raise Unmoved(f"the back-off stopped at {gbw.show(least)}, where lowering the GBW cannot change the "
+                              f"verdict, because the candidates fell to {found.fallen() or 'nothing'}")
+            return None
+        met.append(sizing)
+        return search.Winner(sizing, sizing.current, sizing.corners)
 
-    found = search.reach(searched, gbw, [gbw.least / 2 ** step for step in range(1, 7)])
-    words = f"PM {targets.pm:g} deg and gain {targets.gain_db:g} dB"
+    try:
+        found = search.reach(searched, gbw, [gbw.least / 2 ** step for step in range(1, 7)])
+        stopped = ""
+    except Unmoved as error:
+        found, stopped = None, f"; {error}"
+    if spent:
+        stopped += (f"; the back-off's search at {', '.join(gbw.show(least) for least in spent)} made its "
+                    f"{REACH_BUDGET} full predictions without a pass, so a higher GBW than found may be met")
     if found is None:
-        return ReachError(f"cannot meet GBW {targets.gbw / 1e6:g} MHz at every corner of the set: no GBW with {words} at "
-                          f"CL {targets.cl * 1e12:g} pF was found")
+        return ReachError(f"{head}: no GBW with {words} at CL {targets.cl * 1e12:g} pF was found{stopped}{nearest}")
     value, corner, winner = found
-    return ReachError(f"cannot meet GBW {targets.gbw / 1e6:g} MHz at every corner of the set, which with its prediction "
-                      f"bound asks for {gbw.show(gbw.least)} predicted: the best GBW with {words} at CL "
-                      f"{targets.cl * 1e12:g} pF is {gbw.show(value).split(' ', 1)[1]}, at {corner}",
-                      best=winner.candidate, value=value)
+    return ReachError(f"{head}: the best GBW with {words} at CL {targets.cl * 1e12:g} pF is "
+                      f"{gbw.show(value).split(' ', 1)[1]}, at {corner}{stopped}{nearest}", best=winner.candidate,
+                      value=value)
 
 
 # Drawn sizing
@@ -911,7 +1248,7 @@ def stack_design(table, base_l, diode_l, cascode_density, ibias, aim):
         diode_units = max(1, int(round(current / cascode_density)))
         for length in lengths:
             try:
-                curve = StackCurve(table, length, table, diode_l, current / diode_units, aim)
+                curve = StackCurve.of(table, length, table, diode_l, current / diode_units, aim)
             except gmid.LookupRangeError:
                 continue
             for units in range(1, 65):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from wingspan import gmid, kits
-from wingspan.sizing import PartError, SizingError, passives, search
+from wingspan.sizing import BudgetError, PartError, SizingError, passives, search
 from wingspan.sizing.network import Network, crossing
 from wingspan.sizing.search import ReachError
 
@@ -47,6 +47,12 @@ ESTIMATE_MARGIN = {"gbw": 1.015, "pm": 1.0, "gain_db": 1.0}
 # Choices kept and screened in each search for the best figure of a target out of reach
 REACH_CHOICES = 3
 REACH_SCREENED = 12
+# Shortfalls that weigh the same when the nearest miss is picked: the default prediction bounds of GBW and PM and a
+# decibel of gain
+SHORTFALL_UNITS = {"gbw": 0.05, "pm": 3.0, "gain_db": 1.0}
+# Predictions that the search for the least current may spend before it fails, checked between batches of choices.
+# A prediction takes about 0.4 ms, so this is about 25 s on one core.
+PREDICTION_BUDGET = 60000
 
 
 @dataclass(frozen=True)
@@ -65,6 +71,8 @@ class Targets:
     load: str = "pfet"
     source: str = "command line"
     block: str = BLOCK
+    # Drawn area that one capacitor or resistor may take, in um^2
+    part_area: float = passives.PART_AREA
 
 
 @dataclass(frozen=True)
@@ -100,8 +108,8 @@ class Sizing:
     ibias: float
     cc: float
     rz: float
-    cc_side: float
-    rz_length: float
+    cc_part: passives.Part
+    rz_part: passives.Part
     figures: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
     # The tables that sized it, so that a proof reads no table again
@@ -136,6 +144,29 @@ class HeadroomError(SizingError):
         self.stack = stack
 
 
+class Misses:
+    """What bound the candidates of a search: the nearest miss of the full prediction, the nearest miss of the estimate
+    and the part that the kit could not make when it could make no candidate's Cc or Rz."""
+
+    def __init__(self):
+        self.full = search.Nearest()
+        self.estimate = search.Nearest()
+        self.part = None
+
+    @property
+    def verdict(self):
+        return self.full.miss or self.estimate.miss
+
+    def words(self, targets=None):
+        if self.full.miss is not None:
+            return self.full.words()
+        if self.estimate.miss is not None:
+            return f"no candidate reached the full prediction, and in the estimate {self.estimate.words()}"
+        if self.part:
+            return f"every candidate needed a part the kit cannot make, the last one {self.part}"
+        return "no candidate reached the full prediction"
+
+
 # Targets
 
 def load_targets(path, block=BLOCK):
@@ -157,7 +188,8 @@ def load_targets(path, block=BLOCK):
             gain_db=_number(entry, "gain_db", path), cm=entry.get("cm", 0.5),
             headroom=entry.get("headroom_mv", 50) / 1000, corners=tuple(data.get("prove", {}).get("corners", ("tt",))),
             bounds=data.get("bounds"), pair=data.get("devices", {}).get("pair", "nfet"),
-            load=data.get("devices", {}).get("load", "pfet"), source=str(path), block=block)
+            load=data.get("devices", {}).get("load", "pfet"), source=str(path), block=block,
+            part_area=_number(entry, "part_area_um2", path) if "part_area_um2" in entry else passives.PART_AREA)
     except TypeError as error:
         raise SizingError(f"{path}: {error}") from None
 
@@ -170,7 +202,7 @@ def _number(entry, key, path):
 
 
 def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, cm=0.5, headroom=0.05, corners=("tt",),
-                 bounds=None, pair="nfet", load="pfet", source="command line", block=BLOCK):
+                 bounds=None, pair="nfet", load="pfet", source="command line", block=BLOCK, part_area=passives.PART_AREA):
     kit = kits.kit(kit_name)
     vdd = kit.vdd if vdd is None else float(vdd)
     for name in corners:
@@ -192,7 +224,7 @@ def make_targets(kit_name, vdd=None, cl=2e-12, gbw=10e6, pm=60.0, gain_db=60.0, 
             raise SizingError(f"{source}: bound {key} = {value} is looser than {BOUNDS[key]}")
         merged[key] = float(value)
     return Targets(kit.name, vdd, float(cl), float(gbw), float(pm), float(gain_db), float(cm), float(headroom),
-                   tuple(corners), merged, pair, load, source, block)
+                   tuple(corners), merged, pair, load, source, block, float(part_area))
 
 
 # Device points from the tables
@@ -617,27 +649,29 @@ def _units(value):
 
 
 class Parts:
-    """The kit's capacitor and resistor at every corner, and the drawn sizes that a Cc and an Rz need at tt."""
+    """The kit's capacitor and resistor bodies at every corner, and the parts that a Cc and an Rz need at tt."""
 
-    def __init__(self, kit, corners):
+    def __init__(self, kit, corners, area=passives.PART_AREA):
         self.kit = kit
+        self.area = area
         self.at = {corner: passives.characterise(kit.name, corner) for corner in dict.fromkeys(["tt", *corners])}
+        self.capacitors = {}
 
-    def side(self, cc):
-        """The plate side of Cc in um, rounded as it is drawn."""
-        side = self.at["tt"].capacitor_side(cc)
-        if not self.kit.capacitor.least <= side <= self.kit.capacitor.most:
-            raise PartError(f"Cc of {cc * 1e12:.3g} pF needs a plate side of {side:.1f} um, outside "
-                            f"{self.kit.capacitor.least:g} to {self.kit.capacitor.most:g} um of {self.kit.capacitor.model}")
-        return min(max(round(side, 2), self.kit.capacitor.least), self.kit.capacitor.most)
+    def capacitor(self, cc):
+        """The part of Cc, drawn at tt; Cc takes few values in a search, so each is chosen once."""
+        if cc not in self.capacitors:
+            try:
+                self.capacitors[cc] = passives.choose(self.kit, self.at["tt"], "capacitor", cc, "Cc", self.area)
+            except PartError as error:
+                self.capacitors[cc] = error
+        found = self.capacitors[cc]
+        if isinstance(found, PartError):
+            raise found
+        return found
 
-    def length(self, rz):
-        """The resistor length of Rz in um, rounded as it is drawn."""
-        length = round(self.at["tt"].resistor_length(rz), 2)
-        if not self.kit.resistor.least <= length <= self.kit.resistor.most:
-            raise PartError(f"Rz of {rz:.0f} ohm needs a length of {length:.1f} um, outside {self.kit.resistor.least:g} to "
-                            f"{self.kit.resistor.most:g} um of {self.kit.resistor.model}")
-        return length
+    def resistor(self, rz):
+        """The part of Rz, drawn at tt."""
+        return passives.choose(self.kit, self.at["tt"], "resistor", rz, "Rz", self.area)
 
 
 @dataclass
@@ -668,11 +702,11 @@ def candidate(targets, choice, roles, cc, zero_share, i1, i7):
 
 def estimate(targets, parts, candidate, corner):
     """GBW, PM and DC gain of a candidate at one corner from that corner's per-ampere curves."""
-    side, length = parts.side(candidate.cc), parts.length(candidate.rz)
+    capacitor, resistor = parts.capacitor(candidate.cc), parts.resistor(candidate.rz)
     at = parts.at[corner]
     values = _values(candidate.roles.curves[corner], candidate.units, candidate.i1, candidate.ibias, candidate.i7)
-    shape = _Shape(targets, at.capacitance(side, side), at.resistance(length))
-    gain = loop_gain(shape, values, {"rz_parasitic": at.resistor_capacitance(length)}, ESTIMATE_FREQUENCIES)
+    shape = _Shape(targets, capacitor.value(at), resistor.value(at))
+    gain = loop_gain(shape, values, {"rz_parasitic": resistor.parasitic(at)}, ESTIMATE_FREQUENCIES)
     ugf, pm = crossing(ESTIMATE_FREQUENCIES[1:], gain[1:])
     return {"gbw": ugf, "pm": pm, "gain_db": 20 * math.log10(abs(gain[0]))}
 
@@ -680,9 +714,10 @@ def estimate(targets, parts, candidate, corner):
 def aims(targets):
     """Each target plus its prediction bound, which every corner must meet."""
     bounds = targets.bounds
-    return [search.Target("gbw", targets.gbw * (1 + bounds["gbw_pct"] / 100), "GBW", "MHz", 1e6),
-            search.Target("pm", targets.pm + bounds["pm_deg"], "PM", "deg"),
-            search.Target("gain_db", targets.gain_db + bounds["gain_db"], "gain", "dB")]
+    units = SHORTFALL_UNITS
+    return [search.Target("gbw", targets.gbw * (1 + bounds["gbw_pct"] / 100), "GBW", "MHz", 1e6, True, units["gbw"]),
+            search.Target("pm", targets.pm + bounds["pm_deg"], "PM", "deg", shortfall_unit=units["pm"]),
+            search.Target("gain_db", targets.gain_db + bounds["gain_db"], "gain", "dB", shortfall_unit=units["gain_db"])]
 
 
 @dataclass
@@ -697,12 +732,13 @@ class Context:
     fast: search.Search = None
     gbw_corner: str = "tt"
     start: dict = field(default_factory=dict)
+    nearest: search.Nearest = field(default_factory=search.Nearest)
 
     def __post_init__(self):
         margins = [replace(goal, least=goal.least * self.margin[goal.figure] if goal.figure == "gbw"
                            else goal.least + self.margin[goal.figure]) for goal in self.goals]
         self.fast = search.Search(list(self.targets.corners), partial(estimate, self.targets, self.parts), margins,
-                                  lambda found: found.current)
+                                  lambda found: found.current, nearest=self.nearest)
 
     @property
     def gbw_aim(self):
@@ -769,21 +805,41 @@ def least_current(context, choice, roles, cc, zero_share):
     return best
 
 
-def size(targets, tables_root=None, progress=print):
+def size(targets, tables_root=None, progress=print, budget=None):
     """Size the amplifier for the targets at every corner of the set: devices, bias, Cc and Rz with their predictions.
 
-    A target out of reach raises ReachError with the best figure reached with the other targets held.
+    The Cc and Rz grid is searched on the cheapest CHOICES_KEPT screened choices, first with no estimate margin and
+    then with one, and then on the next CHOICES_KEPT, down the whole screened list. A target out of reach raises
+    ReachError with the best figure reached with the other targets held. A search that spends its budget of
+    predictions first raises BudgetError.
     """
     tables = Tables(targets, tables_root)
-    parts = Parts(tables.kit, targets.corners)
+    parts = Parts(tables.kit, targets.corners, targets.part_area)
     cache = RoleCache(targets, tables, list(targets.corners))
     goals = aims(targets)
     choices = screen_choices(targets, tables, cache, goals, progress)
-    for margin in (NO_MARGIN, ESTIMATE_MARGIN):
-        sizing = _search(targets, tables, parts, cache, goals, choices, progress, margin=margin)
-        if sizing is not None:
-            return sizing
-    raise out_of_reach(targets, tables, parts, cache, goals, choices, progress)
+    budget = PREDICTION_BUDGET if budget is None else budget
+    spent = 0
+    screened = {}
+    nearest = Misses()
+    batch = 0
+    while True:
+        for margin in (NO_MARGIN, ESTIMATE_MARGIN):
+            if spent >= budget:
+                raise BudgetError(f"the Miller search spent its budget of {budget} predictions on the Cc and Rz grid of "
+                                  f"{batch * CHOICES_KEPT} choices before it met every aim or ruled them out; "
+                                  f"{nearest.words(targets)}")
+            sizing, cost = _search(targets, tables, parts, cache, goals, choices, progress, margin=margin,
+                                   batch=batch, screened=screened, nearest=nearest)
+            spent += cost
+            if sizing is not None:
+                progress(f"size: {spent} predictions in the search for the least current")
+                return sizing
+        batch += 1
+        if all(batch * CHOICES_KEPT >= len(entry.entries) for entry in screened.values()):
+            break
+    progress(f"size: no choice meets every aim at every corner after {spent} predictions; {nearest.words(targets)}")
+    raise out_of_reach(targets, tables, parts, cache, goals, choices, progress, nearest)
 
 
 def screen_choices(targets, tables, cache, goals, progress):
@@ -819,42 +875,78 @@ def screen_choices(targets, tables, cache, goals, progress):
     return passing
 
 
-def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICES_KEPT, margin=ESTIMATE_MARGIN):
-    """The least-current sizing that meets the goals at every corner, or None.
+@dataclass
+class Screened:
+    """One estimate margin's fast search and its screened choices, (least current, choice, roles) cheapest first."""
+    context: Context
+    entries: list
 
-    choices are (estimated current, intrinsic gain at tt, choice, roles). Each is screened at two Cc shares, and Cc
-    and Rz are searched on the cheapest `kept` of those that pass. The estimate aims past each goal by margin.
-    """
-    context = Context(targets, tables, parts, cache, goals, dict(margin))
+
+def screen(targets, tables, parts, cache, goals, choices, progress, margin, nearest=None):
+    """Screen each choice near the gain aim at two Cc shares with the estimate aiming past each goal by margin."""
+    context = Context(targets, tables, parts, cache, goals, dict(margin), nearest=nearest or search.Nearest())
     progress(f"size: estimating with a margin of {100 * (margin['gbw'] - 1):g}% in GBW, {margin['pm']:g} deg in PM and "
              f"{margin['gain_db']:g} dB in gain past each goal")
     gain_aim = goals[2].least
     # Drop a choice far under the gain aim, because its gain hardly moves with current
     hopeful = [entry for entry in choices if entry[1] >= gain_aim - GAIN_SLACK_DB]
-    screened = []
+    entries = []
     for _, _, choice, roles in hopeful:
         found = [least_current(context, choice, roles, share * targets.cl, 1.0) for share in SCREEN_CC_SHARES]
         found = [entry for entry in found if entry is not None]
         if found:
-            screened.append((min(entry.current for entry in found), choice, roles))
-    screened.sort(key=lambda entry: entry[0])
-    progress(f"size: {len(hopeful)} choices reach within {GAIN_SLACK_DB:g} dB of the gain aim at tt, {len(screened)} of "
+            entries.append((min(entry.current for entry in found), choice, roles))
+    entries.sort(key=lambda entry: entry[0])
+    progress(f"size: {len(hopeful)} choices reach within {GAIN_SLACK_DB:g} dB of the gain aim at tt, {len(entries)} of "
              f"them meet every aim at every corner at Cc = {' or '.join(f'{share:g}' for share in SCREEN_CC_SHARES)} CL; "
              f"{context.fast.summary()}")
-    progress(f"size: searching Cc and Rz on the best {min(len(screened), kept)} choices for GBW "
-             f"{goals[0].least / 1e6:.3g} MHz, PM {goals[1].least:.1f} deg and gain {goals[2].least:.1f} dB at every corner")
+    return Screened(context, entries)
+
+
+def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICES_KEPT, margin=ESTIMATE_MARGIN,
+            batch=0, screened=None, nearest=None):
+    """The least-current sizing of one batch of screened choices that meets the goals at every corner, or None, and
+    the predictions that the call spent.
+
+    choices are (estimated current, intrinsic gain at tt, choice, roles). Each is screened at two Cc shares once a
+    margin (screened keeps them across calls), and Cc and Rz are searched on the batch-th `kept` of those that pass,
+    cheapest first. The estimate aims past each goal by margin. nearest collects the full prediction's misses.
+    """
+    screened = {} if screened is None else screened
+    key = tuple(sorted(margin.items()))
+    spent = 0
+    if key not in screened:
+        screened[key] = screen(targets, tables, parts, cache, goals, choices, progress, margin,
+                               nearest.estimate if nearest is not None else None)
+        spent += screened[key].context.fast.predictions
+    context, entries = screened[key].context, screened[key].entries
+    chosen = entries[batch * kept:(batch + 1) * kept]
+    fast = context.fast
+    if not chosen:
+        # Name the part when the kit could make no candidate's Cc or Rz, because no lower aim changes that
+        if nearest is not None and not entries and fast.predictions and fast.dropped == fast.predictions:
+            nearest.part = fast.dropped_reason
+        return None, spent
+    before, dropped = fast.predictions, fast.dropped
+    progress(f"size: searching Cc and Rz on choices {batch * kept + 1} to {batch * kept + len(chosen)} of {len(entries)} "
+             f"for GBW {goals[0].least / 1e6:.3g} MHz, PM {goals[1].least:.1f} deg and gain {goals[2].least:.1f} dB at "
+             f"every corner")
     found = []
-    for _, choice, roles in screened[:kept]:
+    for _, choice, roles in chosen:
         for share in CC_SHARES:
             for zero_share in ZERO_SHARES:
                 best = least_current(context, choice, roles, share * targets.cl, zero_share)
                 if best is not None:
                     found.append(best)
-    progress(f"size: {len(found)} least-current candidates of a choice, Cc and zero; {context.fast.summary()}")
+    spent += fast.predictions - before
+    progress(f"size: {len(found)} least-current candidates of a choice, Cc and zero; {fast.summary()}")
+    if nearest is not None and not found and fast.predictions > before and fast.dropped - dropped == fast.predictions - before:
+        nearest.part = fast.dropped_reason
     if not found:
-        return None
+        return None, spent
     # Judge the quantised sizings with the full prediction, because the curves hold each device at its corner's bias only
-    full = search.Search(list(targets.corners), partial(_full_prediction, tables, parts), goals, lambda sizing: sizing.current)
+    full = search.Search(list(targets.corners), partial(_full_prediction, tables, parts), goals, lambda sizing: sizing.current,
+                         nearest=nearest.full if nearest is not None else search.Nearest())
     sizings = []
     for entry in found:
         try:
@@ -862,9 +954,10 @@ def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICE
         except PartError:
             continue
     winner = full.least(sizings)
+    spent += full.predictions
     progress(f"size: full prediction: {full.summary()}")
     if winner is None:
-        return None
+        return None, spent
     sizing = winner.candidate
     sizing.tables = tables
     sizing.corners = {corner: winner.figures[corner] for corner in targets.corners}
@@ -874,7 +967,7 @@ def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICE
     progress(f"size: chose {sizing.choice}, Cc {sizing.cc * 1e12:.3g} pF, Rz {sizing.rz / 1e3:.3g} kohm, Iq "
              f"{winner.current * 1e6:.3g} uA: least GBW {worst_gbw[1] / 1e6:.3g} MHz at {worst_gbw[0]}, least PM "
              f"{worst_pm[1]:.1f} deg at {worst_pm[0]}")
-    return sizing
+    return sizing, spent
 
 
 def _full_prediction(tables, parts, sizing, corner):
@@ -885,12 +978,27 @@ def _full_prediction(tables, parts, sizing, corner):
         return {"gbw": None, "pm": None, "gain_db": None}
 
 
-def out_of_reach(targets, tables, parts, cache, goals, choices, progress):
+class Unchanged(Exception):
+    """A back-off step whose search was stopped by what the backed-off aim does not move."""
+
+    def __init__(self, reason):
+        super().__init__(reason)
+        self.reason = reason
+
+
+def out_of_reach(targets, tables, parts, cache, goals, choices, progress, nearest=None):
     """The ReachError of the target out of reach, with the best figure reached with the other targets held.
 
-    A lower GBW aim raises the phase margin, so the GBW is the figure given up. The gain is given up instead when no
-    choice reaches it at tt, or when no GBW down to 1/256 of the aim is met.
+    The message names what bound the nearest candidate of the search: the aim, the corner and the shortfall, or the
+    part that no body makes. A lower GBW aim raises the phase margin, so the GBW is the figure given up. The gain is
+    given up instead when no choice reaches it at tt, or when no GBW down to 1/256 of the aim is met. Each back-off
+    stops as soon as a step finds that every candidate needed a part the kit cannot make, because a lower aim does not
+    move the parts that Cc and Rz need.
     """
+    nearest = nearest or Misses()
+    bound = nearest.words(targets)
+    if nearest.verdict is None and nearest.part:
+        return ReachError(f"cannot meet the targets at every corner of the set: {bound}")
     held = {goal.figure: goal for goal in goals}
     cheapest = choices
     highest = sorted(choices, key=lambda entry: -entry[1])[:REACH_SCREENED]
@@ -899,29 +1007,39 @@ def out_of_reach(targets, tables, parts, cache, goals, choices, progress):
         def searched(least):
             changed = [replace(goal, least=least) if goal.figure == figure else goal for goal in goals]
             progress(f"size: out of reach, trying {held[figure].show(least)}")
-            sizing = _search(targets, tables, parts, cache, changed, order, lambda line: None, REACH_CHOICES)
+            step = Misses()
+            sizing, _ = _search(targets, tables, parts, cache, changed, order, lambda line: None, REACH_CHOICES,
+                                nearest=step)
+            if sizing is None and step.verdict is None and step.part:
+                raise Unchanged(step.part)
             return None if sizing is None else search.Winner(sizing, sizing.current, sizing.corners)
         return searched
 
     gbw, _, gain = goals
     found = None
     best_gain = highest[0][1]
-    if best_gain >= gain.least - GAIN_SLACK_DB:
-        figure = gbw
-        found = search.reach(run("gbw", cheapest), gbw, [gbw.least / 2 ** step for step in range(1, 9)])
-    if found is None:
-        figure = gain
-        top = min(gain.least, best_gain)
-        found = search.reach(run("gain_db", highest), gain, [top - step for step in (1, 2, 4, 8, 16, 32)])
+    try:
+        if best_gain >= gain.least - GAIN_SLACK_DB:
+            figure = gbw
+            found = search.reach(run("gbw", cheapest), gbw, [gbw.least / 2 ** step for step in range(1, 9)])
+        if found is None:
+            figure = gain
+            top = min(gain.least, best_gain)
+            found = search.reach(run("gain_db", highest), gain, [top - step for step in (1, 2, 4, 8, 16, 32)])
+    except Unchanged as stop:
+        progress(f"size: out of reach, stopped backing off {figure.name}, because every candidate needed a part the kit "
+                 f"cannot make")
+        return ReachError(f"cannot meet the targets at every corner of the set: {bound}; backing off "
+                          f"{figure.name} does not help, because {stop.reason}")
     others = [goal for goal in goals if goal is not figure]
     words = " and ".join(_target_words(targets, goal.figure) for goal in others)
     wanted = _target_words(targets, figure.figure)
     if found is None:
-        return ReachError(f"cannot meet {wanted} at every corner of the set: no {figure.name} with {words} at CL "
-                          f"{targets.cl * 1e12:g} pF was found")
+        return ReachError(f"cannot meet {wanted} at every corner of the set: {bound}; no {figure.name} with {words} at "
+                          f"CL {targets.cl * 1e12:g} pF was found")
     value, corner, winner = found
     return ReachError(f"cannot meet {wanted} at every corner of the set, which with its prediction bound asks for "
-                      f"{figure.show(figure.least)} predicted: the best {figure.name} with {words} at CL "
+                      f"{figure.show(figure.least)} predicted: {bound}; the best {figure.name} with {words} at CL "
                       f"{targets.cl * 1e12:g} pF is {figure.show(value).split(' ', 1)[1]}, at {corner}",
                       best=winner.candidate, value=value)
 
@@ -944,17 +1062,17 @@ def _quantise(targets, kit, parts, found):
     keys = {"pair": targets.pair, "load": targets.load, "sink": targets.pair}
     devices = {name: Device(name, keys[ROLES[name]], kit.device(keys[ROLES[name]]).name, lengths[ROLES[name]],
                             found.units[name], unit_width) for name in DEVICES}
-    side, length = parts.side(found.cc), parts.length(found.rz)
+    capacitor, resistor = parts.capacitor(found.cc), parts.resistor(found.rz)
     at = parts.at["tt"]
-    return Sizing(targets, choice, devices, found.ibias, at.capacitance(side, side), at.resistance(length), side, length)
+    return Sizing(targets, choice, devices, found.ibias, capacitor.value(at), resistor.value(at), capacitor, resistor)
 
 
 def predict(sizing, corner, tables, parts=None):
     """Every predicted figure of a sizing at one corner."""
     parts_c = parts.at[corner] if parts is not None else passives.characterise(sizing.targets.kit, corner)
-    at_corner = replace(sizing, cc=parts_c.capacitance(sizing.cc_side, sizing.cc_side), rz=parts_c.resistance(sizing.rz_length))
+    at_corner = replace(sizing, cc=sizing.cc_part.value(parts_c), rz=sizing.rz_part.value(parts_c))
     values, nodes, currents = operating_point(at_corner, corner, tables)
-    found = figures(at_corner, values, {"rz_parasitic": parts_c.resistor_capacitance(sizing.rz_length)})
+    found = figures(at_corner, values, {"rz_parasitic": sizing.rz_part.parasitic(parts_c)})
     found.update({
         "iq": sizing.ibias + currents["i5"] + currents["i7"],
         "slew": min(currents["i5"] / at_corner.cc, currents["i7"] / (at_corner.cc + sizing.targets.cl)),
@@ -990,7 +1108,7 @@ def output_reach(sizing, corner, tables, predicted, drop_db=None):
 
 
 def predict_corners(sizing, tables):
-    parts = Parts(tables.kit, sizing.targets.corners)
+    parts = Parts(tables.kit, sizing.targets.corners, sizing.targets.part_area)
     return {corner: predict(sizing, corner, tables, parts) for corner in sizing.targets.corners}
 
 
@@ -998,8 +1116,7 @@ def predict_corners(sizing, tables):
 
 def compensation_lines(sizing):
     kit = kits.kit(sizing.targets.kit)
-    return [kit.resistor.line.format(name="RZ", plus="N2", minus="NC", body="VSS", l=sizing.rz_length),
-            kit.capacitor.line.format(name="CC", plus="NC", minus="OUT", w=sizing.cc_side, l=sizing.cc_side)]
+    return [*sizing.rz_part.lines(kit, "RZ", "N2", "NC", "VSS"), *sizing.cc_part.lines(kit, "CC", "NC", "OUT", "VSS")]
 
 
 def device_text(sizing, name):

@@ -4,7 +4,7 @@ import math
 from collections import Counter
 from dataclasses import dataclass, field
 
-from wingspan.sizing import PartError, SizingError
+from wingspan.sizing import BudgetError, PartError, SizingError
 
 
 class ReachError(SizingError):
@@ -18,12 +18,18 @@ class ReachError(SizingError):
 
 @dataclass(frozen=True)
 class Target:
-    """A figure that must reach at least `least` at every corner; scale and unit only print it."""
+    """A figure that must reach at least `least` at every corner; scale and unit only print it.
+
+    A miss is measured as the aim over the value less one when ratio is set, as for the GBW, and as the aim less the
+    value otherwise. It counts in shortfall units, so that the misses of different figures compare.
+    """
     figure: str
     least: float
     name: str
     unit: str = ""
     scale: float = 1.0
+    ratio: bool = False
+    shortfall_unit: float = 1.0
 
     def met(self, figures):
         value = figures.get(self.figure)
@@ -34,15 +40,78 @@ class Target:
             return f"{self.name} not reached"
         return f"{self.name} {value / self.scale:.4g} {self.unit}".rstrip()
 
+    def shortfall(self, value):
+        """How far the value falls short of the aim in shortfall units: 0 when met, infinite when not reached."""
+        if value is None or not math.isfinite(value) or (self.ratio and value <= 0):
+            return math.inf
+        short = self.least / value - 1 if self.ratio else self.least - value
+        return max(short, 0.0) / self.shortfall_unit
+
+    def missed_words(self, value, corner):
+        """A miss in words, such as "PM 67.98 deg against the aim of 68 deg at ss_hot, 0.02 deg short"."""
+        aim = f"{self.least / self.scale:.4g} {self.unit}".rstrip()
+        if value is None or not math.isfinite(value):
+            return f"{self.show(None)} against the aim of {aim} at {corner}"
+        if self.ratio:
+            short = f"{100 * (1 - value / self.least):.3g}%"
+        else:
+            short = f"{(self.least - value) / self.scale:.3g} {self.unit}".rstrip()
+        return f"{self.show(value)} against the aim of {aim} at {corner}, {short} short"
+
 
 @dataclass
 class Verdict:
-    """What one candidate showed: figures holds the corners predicted, in the order they ran."""
+    """What one candidate showed: figures holds the corners predicted, in the order they ran.
+
+    A miss also holds the target that bound it, the missed target of the largest shortfall at the corner, and that
+    shortfall in shortfall units.
+    """
     meets: bool
     figures: dict
     corner: str = None
     missed: tuple = ()
     dropped: str = None
+    bound: Target = None
+    shortfall: float = None
+
+
+@dataclass
+class Miss:
+    """One candidate that failed: its shortfall in shortfall units, what bound it in words, and its current."""
+    candidate: object
+    shortfall: float
+    words: str
+    corner: str = None
+    current: float = None
+
+
+@dataclass
+class Nearest:
+    """The miss of least shortfall of those offered; an equal shortfall goes to the lower current, then to the first.
+
+    Several searches may share one, so that a sizer that searches in batches words one nearest miss for all of them.
+    """
+    miss: Miss = None
+    offered: int = 0
+
+    def offer(self, miss):
+        """Keep the miss if it is nearer than the one kept; answers whether it was kept."""
+        self.offered += 1
+        if self.miss is None or self._rank(miss) < self._rank(self.miss):
+            self.miss = miss
+            return True
+        return False
+
+    @staticmethod
+    def _rank(miss):
+        return miss.shortfall, math.inf if miss.current is None else miss.current
+
+    def words(self):
+        """The nearest miss as a clause, "" if none.
+
+        For example "the nearest candidate misses PM 67.98 deg against the aim of 68 deg at ss_hot, 0.02 deg short".
+        """
+        return "" if self.miss is None else f"the nearest candidate {self.miss.words}"
 
 
 @dataclass
@@ -59,6 +128,18 @@ class Search:
     predict(candidate, corner) answers a dict of figures. current(candidate) answers what the search
     minimises. A candidate is predicted first at the corner that bound the last candidate, and at the
     others only while it passes. A candidate whose part the kit cannot make (PartError) is dropped.
+
+    A budget limits the predictions by count. The prediction past it raises BudgetError, which is a failure of
+    the search and not a refusal of the targets, so let it pass through any handler of SizingError.
+
+    Every failed verdict is offered to nearest, which keeps the miss of least shortfall: the target that bound the
+    candidate at the corner where it stopped, measured as that target measures it. Misses that the targets do not
+    see, such as a stack short of headroom, are offered with offer(). nearest_words() words the nearest miss for a
+    refusal, for example "the nearest candidate misses PM 67.98 deg against the aim of 68 deg at ss_hot, 0.02 deg
+    short". The shortfall is taken at the corner where judging stopped, so the candidate may miss by more elsewhere.
+    Pass one Nearest to several searches to word one nearest miss for all of them. A sizer that judges a candidate
+    again after a miss, say with more current, should leave the search its own Nearest and offer only the last
+    verdict of each candidate, as miss(candidate, verdict) gives it, to the Nearest that it words.
     """
     corners: list
     predict: object
@@ -72,6 +153,9 @@ class Search:
     dropped: int = 0
     bindings: Counter = field(default_factory=Counter)
     dropped_reason: str = None
+    budget: int = None
+    nearest: Nearest = field(default_factory=Nearest)
+    busy: bool = field(default=False, repr=False)
 
     def __post_init__(self):
         self.order = list(self.order or self.corners)
@@ -80,7 +164,11 @@ class Search:
             raise ValueError(f"the corner order {self.order} is not the corner set {self.corners}")
 
     def figures_at(self, candidate, corner):
-        """One prediction, counted; PartError passes through."""
+        """One prediction, counted; PartError passes through, and a prediction past the budget raises BudgetError."""
+        if self.budget is not None and self.predictions >= self.budget:
+            done = self.judged - self.busy
+            raise BudgetError(f"the search ran out of its budget of {self.budget} predictions after judging {done} "
+                              f"candidate{'' if done == 1 else 's'}")
         self.predictions += 1
         return self.predict(candidate, corner)
 
@@ -96,10 +184,17 @@ class Search:
     def judge(self, candidate, known=None):
         """The candidate's verdict. known holds figures already predicted, by corner, which are not predicted again."""
         self.judged += 1
+        self.busy = True
+        try:
+            return self._judge(candidate, known or {})
+        finally:
+            self.busy = False
+
+    def _judge(self, candidate, known):
         figures = {}
         for corner in list(self.order):
             try:
-                if known and corner in known:
+                if corner in known:
                     found = known[corner]
                 else:
                     found = self.figures_at(candidate, corner)
@@ -112,11 +207,29 @@ class Search:
             missed = tuple(target for target in self.targets if not target.met(found))
             if missed:
                 self._bind(corner)
-                return Verdict(False, figures, corner, missed)
+                bound = max(missed, key=lambda target: target.shortfall(found.get(target.figure)))
+                verdict = Verdict(False, figures, corner, missed, bound=bound,
+                                  shortfall=bound.shortfall(found.get(bound.figure)))
+                self.nearest.offer(self.miss(candidate, verdict))
+                return verdict
         cost = self.current(candidate)
         if self.best is None or cost < self.best.current:
             self.best = Winner(candidate, cost, figures)
         return Verdict(True, figures)
+
+    def miss(self, candidate, verdict):
+        """The Miss of a failed verdict: the target that bound it, its value and its shortfall where judging stopped."""
+        value = verdict.figures[verdict.corner].get(verdict.bound.figure)
+        return Miss(candidate, verdict.shortfall, f"misses {verdict.bound.missed_words(value, verdict.corner)}",
+                    verdict.corner, self.current(candidate))
+
+    def offer(self, candidate, shortfall, words, corner=None):
+        """Offer a miss to the nearest, in shortfall units; words follow "the nearest candidate", as "misses ..."."""
+        return self.nearest.offer(Miss(candidate, shortfall, words, corner, self.current(candidate)))
+
+    def nearest_words(self):
+        """The nearest miss of this search in words, or "" when no candidate missed."""
+        return self.nearest.words()
 
     def _bind(self, corner):
         # Move the binding corner to the front, because the next candidate is most likely to miss there too

@@ -43,13 +43,15 @@ You can run each stage alone, because each one reads only what the stage before 
 | `make margin` | checks the VDS margins of the selector's loop at every corner and three bias codes and writes `reports/studies/minsel_margin.csv` |
 | `make study-input-stage` | runs the input stage's three wirings through the `gm_stage` bench at every corner and at codes 0, 8 and 15, runs the selector mirror fault against the stage, times one run on two cores, and writes `reports/studies/input_stage_*.csv` and `reports/sizing/input_stage_sky130.csv` |
 | `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
+| `make relaxed` | sizes both sides of every pair of targets in `tests/cases/relaxed/pairs.toml`, a target and a relaxed one, and writes `reports/sizing/relaxed.csv` |
+| `make passives` | records each resistor body's simulated value at -40, 27 and 125 °C beside its model card in `reports/passives/` |
 | `make layout` | builds `build/layout/` with Magic |
 | `make signoff` | runs `signoff run signoff/r2r_opamp.toml` |
 | `make ci-time` | runs `.ci/run` on a clean clone of HEAD pinned to two cores and writes `reports/ci_time.md`, the plan's share table with the measured minutes; it is not part of CI |
 | `make test` | runs the tests |
 | `make clean` | removes `build/` |
 
-The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the proofs and their results. The guide "Selector margin check" describes `wingspan margin` and its report. The study "Rail-to-rail input stage" describes the input stage, its wiring and its figures.
+The guide "gm/ID tables" describes the tables, how they are built and checked, and their lookup. The guide "Sizing and proving a block" describes the sizer, `wingspan size`, the parts it draws, the relaxed targets, the proofs and their results. The guide "Selector margin check" describes `wingspan margin` and its report. The study "Rail-to-rail input stage" describes the input stage, its wiring and its figures.
 
 ## Package substitutions
 

@@ -16,8 +16,8 @@ The Miller amplifier has an NMOS input pair with a PMOS mirror load, a PMOS comm
 
 | kit | pair and sinks | load and second stage | Cc | Rz |
 |---|---|---|---|---|
-| SKY130 | `nfet_01v8` | `pfet_01v8` | `sky130_fd_pr__cap_mim_m3_1` | `sky130_fd_pr__res_high_po_0p35` |
-| SG13G2 | `sg13_lv_nmos` | `sg13_lv_pmos` | `cap_cmim` | `rppd`, 0.5 µm wide |
+| SKY130 | `nfet_01v8` | `pfet_01v8` | `sky130_fd_pr__cap_mim_m3_1` | a poly resistor body of section "Parts" |
+| SG13G2 | `sg13_lv_nmos` | `sg13_lv_pmos` | `cap_cmim` | a poly resistor body of section "Parts" |
 
 One template, `templates/miller.spice.j2`, renders the cell for both kits into `cells/sky130/miller.spice` and `cells/sg13g2/miller.spice`. Every transistor is drawn in units of the tables' width, 5 µm, so that the device that the table describes is the device in the netlist.
 
@@ -89,11 +89,34 @@ Each prediction takes under a millisecond, but a sizing judges thousands of cand
 
 The search predicts each corner from per-ampere curves of each device at that corner's bias, which is quick but leaves out how the operating point settles. The least-current candidate of each choice, Cc and zero is then drawn in whole units and judged again with the full prediction, and the least current that passes wins. The quick estimate was seen to miss the full prediction by up to 0.7% in GBW and 1.4 dB in gain at the lowest supply. If the full prediction refuses every candidate, the sizer searches again with the estimate aiming 1.5% past the GBW aim, 1° past the PM aim and 1 dB past the gain aim.
 
-A candidate that needs a part the kit cannot make is dropped, and the search goes on. Such parts are an Rz under the poly resistor's fixed head resistance, an Rz longer or shorter than one resistor can be drawn, and a Cc outside one plate's range.
+A candidate that needs a part the kit cannot make is dropped, and the search goes on. Section "Parts" says which values the kit makes.
 
 The predicted figures come from a small-signal network of the whole amplifier. Each transistor brings gm, gds, gmb and its full capacitance matrix from the tables, including the terms that are not reciprocal (cdg is not cgd), the overlap capacitances and the junctions. Cc, Rz and Rz's capacitance to its body come from one ngspice run a kit and corner that measures the kit's capacitor and resistor (`wingspan.sizing.passives`).
 
 When no candidate meets every aim, the sizer reports the best figure of the target out of reach with the other targets held. It lowers the GBW aim in halves until a search succeeds and then bisects four times between the last aim met and the one above it. It reports the least GBW over the corners of the sizing that met the highest aim. It gives up the gain instead when no choice reaches the gain aim at `tt`, or when no GBW down to 1/256 of the aim can be met. Such a search screens every choice again and keeps three for the Cc and Rz grid, so it may report a little less than the best that the full grid would reach.
+
+## Parts
+
+The sizer draws Cc and Rz from the kit's own bodies, and `wingspan.sizing.passives` chooses the body, its drawn size and how many units it repeats. Each body is one drawn form of a device: the MIM capacitor as a square plate, and each poly resistor at one width.
+
+| kit | body | model | drawn size (µm) | sets a bias current |
+|---|---|---|---|---|
+| SKY130 | `cap_mim_m3_1` | `sky130_fd_pr__cap_mim_m3_1` | side 4 to 30 | |
+| SKY130 | `res_high_po_0p35` to `res_high_po_5p73` | `sky130_fd_pr__res_high_po_<width>`, 0.35 to 5.73 µm wide | length 0.5 to 100 | yes |
+| SKY130 | `res_generic_po_0p33` to `res_generic_po_5` | `sky130_fd_pr__res_generic_po`, 0.33 to 5 µm wide | length 0.5 to 100 | yes |
+| SKY130 | `res_xhigh_po_0p35` to `res_xhigh_po_5p73` | `sky130_fd_pr__res_xhigh_po_<width>`, 0.35 to 5.73 µm wide | length 0.5 to 100 | no |
+| SG13G2 | `cap_cmim` | `cap_cmim` | side 4 to 70 | |
+| SG13G2 | `rppd_0p5` to `rppd_5` | `rppd`, 0.5 to 5 µm wide | length 0.5 to 100 | yes |
+| SG13G2 | `rhigh_0p5` to `rhigh_5` | `rhigh`, 0.5 to 5 µm wide | length 0.5 to 100 | yes |
+| SG13G2 | `rsil_0p5` to `rsil_5` | `rsil`, 0.5 to 5 µm wide | length 0.5 to 100 | yes |
+
+One ngspice run a kit and corner measures two sizes of every body and fits a capacitance per area and per perimeter, or a resistance per length with a fixed head term and the resistor's capacitance to its body terminal. The run's result is cached in `build/passives/` until the deck or the models change.
+
+For a value, the chooser tries arrangements of up to 16 units, fewest units first. A single unit comes before strings in series or plates in parallel. Within one arrangement it tries the bodies in the order of the table, so an Rz that one `res_high_po_0p35` piece makes is drawn as before. Each unit's size is rounded to 0.01 µm, and the drawn bodies of the part may take at most the block's part area, 40000 µm² unless the block file sets `targets.part_area_um2`. Repeated units are written as separate instances, `XCC_1` and `XCC_2` for plates in parallel and `XRZ_1_1` to `XRZ_1_3` for a string of three, with the string's inner nets `RZ_1` and `RZ_2`. A value that no arrangement makes is refused with the part, the value and the nearest value that the kit makes, for example:
+
+    Cc of 100 pF cannot be made from any capacitor body of sky130 in up to 16 units inside 40000 um^2; the nearest that can be made is 29.09 pF
+
+A resistor that sets a bias current is chosen by its spread over the corners instead, the least ratio of its largest to its least value, and never from a body marked "no" above. ngspice 45 applies no temperature coefficient to `res_xhigh_po`, so its simulated value would hide the spread that the chip shows. `wingspan passives` records each resistor body's simulated value at -40, 27 and 125 °C beside the change that its model card's tc1 and tc2 give, in `reports/passives/<kit>_temperature.csv`. In that record every SKY130 `res_xhigh_po` width changes by under 0.06% from 27 to 125 °C, against -21.6% by its card, and each width is a listed miss in `signoff/pending`. Every other body follows its card within 0.15 percentage points.
 
 ## How a sizing is proved
 
@@ -206,7 +229,7 @@ One template, `templates/folded_cascode.spice.j2`, renders `cells/sky130/folded_
 
 The sizer first drops every choice whose stacks do not fit at `tt`, at the low-supply corner and at the headroom corners `sf_1v62` and `fs_1v62` (`sf_1v08` and `fs_1v08` on SG13G2), which are `sf` and `fs` at -40 °C and the lowest supply, or whose intrinsic gain misses the gain aim by more than 1 dB at some corner. For the rest it finds the fewest tail units that meet the GBW aim at the corner that bound the GBW last and judges the candidate at every corner from per-ampere curves, the pair and the cascodes at the VDS that their neighbours leave them. This estimate reads the DC gain up to 2 dB high where a stack leaves its cascode less room at a hot corner than planned, so it passes candidates within 1.5 dB under the gain aim.
 
-The estimate's candidates are then drawn, their stacks sized at `tt`, and judged by the full prediction, which solves the operating point of every device, the bias stacks included, at each corner and alone decides. It judges the eight cheapest and then the eight of highest estimated gain. A candidate that misses only the GBW gets one more tail unit, up to three. The winner must then keep every stack at the stack corners and, at `ff_hot`, leave each folding source and mirror device VDSAT plus 50 mV under its cascode's gate. A check that fails names the stack, the corner and the shortfall in millivolts, for example `headroom: stack mirror M9 under the cascode gate VBNC at slow_1v08 is 8 mV short (room 226 mV, needs 234 mV)`.
+The estimate's candidates are then drawn, their stacks sized at `tt`, and judged by the full prediction, which solves the operating point of every device, the bias stacks included, at each corner and alone decides. It judges the eight cheapest and the eight of highest estimated gain first, and then the rest of the ranked list in rising current, the highest estimated gain first among equal currents. A candidate that misses only the GBW gets one more tail unit, up to three. Headroom is judged with the aims, corner by corner: the winner must keep every stack at the stack corners and, at `ff_hot`, leave each folding source and mirror device VDSAT plus 50 mV under its cascode's gate. The search may spend 96 full predictions, about 15 s on one core. A search that spends them fails with its own message and is not a refusal. A check that fails names the stack, the corner and the shortfall in millivolts, for example `headroom: stack mirror M9 under the cascode gate VBNC at slow_1v08 is 8 mV short (room 226 mV, needs 234 mV)`.
 
 The folding node's pole, gm6 over the capacitance at X2, and the mirror's pole at Y1 are recorded beside the figures. They are part of the network, which gives the phase margin.
 
@@ -308,7 +331,7 @@ The SG13G2 case needs a large second stage, because the GBW at `ff_cold` is 1.8 
 - A stack that does not fit at some corner of the block file fails the sizing with a message that names the stack, the corner and the shortfall, for example `headroom: stack tail M5 under the pair at slow_1v62 is 259 mV short (room -96 mV, needs 163 mV)` for the SKY130 block file with the input at 0.35 of the supply. The sizer reports the candidate that came closest to fitting.
 - A target out of reach fails with the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `cannot meet GBW 2000 MHz at every corner of the set, which with its prediction bound asks for GBW 2100 MHz predicted: the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 60.71 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.72 dB, at slow_1v62`. Both messages come from the sizer on the working tree on top of commit 48f7719, before its changes were committed.
 - A kit that does not exist, such as `nokit`, a corner that the kit or the block file does not have, a missing or garbled block file, a value with an unknown suffix, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
-- Cc must fit one plate of the kit's capacitor (4 to 30 µm a side on SKY130, 4 to 70 µm on SG13G2) and Rz one resistor of 0.5 to 100 µm above the resistor's fixed head resistance. The search drops a candidate outside these and goes on with the others.
+- Cc and Rz must be parts that the kit makes (section "Parts"). The search drops a candidate whose Cc or Rz no body makes and goes on with the others.
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
 - The Miller amplifier's falling slew misses its 15% bound on both kits (section "Step and swing"). The two rows are listed misses.
 - The bias current is an ideal source in the bench and is the same at every corner. A real bias generator moves it with the corner, which this proof does not cover.
