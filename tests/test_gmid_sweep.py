@@ -203,3 +203,33 @@ def test_the_plans_group_by_kit_corner_and_polarity():
     names = [[plan.device_key for plan in group] for group in found]
     print(f"groups at tt: {names}")
     assert sorted(map(sorted, names)) == [["nfet", "nfet_lvt"], ["pfet", "pfet_lvt"]]
+
+
+def test_raw_reader_agrees_with_spicelib(finished):
+    from spicelib import RawRead
+
+    plan, folder = finished
+    path = folder / sweep.raw_name(1)
+    found = sweep.read_raw(path, len(plan.vds) * len(plan.vgs))
+    raw = RawRead(str(path), traces_to_read="*", verbose=False)
+    reference = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0), dtype=float) for name in raw.get_trace_names()}
+    print(f"{len(found)} traces of {len(found['v(g)'])} points read from {path.name}")
+    assert sorted(found) == sorted(reference)
+    for name, values in reference.items():
+        assert values.tobytes() == found[name].tobytes(), name
+
+
+def test_longest_runs_start_first(monkeypatch):
+    started = []
+
+    def record(group, models, version, root=None, runs=None, force=False, simulate=None):
+        started.append(group)
+        return [("current", None, 1, 0.0) for _ in group]
+
+    monkeypatch.setattr(sweep, "build_group", record)
+    sweep.build(["sg13g2", "sky130"], ["tt"], jobs=1)
+    names = [" and ".join(plan.name for plan in group) for group in started]
+    print("\n".join(names))
+    works = [sweep.work(group) for group in started]
+    assert works == sorted(works, reverse=True)
+    assert [group[0].kit.name for group in started] == ["sky130", "sky130", "sg13g2", "sg13g2"]

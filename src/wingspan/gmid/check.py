@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from wingspan import ROOT, kits, spice
+from wingspan.gmid.sweep import model_lines
 from wingspan.gmid.table import TableError, load
 
 COMPARED = ("id", "gm", "gds")
@@ -81,7 +82,7 @@ def between_points(table, count=BETWEEN_POINTS, seed=SEED):
 
 def deck(kit, corner, cases):
     """One .op deck that biases one instance a case, each on nodes of its own."""
-    lines = [f"* operating points of {len(cases)} table checks on {kit.name} at {corner}", *kit.model_lines(corner),
+    lines = [f"* operating points of {len(cases)} table checks on {kit.name} at {corner}", *model_lines(kit, corner),
              f".temp {kit.corner(corner).temp}"]
     unit = kit.length_unit
     for index, case in enumerate(cases):

@@ -1,9 +1,11 @@
 """gm/ID table sweeps"""
 
+import functools
 import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -20,6 +22,16 @@ from wingspan.gmid.table import QUANTITIES, TableError, table_path
 TEMPLATE = "gmid_sweep.spice.j2"
 RUNS = ROOT / "build/tables/runs"
 FORMAT = 2
+# Library files that the transistors need, by kit
+TRANSISTOR_FILES = {"sky130": re.compile(r"^continuous/(parameters_(fet|res|cap)_\w+|models_global|models_fet)\.spice$")}
+SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
+SECTION_END = re.compile(r"^\s*\.endl\b", re.I)
+INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
+DEFINITION = re.compile(r"^\s*\.(subckt|model|func)\s+([^\s(]+)", re.I)
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=")
+RAW_HEADING = re.compile(r"^[A-Z][A-Za-z. ]*:")
+RAW_FIELD = re.compile(r"^(Flags|No\. Variables|No\. Points):[ \t]*(.*?)[ \t]*$", re.M)
+RAW_VARIABLE = re.compile(r"^\s+(\d+)\s+(\S+)\s+\S+[ \t]*$", re.M)
 
 
 def ngspice_version():
@@ -46,6 +58,118 @@ def model_hash(kit):
 
 def raw_name(index):
     return f"sweep_vsb{index}.raw"
+
+
+def model_lines(kit, corner):
+    """The lines that load the transistor models of a kit at one corner, without the rest of its library.
+
+    A kit without an entry in TRANSISTOR_FILES keeps its own lines.
+    """
+    keep = TRANSISTOR_FILES.get(kit.name)
+    lines = kit.model_lines(corner)
+    if keep is None:
+        return lines
+    found = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 3 or fields[0].lower() != ".lib":
+            raise TableError(f"{kit.name} at {corner}: cannot split the model line {line!r} into its files")
+        found += list(_transistor_section(Path(fields[1]), fields[2], keep))
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _transistor_section(library, section, keep):
+    """The .param lines of one library section and its includes that keep names.
+
+    Load only these, because the SKY130 diode, BJT, passive and legacy cells take about 3.3 s of each run's 3.4 s
+    model load. The files left out must define no top-level name or option that the kept files define, so that none
+    of them can change a transistor; otherwise the section is refused.
+    """
+    try:
+        text = library.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"cannot read the model library {library}: {error}") from error
+    # Find the section
+    body = None
+    for line in text.splitlines():
+        opened = SECTION.match(line)
+        if body is None:
+            if opened and opened.group(1).lower() == section.lower():
+                body = []
+            continue
+        if SECTION_END.match(line):
+            break
+        body.append(line)
+    if body is None:
+        raise TableError(f"model library {library} has no section {section}")
+    # Sort its includes
+    lines, kept, dropped = [], [], []
+    for line in body:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        included = INCLUDE.match(line)
+        if included:
+            name = included.group(1)
+            (kept if keep.match(name) else dropped).append(library.parent / name)
+            if keep.match(name):
+                lines.append(f".include {library.parent / name}")
+        elif stripped.lower().startswith(".param"):
+            lines.append(stripped)
+        else:
+            raise TableError(f"model library {library}, section {section}: cannot place the line {stripped!r}")
+    if not kept:
+        raise TableError(f"model library {library}, section {section} includes no transistor model file")
+    # Refuse files left out that could change a transistor
+    names, options = _definitions(kept, set())
+    left_names, left_options = _definitions(dropped, set())
+    shared = sorted(names & left_names)
+    if shared:
+        raise TableError(f"model library {library}, section {section}: files outside the transistor models define "
+                         f"{', '.join(' '.join(entry) for entry in shared[:5])}, which the transistor models define too")
+    extra = sorted(left_options - options)
+    if extra:
+        raise TableError(f"model library {library}, section {section}: files outside the transistor models set "
+                         f"{'; '.join(extra[:5])}")
+    return tuple(lines)
+
+
+def _definitions(paths, seen):
+    """The top-level names (kind, name) and option lines of model files and the files they include."""
+    names, options = set(), set()
+    for path in paths:
+        path = Path(os.path.normpath(path))
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            text = path.read_text(errors="replace")
+        except OSError as error:
+            raise TableError(f"cannot read the model file {path}: {error}") from error
+        # Join continuation lines and track the subcircuit depth
+        depth = 0
+        for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+            lowered = line.strip().lower()
+            included = INCLUDE.match(line)
+            defined = DEFINITION.match(line)
+            if included:
+                found, set_options = _definitions([path.parent / included.group(1)], seen)
+                names |= found
+                options |= set_options
+            elif lowered.startswith(".lib"):
+                raise TableError(f"model file {path} loads a library section, which the transistor lines cannot follow")
+            elif lowered.startswith(".ends"):
+                depth = max(depth - 1, 0)
+            elif defined:
+                if depth == 0:
+                    names.add((defined.group(1).lower(), defined.group(2).lower()))
+                depth += defined.group(1).lower() == "subckt"
+            elif depth == 0 and lowered.startswith(".param"):
+                names |= {("param", name.lower()) for name in PARAMETER.findall(line.strip()[len(".param"):])}
+            elif depth == 0 and lowered.startswith((".opt", ".temp", ".global")):
+                options.add(" ".join(lowered.split()))
+    return names, options
 
 
 class Plan:
@@ -107,30 +231,49 @@ class Plan:
             "temp": self.kit.corner(self.corner).temp,
             "grids": {"l_um": self.lengths.tolist(), "vsb": self.vsb.tolist(), "vds": self.vds.tolist(), "vgs": self.vgs.tolist()},
             "l_bins": self.bins(),
-            "model_lines": self.kit.model_lines(self.corner), "model_hash": models, "ngspice": version,
+            "model_lines": model_lines(self.kit, self.corner), "model_hash": models, "ngspice": version,
             "spiceinit": self.kit.spiceinit(), "inputs": inputs, "format": FORMAT,
             "command": f"wingspan tables --kit {self.kit.name} --corner {self.corner}",
         }
 
 
 def read_raw(path, expected_rows):
-    """The traces of one binary raw file, checked for its row count."""
-    from spicelib import RawRead
-
+    """The traces of one binary raw file of real values, checked for its row count."""
     if not path.is_file():
         raise TableError(f"raw file {path} is missing")
+    data = path.read_bytes()
+    # Read the file with numpy, because spicelib took about 0.16 s a file against 0.03 s here for the same values
+    marker = b"\nBinary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise TableError(f"raw file {path} has no binary section")
     try:
-        # Read every trace in one pass, because a trace read alone loads the whole file again and keeps it
-        raw = RawRead(str(path), traces_to_read="*", verbose=False)
-        traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0), dtype=float) for name in raw.get_trace_names()}
-    except Exception as error:  # spicelib raises many kinds on a cut or garbled file
-        raise TableError(f"raw file {path} is unreadable: {type(error).__name__}: {error}") from error
-    for name, values in traces.items():
-        if values.shape != (expected_rows,):
-            raise TableError(f"raw file {path}: trace {name} has {values.size} points, the grid needs {expected_rows}")
-        if not np.all(np.isfinite(values)):
-            raise TableError(f"raw file {path}: trace {name} holds values that are not finite")
-    return traces
+        header = data[:at].decode("ascii")
+        heading, listing = header.split("\nVariables:\n", 1)
+        lines = heading.splitlines()
+        if not lines[0].startswith("Title:") or not all(RAW_HEADING.match(line) for line in lines):
+            raise ValueError("the lines before the variables are not all named fields")
+        fields = dict(RAW_FIELD.findall(heading))
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = RAW_VARIABLE.findall(listing)
+    except (UnicodeDecodeError, KeyError, ValueError, IndexError) as error:
+        raise TableError(f"raw file {path} has a garbled header: {type(error).__name__}: {error}") from error
+    if fields.get("Flags", "").split() != ["real"]:
+        raise TableError(f"raw file {path} holds {fields.get('Flags')!r} values, the parser reads real ones alone")
+    if [int(index) for index, _ in names] != list(range(count)):
+        raise TableError(f"raw file {path} lists {len(names)} variables out of order, its header says {count}")
+    body = len(data) - at - len(marker)
+    if body != 8 * count * points:
+        raise TableError(f"raw file {path} holds {body} bytes of values, {count} variables at {points} points need "
+                         f"{8 * count * points}")
+    if points != expected_rows:
+        raise TableError(f"raw file {path} has {points} points, the grid needs {expected_rows}")
+    matrix = np.frombuffer(data, dtype="<f8", offset=at + len(marker)).reshape(points, count)
+    if not np.all(np.isfinite(matrix)):
+        raise TableError(f"raw file {path} holds values that are not finite")
+    # Hold each trace in one run of memory, because the parser stacks them by instance
+    columns = np.ascontiguousarray(matrix.T)
+    return {name.lower(): columns[index] for index, (_, name) in enumerate(names)}
 
 
 def _trace(traces, vector, path):
@@ -154,7 +297,7 @@ def group_deck(plans):
     saves = sorted({vector for plan in plans for vector in plan.vectors().values()})
     return environment.get_template(TEMPLATE).render(
         title=f"gm/ID sweep of {names} on {first.kit.name} at {first.corner}, rendered from templates/{TEMPLATE}",
-        model_lines=first.kit.model_lines(first.corner), temp=corner.temp, devices=devices, unit=first.kit.length_unit,
+        model_lines=model_lines(first.kit, first.corner), temp=corner.temp, devices=devices, unit=first.kit.length_unit,
         sign=first.sign, vgs=list(first.vgs), vds=list(first.vds), vsbs=list(first.vsb), vgs_step=first.kit.sweep.vgs_step,
         vds_step=first.kit.sweep.vds_step, saves=saves, raw_name=raw_name)
 
@@ -182,23 +325,28 @@ def _fill(plan, arrays, step, traces, path):
     """Put one VSB step of one plan's traces into its arrays."""
     operating_point = plan.kit.operating_point
     vectors = plan.vectors()
+    instances = plan.instances()
     expected_vgs = np.tile(plan.vgs, len(plan.vds)) * plan.sign
     expected_vds = np.repeat(plan.vds, len(plan.vgs)) * plan.sign
     # Check the sweep order against the grid, because a mismatch would silently scramble the table
     for node, expected in (("v(g)", expected_vgs), ("v(d)", expected_vds)):
         if node not in traces or traces[node].shape != expected.shape or not np.allclose(traces[node], expected, atol=1e-6):
             raise TableError(f"raw file {path}: {node} does not follow the grid of VGS inside VDS")
-    for index, instance in enumerate(plan.instances()):
-        for quantity in QUANTITIES:
-            values = _trace(traces, vectors[(instance, quantity)], path).copy()
-            if quantity in operating_point.negate:
-                values = -values
-            for term in operating_point.overlap.get(quantity, ()):
-                values = values + _trace(traces, vectors[(instance, term)], path)
-            # Keep magnitudes, so that both polarities read alike
-            if quantity in ("id", "vth", "vdsat"):
-                values = np.abs(values)
-            arrays[quantity][index, step] = values.reshape(len(plan.vds), len(plan.vgs))
+
+    def block(term):
+        # Stack every instance's trace of one term, one row an instance
+        return np.stack([_trace(traces, vectors[(instance, term)], path) for instance in instances])
+
+    for quantity in QUANTITIES:
+        values = block(quantity)
+        if quantity in operating_point.negate:
+            values = -values
+        for term in operating_point.overlap.get(quantity, ()):
+            values = values + block(term)
+        # Keep magnitudes, so that both polarities read alike
+        if quantity in ("id", "vth", "vdsat"):
+            values = np.abs(values)
+        arrays[quantity][:, step] = values.reshape(len(instances), len(plan.vds), len(plan.vgs))
 
 
 def write_table(path, header, arrays):
@@ -273,6 +421,11 @@ def build_group(plans, models, version, root=None, runs=None, force=False, simul
     return [("built", path, count, seconds) for path, count in zip(paths, points)]
 
 
+def work(group):
+    """The instance points of a group's run, which its time follows."""
+    return sum(len(plan.lengths) * len(plan.vsb) * len(plan.vds) * len(plan.vgs) for plan in group)
+
+
 def groups(found):
     """The plans in groups of one kit, corner and polarity, each group swept by one run, in the order of the plans."""
     grouped = {}
@@ -317,8 +470,9 @@ def build(kit_names, corners=None, devices=None, jobs=None, root=None, runs=None
     failures = []
     started = time.perf_counter()
     with ThreadPoolExecutor(jobs) as pool:
+        # Start the longest runs first, so that both workers finish near the same time
         futures = {pool.submit(build_group, group, models[group[0].kit.name], version, root, runs, force): group
-                   for group in groups(todo)}
+                   for group in sorted(groups(todo), key=work, reverse=True)}
         for future in as_completed(futures):
             group = futures[future]
             try:

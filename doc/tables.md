@@ -43,7 +43,7 @@ You build every table of both kits with one command.
 
     make tables
 
-It runs one ngspice process a kit, corner and polarity, as many at a time as the machine has cores, and prints each table as it is finished. On SKY130 one run sweeps `nfet` with `nfet_lvt` and another `pfet` with `pfet_lvt`, because loading the SKY130 models takes about 4.6 s of each run. Each run renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. With `wingspan tables --kit sky130 --corner tt --force` on the working tree on top of commit c7c0b1a, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against the tables of that commit, swept device by device, where Newton stopped a little apart. `make netlist` then drew the same netlists from the tables of every corner built that way. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with spicelib and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for the SKY130 `tt` `nfet_01v8` table, one timing each on the working tree on top of commit ceb99e1), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
+It runs one ngspice process a kit, corner and polarity, as many at a time as the machine has cores, longest first, and prints each table as it is finished. On SKY130 one run sweeps `nfet` with `nfet_lvt` and another `pfet` with `pfet_lvt`. Each run loads the transistor models alone (see "The model lines") and renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. With `wingspan tables --kit sky130 --corner tt --force` on the working tree on top of commit c7c0b1a, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against the tables of that commit, swept device by device, where Newton stopped a little apart. `make netlist` then drew the same netlists from the tables of every corner built that way. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with numpy and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for the SKY130 `tt` `nfet_01v8` table, one timing each on the working tree on top of commit ceb99e1), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
 
 You can build one kit and corner alone.
 
@@ -71,6 +71,21 @@ The corners are those of the locked limits, followed by two headroom corners. Th
 
 The headroom corners are corners of the kit, so `kit.corner("sf_1v62")` answers and a block file may name them. They are not corners of the locked limits. `kit.spec_corners()` gives the locked limits' corners alone, in their order, and `kit.corners` lists the headroom corners after them.
 
+### The model lines
+
+The sweep and check runs load a kit's transistor models and nothing else. SKY130's own library section, such as `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, loads the diodes, BJTs, resistors, capacitors and legacy cells too, and those took about 3.3 s of the 3.4 s that each run spent loading models. The build therefore writes the kit's section out, with its `.param` lines and these files under `sky130A/libs.tech/combined/continuous/`.
+
+| file | holds |
+|---|---|
+| `parameters_fet_<process>.spice` | the corner's transistor parameters |
+| `parameters_res_nom.spice`, `parameters_cap_nom.spice` | parameters that `models_global.spice` reads |
+| `models_global.spice` | the global parameters and the scale option |
+| `models_fet.spice` | the transistor subcircuits and their binned models |
+
+An `.op` of one device took 0.07 s with these lines against 3.4 s with the whole section, on one core on the working tree on top of commit e7b5ecd. The SG13G2 kit's lines load `cornerMOSlv.lib`, which holds the MOS models alone, so its runs keep them.
+
+A file left out must not be able to change a transistor. The build reads every file that the section leaves out, and every file that one of them includes, and stops with `TableError` where one defines a top-level parameter, subcircuit, model or function that the kept files define, or sets an option that the kept files do not set. It stops in the same way where the section holds a line other than a comment, a `.param` or an `.include`. The test `test_transistor_lines_give_the_whole_library_numbers_to_the_last_bit` biases each SKY130 device once at `ff_cold`, with the transistor lines and with the whole library, and finds every value of the two `.op` runs equal to the last bit. The sizers and the proofs still load the whole library.
+
 ## Looking figures up
 
 You load a table and ask it for any quantity or ratio at a given L, VDS and VSB, and at either VGS or gm/ID.
@@ -97,7 +112,7 @@ The lookup interpolates L through a cubic in log L of the four nearest grid valu
 
 ## How the tables are checked
 
-`wingspan tables` checks every table it has built or found against a single ngspice `.op` of the same device at the same bias, one `.op` deck for each kit and corner. Each table is checked in two kinds of point. id, gm and gds must each be within 1% of the operating point at both kinds.
+`wingspan tables` checks every table it has built or found against a single ngspice `.op` of the same device at the same bias, one `.op` deck for each kit and corner. The deck loads the same transistor lines as the sweep. Each table is checked in two kinds of point. id, gm and gds must each be within 1% of the operating point at both kinds.
 
 | kind | points a table | L | VGS, VDS and VSB |
 |---|---|---|---|
@@ -159,7 +174,23 @@ The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there w
 
 ## Build time and lookup time
 
-On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the changes that became commit f1c8794. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass. Asked for one trace at a time, spicelib 1.6.4 kept about a whole file's worth of memory for each trace, so the parse grew with the square of the L values. A table of 71 L values took 23 GB before the sweep was stopped.
+On two cores (`taskset -c 0,1`), `wingspan tables` built and checked all 54 tables from an empty table folder in a median of 349.5 s over three runs, against 423.2 s over four runs of commit e7b5ecd. The runs are on the working tree on top of commit e7b5ecd, taken in turn with those of the commit, each into a table folder of its own. Other work ran on the machine's other cores throughout, so single runs spread by up to 17%. The tables of both came out equal bit for bit, all 575,696,160 values of the 54 tables, and the check wrote the same reports with the same verdicts.
+
+| figure | commit e7b5ecd | working tree |
+|---|---|---|
+| `wingspan tables`, each run (s) | 395.6, 462.1, 438.2, 408.3 | 374.0, 349.5, 346.6 |
+| build stage, median (s) | 401.5 | 342.4 |
+| check stage, median (s) | 21.8 | 7.1 |
+| processor time of the command (s) | 869.2, 812.3 | 695.8, 688.8 |
+| SKY130 run of `nfet` and `nfet_lvt` at `tt`, ngspice alone on one core (s) | 37.8 | 30.9 |
+| parse of that run's raw files (s) | 1.6 | 0.8 |
+| check of one SKY130 corner (s) | 4.1 to 5.3 | 0.8 to 1.0 |
+
+Three changes made the difference. The runs load the transistor models alone (see "The model lines"), which took 6.9 s off the SKY130 run in the table, twice the 3.4 s of the load itself, and 3.3 to 4.3 s off each SKY130 check run. The parser reads the raw files with numpy instead of spicelib and stacks the traces of all instances at once, with the same arithmetic on the same values. The build starts the runs with the most instance points first, so that the short SG13G2 runs fill the end.
+
+Most of what is left is ngspice's own work. The same SKY130 run without its saved operating-point vectors took 14.3 s, so ngspice spends 16.6 s of the 30.9 s fetching the operating-point values of 2,080 vectors at each of the 18,396 biases, by name each time. The SG13G2 runs spend 2.8 s of their 6.6 s in the same way. Dropping any of these vectors would drop a table quantity.
+
+On two cores (`taskset -c 4,5`), `wingspan tables --force` built all 42 tables of both kits and checked them in 399 s, 6.6 minutes, against the budget of 8 minutes. The check alone, with the tables current, took 25 s. Both are runs on the changes that became commit f1c8794. A SKY130 table of 52 L values takes about 19 s on one core and an SG13G2 table about 7 s. The parser reads every trace of a raw file in one pass.
 
 The headroom corners add 12 tables. On two cores (`taskset -c 0,1`), building and checking only their tables took 121.9 s, 104.2 s for SKY130 and 17.6 s for SG13G2. The `sf` corner of both kits took 63.2 s in the same way. `wingspan tables --force` then built all 54 tables and checked them in 478.6 s, 1.4 s under the budget of 8 minutes, so the table build has no room left for another corner. All 54 tables in single precision took 1.9 GB with compression. These runs are on the uncommitted headroom-corner changes over commit ceb99e1, before the tables were stored without compression, which also takes about 2 s off each table's write. The report "CI time on two cores" holds the table stage of the committed build.
 
@@ -176,6 +207,7 @@ The headroom corners add 12 tables. On two cores (`taskset -c 0,1`), building an
 - A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`. So does an L under the device's least L, an L in a refused range, or a gm/ID that the device cannot reach at that bias.
 - A kit, corner or device that does not exist raises `kits.KitError`, which names the ones that exist. A missing table tells you the command that builds it.
 - A raw file that is missing, cut or garbled, or whose sweep does not follow the grid, stops the build of that table with `gmid.TableError` and writes no table. A table file that is cut, garbled or lacks a quantity fails to load with the same error.
+- A SKY130 library section that the build cannot write out as transistor lines, or whose left-out files could change a transistor, stops the build with `gmid.TableError` (see "The model lines").
 - Where gm falls under 1% of the drain current, the lookup holds it at 1% of the drain current, so that gm/ID stays defined. This happens only where the device is off, for example where leakage turns the SG13G2 PMOS's gm negative near VGS = 0 at high VDS and VSB.
 - No device can exceed gm/ID = 1/UT. Points above that bound come from leakage at very low VGS, and the peak search and the gm/ID lookup leave them out.
 - Leakage can also fake a peak under that bound. `sg13_lv_pmos` at `fs_1v08`, L 1.0279 µm, VDS 0.62 V and VSB 0.05 V reads gm/ID 45.4 /V at VGS 0.02 V, above its real plateau of about 41.5 /V and under 1/UT of 49.8 /V at -40 °C. A lookup by gm/ID at that bias therefore answers from the leakage, for example VGS 0.034 V for gm/ID 38. Check the VGS of a gm/ID lookup at the SG13G2 headroom corners before you trust it.
