@@ -11,7 +11,7 @@ import pytest
 
 from wingspan import kits
 from wingspan.cli import main
-from wingspan.sizing import SizingError, folded_cascode, miller, reach, search
+from wingspan.sizing import SizingError, UnsolvedError, folded_cascode, miller, reach, search
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
@@ -327,3 +327,37 @@ def test_the_back_off_stops_where_a_lower_gbw_cannot_change_the_verdict(sg13g2_a
     assert not lines, "the back-off was tried"
     assert re.search(r"the nearest candidate fails headroom: stack .* at \w+ is \d+ mV short", message)
     assert "lowering the GBW cannot change the verdict, because the candidates fell to a headroom stack (1)" in message
+
+
+# Settling of the operating point
+
+def twenty_megahertz():
+    """The sizing of the block file at GBW 20 MHz, whose NMOS cascode M7 runs in triode at ff_hot."""
+    targets = replace(folded_cascode.load_targets(ROOT / "blocks/folded_cascode_sg13g2.toml"), gbw=20e6)
+    text = (ROOT / "tests/cases/folded_cascode_sg13g2_20meg.spice").read_text()
+    return folded_cascode.sizing_from_netlist(targets, text, 8.60548e-6)
+
+
+def test_a_cascode_in_triode_settles_and_carries_its_branch_current():
+    sizing = twenty_megahertz()
+    tables = folded_cascode.Tables(sizing.targets)
+    values, nodes, currents = folded_cascode.operating_point(sizing, "ff_hot", tables)
+    m7 = values["M7"]
+    print(f"ff_hot: M7 VDS {1000 * m7['vds']:.1f} mV, {m7['id'] * 1e6:.3f} uA against the branch's "
+          f"{currents['branch1'] * 1e6:.3f} uA, gm {m7['gm'] * 1e6:.1f} uS")
+    # The nets only settle where each device carries the current that its branch brings
+    assert m7["vds"] < 0.1
+    assert m7["id"] == pytest.approx(currents["branch1"], rel=2e-3)
+
+
+def test_an_operating_point_that_does_not_settle_fails_and_misses_every_aim(monkeypatch):
+    sizing = twenty_megahertz()
+    tables = folded_cascode.Tables(sizing.targets)
+    monkeypatch.setattr(folded_cascode, "SETTLE_STEPS", 3)
+    with pytest.raises(UnsolvedError) as caught:
+        folded_cascode.operating_point(sizing, "ff_hot", tables)
+    print(caught.value)
+    assert "did not settle in 3 steps" in str(caught.value)
+    found = folded_cascode._full_figures(tables, sizing, "ff_hot")
+    print(f"figures of the unsettled point: {found}")
+    assert all(found[key] is None for key in ("gbw", "pm", "gain_db", "headroom"))

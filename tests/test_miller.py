@@ -261,3 +261,39 @@ def test_a_missing_pending_list_fails_the_proof(tmp_path):
     with pytest.raises(prove.ProofError, match="no pending list"):
         prove.prove_block(targets, ["tt"], tmp_path / "out", "test", pending=tmp_path / "absent", plots=tmp_path,
                           progress=print)
+
+
+
+def committed_sizing(kit_name):
+    """The committed Miller cell's devices and the bias current of its report, enough for an operating point."""
+    targets = miller.load_targets(ROOT / f"blocks/miller_{kit_name}.toml")
+    kit = kits.kit(kit_name)
+    devices = {}
+    for line in (ROOT / f"cells/{kit_name}/miller.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            fields = dict(word.split("=", 1) for word in words[6:])
+            devices[words[0][1:]] = miller.Device(words[0][1:], kit.device_key(words[5]), words[5], float(fields["l"]),
+                                                  int(fields.get("m", 1)), float(fields["w"]))
+    ibias = float(report_rows(kit_name)["ibias"]["predicted"]) * 1e-6
+    return miller.Sizing(targets, None, devices, ibias, 0.0, 0.0, None, None)
+
+
+def test_an_operating_point_that_does_not_settle_fails(monkeypatch):
+    sizing = committed_sizing("sky130")
+    tables = miller.Tables(sizing.targets)
+    values, nodes, _ = miller.operating_point(sizing, "tt", tables)
+    print(f"tt settles with the tail at {1000 * nodes['TAIL']:.1f} mV")
+    # Swing the pair's gate voltage by 10 mV from one call to the next, so that the tail never settles
+    calls = []
+    solve = miller.gate_voltage
+
+    def swinging(table, length, vds, vsb, current):
+        calls.append(1)
+        return solve(table, length, vds, vsb, current) + (0.01 if len(calls) % 2 else -0.01)
+
+    monkeypatch.setattr(miller, "gate_voltage", swinging)
+    with pytest.raises(miller.UnsolvedError) as caught:
+        miller.operating_point(sizing, "tt", tables)
+    print(caught.value)
+    assert "did not settle in 40 steps" in str(caught.value)

@@ -15,6 +15,10 @@ class PartError(SizingError):
     """A part that the kit cannot make, such as a resistor under its fixed head resistance."""
 
 
+class UnsolvedError(SizingError):
+    """An operating point whose iteration did not settle, so that no figure of it can be trusted."""
+
+
 class BudgetError(SizingError):
     """A search that spent its budget of predictions before it met the targets or ruled them out: a failure, not a refusal."""
 

@@ -9,7 +9,7 @@ from functools import partial
 import numpy as np
 
 from wingspan import gmid, kits
-from wingspan.sizing import SizingError, miller, reach, search
+from wingspan.sizing import SizingError, UnsolvedError, miller, reach, search
 from wingspan.sizing.miller import (SMALL_SIGNAL, Device, HeadroomError, Stack, Targets, _at_current, _curve,
                                     device_text, diode_voltage, gate_voltage, load_targets as _load_targets, point)
 from wingspan.sizing.network import Network, crossing
@@ -244,8 +244,10 @@ def stack_voltage(bottom, bottom_l, bottom_units, diode, diode_l, diode_units, c
     return vds, curve.vgs
 
 
-# Share of each update that the operating point's iteration takes
+# Share of each update that the operating point's iteration takes, and the steps it may take to settle
 STEP = 0.85
+LEAST_STEP = 0.05
+SETTLE_STEPS = 60
 
 
 def operating_point(sizing, corner, tables):
@@ -283,7 +285,8 @@ def operating_point(sizing, corner, tables):
     # main branches
     tail, x1, x2, y1, z1, z2 = cm - 0.5 * vdd / 1.8, vdd - 0.25, vdd - 0.25, 0.5, 0.2, 0.2
     share = 0.5
-    for _ in range(60):
+    step, previous = STEP, None
+    for _ in range(SETTLE_STEPS):
         i_t = unit("M0") * _id(n, length("M0"), tail, 0.0, vbn)
         i1, i2 = share * i_t, (1 - share) * i_t
         vgs1 = gate_voltage(n, length("M1"), _clip(n, "VDS", x1 - tail), _clip(n, "VSB", tail), i1 / unit("M1"))
@@ -306,10 +309,17 @@ def operating_point(sizing, corner, tables):
         now = {"tail": tail, "x1": x1, "x2": x2, "y1": y1, "z1": z1, "z2": z2, "share": share}
         change = max(abs(updates[key] - now[key]) for key in now if key != "share")
         change = max(change, abs(updates["share"] - share) * 0.1)
-        tail, x1, x2, y1, z1, z2 = (now[key] + STEP * (updates[key] - now[key]) for key in ("tail", "x1", "x2", "y1", "z1", "z2"))
+        # Halve the step whenever the change grows, because a cascode in triode makes the plain step swing
+        if previous is not None and change > previous:
+            step = max(0.5 * step, LEAST_STEP)
+        previous = change
+        tail, x1, x2, y1, z1, z2 = (now[key] + step * (updates[key] - now[key]) for key in ("tail", "x1", "x2", "y1", "z1", "z2"))
         share = 0.5 * (share + updates["share"])
         if change < 2e-5:
             break
+    else:
+        raise UnsolvedError(f"the operating point at {corner} did not settle in {SETTLE_STEPS} steps: the nets still "
+                            f"moved by {1000 * change:.1f} mV")
     nodes = {"TAIL": tail, "X1": x1, "X2": x2, "Y1": y1, "Z1": z1, "Z2": z2, "OUT": cm, "INP": cm, "INN": cm,
              "IBIAS": vbn, "VBP": vbp, "VBPC": vbpc, "VBNC": vbnc, "PSTACK": vdd - stack_p, "NSTACK": stack_n,
              "VDD": vdd, "VSS": 0.0}
@@ -828,9 +838,10 @@ def least_tail(fast, roles, gbw_aim, corner, start):
 
 
 # Reasons of a fall that a lower GBW aim moves, and each reason in words
-MOVABLE = ("gbw", "pm")
+MOVABLE = ("gbw", "pm", "unsolved")
 REASONS = {"gbw": "the GBW aim", "pm": "the PM aim", "gain_db": "the gain aim", "headroom": "a headroom stack",
-           "part": "a bias stack that cannot be drawn", "tables": "the tables' range"}
+           "part": "a bias stack that cannot be drawn", "tables": "the tables' range",
+           "unsolved": "an operating point that did not settle"}
 
 
 @dataclass
@@ -838,7 +849,8 @@ class Tally:
     """What the searches of one sizing met: the nearest misses, why candidates fell, and the full predictions spent.
 
     reasons counts the candidates that fell, by the aim that bound them ("gbw", "pm", "gain_db") or by "headroom",
-    "part" for a bias stack that cannot be drawn, and "tables" for an operating point outside the tables. settled
+    "part" for a bias stack that cannot be drawn, "tables" for an operating point outside the tables, and "unsolved"
+    for an operating point that did not settle. settled
     holds the choices that fell for a reason that a lower GBW aim does not move.
     """
     nearest: search.Nearest = field(default_factory=search.Nearest)
@@ -993,6 +1005,9 @@ class FullJudge:
         except gmid.LookupRangeError as error:
             self.tally.fell("tables", trial.choice)
             return None, trial, f"leaves the tables in the full prediction: {error}"
+        except UnsolvedError as error:
+            self.tally.fell("unsolved", trial.choice)
+            return None, trial, f"has no settled operating point: {error}"
         except SizingError as error:
             self.tally.fell("part", trial.choice)
             return None, trial, f"cannot be drawn: {error}"
@@ -1122,7 +1137,7 @@ def _full_figures(tables, sizing, corner):
     """
     try:
         found = predict(sizing, corner, tables)
-    except (gmid.LookupRangeError, HeadroomError):
+    except (gmid.LookupRangeError, HeadroomError, UnsolvedError):
         return {"gbw": None, "pm": None, "gain_db": None, "headroom": None}
     stacks = headroom_at(sizing.targets, corner, found["devices"], found["nodes"])
     found["headroom"] = min([0.0, *(stack.room - stack.need for stack in stacks)])

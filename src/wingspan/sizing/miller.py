@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from wingspan import gmid, kits
-from wingspan.sizing import BudgetError, PartError, SizingError, passives, search
+from wingspan.sizing import BudgetError, PartError, SizingError, UnsolvedError, passives, search
 from wingspan.sizing.network import Network, crossing
 from wingspan.sizing.search import ReachError
 
@@ -327,6 +327,9 @@ def operating_point(sizing, corner, tables):
             tail = update
             break
         tail = 0.5 * (tail + update)
+    else:
+        raise UnsolvedError(f"the operating point at {corner} did not settle in 40 steps: the tail still moved by "
+                            f"{1000 * abs(update - tail):.3f} mV")
     i2 = i5 - i1
     n2 = vdd - vsg6
     vgs2 = gate_voltage(pair, devices["M2"].l, max(n2 - tail, low_vds(pair)), max(tail, 0.0), i2 / unit("M2"))
@@ -974,7 +977,7 @@ def _full_prediction(tables, parts, sizing, corner):
     """predict() for the search; an operating point that the tables cannot solve misses every aim."""
     try:
         return predict(sizing, corner, tables, parts)
-    except (gmid.LookupRangeError, HeadroomError):
+    except (gmid.LookupRangeError, HeadroomError, UnsolvedError):
         return {"gbw": None, "pm": None, "gain_db": None}
 
 
