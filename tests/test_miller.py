@@ -157,8 +157,11 @@ def test_a_gbw_out_of_reach_names_the_figure_and_the_best_reached():
 
 def test_a_gain_out_of_reach_names_the_best_gain():
     targets = miller.make_targets("sky130", cl=2e-12, gbw=10e6, pm=60, gain_db=140, cm=0.6, corners=("tt", "ff_hot", "slow_1v62"))
-    with pytest.raises(miller.ReachError, match=r"gain 140 dB.*the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is [\d.]+ dB"):
+    with pytest.raises(miller.ReachError, match=r"gain 140 dB.*no choice comes within 1 dB of the gain aim of 142 dB at "
+                       r"tt: the best intrinsic gain is [\d.]+ dB, [\d.]+ dB short; the best gain with GBW 10 MHz and "
+                       r"PM 60 deg at CL 2 pF is [\d.]+ dB") as caught:
         miller.size(targets, progress=print)
+    print(caught.value)
 
 
 # Reports and proofs

@@ -152,6 +152,7 @@ class Misses:
         self.full = search.Nearest()
         self.estimate = search.Nearest()
         self.part = None
+        self.note = None
 
     @property
     def verdict(self):
@@ -164,6 +165,8 @@ class Misses:
             return f"no candidate reached the full prediction, and in the estimate {self.estimate.words()}"
         if self.part:
             return f"every candidate needed a part the kit cannot make, the last one {self.part}"
+        if self.note:
+            return self.note
         return "no candidate reached the full prediction"
 
 
@@ -886,13 +889,21 @@ class Screened:
 
 
 def screen(targets, tables, parts, cache, goals, choices, progress, margin, nearest=None):
-    """Screen each choice near the gain aim at two Cc shares with the estimate aiming past each goal by margin."""
-    context = Context(targets, tables, parts, cache, goals, dict(margin), nearest=nearest or search.Nearest())
+    """Screen each choice near the gain aim at two Cc shares with the estimate aiming past each goal by margin.
+
+    nearest, a Misses, takes the estimate's misses and a note when no choice comes near the gain aim.
+    """
+    context = Context(targets, tables, parts, cache, goals, dict(margin),
+                      nearest=nearest.estimate if nearest is not None else search.Nearest())
     progress(f"size: estimating with a margin of {100 * (margin['gbw'] - 1):g}% in GBW, {margin['pm']:g} deg in PM and "
              f"{margin['gain_db']:g} dB in gain past each goal")
     gain_aim = goals[2].least
     # Drop a choice far under the gain aim, because its gain hardly moves with current
     hopeful = [entry for entry in choices if entry[1] >= gain_aim - GAIN_SLACK_DB]
+    if not hopeful and nearest is not None:
+        best = max(entry[1] for entry in choices)
+        nearest.note = (f"no choice comes within {GAIN_SLACK_DB:g} dB of the gain aim of {gain_aim:.4g} dB at tt: the "
+                        f"best intrinsic gain is {best:.4g} dB, {gain_aim - best:.3g} dB short")
     entries = []
     for _, _, choice, roles in hopeful:
         found = [least_current(context, choice, roles, share * targets.cl, 1.0) for share in SCREEN_CC_SHARES]
@@ -919,8 +930,7 @@ def _search(targets, tables, parts, cache, goals, choices, progress, kept=CHOICE
     key = tuple(sorted(margin.items()))
     spent = 0
     if key not in screened:
-        screened[key] = screen(targets, tables, parts, cache, goals, choices, progress, margin,
-                               nearest.estimate if nearest is not None else None)
+        screened[key] = screen(targets, tables, parts, cache, goals, choices, progress, margin, nearest)
         spent += screened[key].context.fast.predictions
     context, entries = screened[key].context, screened[key].entries
     chosen = entries[batch * kept:(batch + 1) * kept]

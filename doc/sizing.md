@@ -78,7 +78,7 @@ The sizer judges every candidate at every corner of the block file and keeps the
 
 The sizer picks gm/ID and L for three roles, the pair, the load and second stage, and the sinks, from a grid of choices. L takes the values 0.5, 1, 2 and 4 µm. On SKY130 each is a grid value of the tables. On SG13G2 they fall between the tables' L values and are interpolated in log L (guide "gm/ID tables"). For every choice it reads from the tables each device's gate and saturation voltages at every corner of the block file, and drops the choices whose stacks do not fit at some corner. It also drops the choices whose intrinsic gain at `tt` falls more than 1 dB under the gain aim.
 
-For each remaining choice it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it bisects the second-stage current for the least one that passes. At each step it sets the first-stage current so that the GBW meets its aim at the corner that bound the GBW last, and then judges the candidate at every corner. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. It screens every choice at two Cc shares, 0.2 and 0.4 of CL, and searches the whole Cc and Rz grid on the six cheapest.
+For each remaining choice it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it bisects the second-stage current for the least one that passes. At each step it sets the first-stage current so that the GBW meets its aim at the corner that bound the GBW last, and then judges the candidate at every corner. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. It screens every choice at two Cc shares, 0.2 and 0.4 of CL, and searches the whole Cc and Rz grid on the six cheapest. When none of those six gives a sizing that the full prediction passes, it goes on with the next six, down the whole screened list. The search may spend 60000 predictions, about 25 s on one core, checked before each group of six. A search that spends them fails with its own message, because it has neither met the targets nor ruled them out, and is not a refusal.
 
 Each prediction takes under a millisecond, but a sizing judges thousands of candidates. The search therefore predicts a candidate first at the corner that bound the last candidate, and at the other corners only while it passes, and stops at its first miss. `wingspan.sizing.search` holds this search apart from the Miller amplifier. It takes candidates, a prediction at one corner and the aims, so that the folded-cascode and lead sizers can use it with their own candidates. The table below gives the counts from the `make prove` run of the results below. "Before judging" counts the predictions that set the first-stage current.
 
@@ -93,7 +93,7 @@ A candidate that needs a part the kit cannot make is dropped, and the search goe
 
 The predicted figures come from a small-signal network of the whole amplifier. Each transistor brings gm, gds, gmb and its full capacitance matrix from the tables, including the terms that are not reciprocal (cdg is not cgd), the overlap capacitances and the junctions. Cc, Rz and Rz's capacitance to its body come from one ngspice run a kit and corner that measures the kit's capacitor and resistor (`wingspan.sizing.passives`).
 
-When no candidate meets every aim, the sizer reports the best figure of the target out of reach with the other targets held. It lowers the GBW aim in halves until a search succeeds and then bisects four times between the last aim met and the one above it. It reports the least GBW over the corners of the sizing that met the highest aim. It gives up the gain instead when no choice reaches the gain aim at `tt`, or when no GBW down to 1/256 of the aim can be met. Such a search screens every choice again and keeps three for the Cc and Rz grid, so it may report a little less than the best that the full grid would reach.
+When no candidate meets every aim, the sizer refuses the targets. The message first names what bound the nearest candidate: the aim it missed, the corner and the shortfall, for example `the nearest candidate misses gain 87.18 dB against the aim of 88 dB at tt, 0.823 dB short`. A miss is measured in the GBW's percent of its aim over 5, the PM's degrees over 3, or the gain's decibels, and the least one is named. The full prediction's misses come first, and the estimate's are named, with the words "in the estimate", only when no candidate reached the full prediction. When the kit could make no candidate's Cc or Rz, the message names that part instead. The sizer then reports the best figure of the target out of reach with the other targets held. It lowers the GBW aim in halves until a search succeeds and then bisects four times between the last aim met and the one above it. It reports the least GBW over the corners of the sizing that met the highest aim. It gives up the gain instead when no choice reaches the gain aim at `tt`, or when no GBW down to 1/256 of the aim can be met. Such a search screens every choice again and keeps three for the Cc and Rz grid, so it may report a little less than the best that the full grid would reach. A step of either back-off that finds every candidate needing a part the kit cannot make stops it, because a lower aim does not change the Cc and Rz that the candidates need.
 
 ## Parts
 
@@ -313,23 +313,49 @@ A team that sizes from square-law spreadsheets sees here what the spreadsheet wo
 
 The square law overestimates gm most in moderate and weak inversion, where the pair sits (gm/ID 20 on SKY130 and 12 on SG13G2), by about 70%. A spreadsheet sizing would set Cc or the pair's current from that gm and miss the GBW by the same factor. The sinks, in strong inversion at L = 4 µm, come within 11%. The bias voltages of the square law are off by up to 64 mV, a large part of the headroom at 1.62 V.
 
-## Targets off the block files
+## Targets out of reach
 
-Two command lines that the first sizer could not size are kept as test cases in `tests/cases/miller_targets/`, and `tests/test_miller_cases.py` runs them at every corner of the kit. The figures below come from that test on the working tree on top of commit 48f7719, before its changes were committed.
+Command lines that an earlier sizer could not size are kept as test cases, and each is sized again by a test. The "before" column gives what the sizer of the named commit printed. The "after" column comes from `wingspan size ... --every-corner` on the working tree on top of commit 3c619c6, before its changes were committed as 2abebf2 and the commit after it, and from `tests/test_miller_cases.py` on the same tree.
 
-| case | command line | outcome |
-|---|---|---|
-| `sky130_gain80` | `--kit sky130 --cl 2p --gbw 10meg --pm 60 --gain 80 --cm 0.6` | refused: the best GBW with PM 60° and gain 80 dB at CL 2 pF is 10.16 MHz predicted, at `ss_hot` |
-| `sg13g2_gbw40` | `--kit sg13g2 --cl 1p --gbw 40meg --pm 60 --gain 50 --cm 0.7` | sized and proved at every corner: least GBW 42.7 MHz at `ss_hot`, least PM 64.9° at `ff_cold`, Iq 264 µA at `tt` |
+| case | command line | before | after |
+|---|---|---|---|
+| Miller, 20 pF | `size miller --kit sky130 --cl 20p --gbw 2meg --pm 65 --gain 75 --cm 0.6` | refused at e7b5ecd: 642 candidates dropped for parts, and the message blamed the gain | sized and proved at every corner: Cc 3.0 pF as two plates of 27.24 µm, Rz 31.8 kΩ, Iq 27.0 µA at `tt`, least GBW 2.11 MHz and least PM 73.9° at `ff_hot` |
+| folded cascode, 20 MHz | `size folded-cascode --targets blocks/folded_cascode_sg13g2.toml --gbw 20meg` | refused at e7b5ecd after 92 s: best GBW 13.15 MHz at `ss_hot` | sized and proved at every corner: Iq 151 µA at `tt` against 345 µA at the block file's 50 MHz, least GBW 22.3 MHz and least gain 52.6 dB at `ss_hot`, least PM 75.7° at `ff_hot` |
+| `sky130_gain80` | `size miller --kit sky130 --cl 2p --gbw 10meg --pm 60 --gain 80 --cm 0.6` | refused at 48f7719: best GBW 10.16 MHz at `ss_hot` | sized and proved at every corner: Rz 954 Ω in `res_high_po_0p69`, Iq 158 µA at `tt`, least GBW 10.9 MHz at `ss_hot`, least PM 65.4° at `ff_hot` |
+| `sg13g2_gbw40` | `size miller --kit sg13g2 --cl 1p --gbw 40meg --pm 60 --gain 50 --cm 0.7` | sized at 48f7719 | sized and proved at every corner, as before |
+| `sky130_gain86` | `size miller --kit sky130 --cl 2p --gbw 10meg --pm 60 --gain 86 --cm 0.6` | not tried | refused: the nearest candidate of the estimate misses gain 87.18 dB against the aim of 88 dB at `tt`; the best gain with GBW 10 MHz and PM 60° is 82.82 dB, at `slow_1v62` |
 
-The SKY130 case asks for 10.5 MHz predicted at every corner together with 82 dB, and the best sizing reaches 10.16 MHz. The test simulates the sizing behind that figure at every corner. Its least simulated GBW is 10.15 MHz at `ss_hot`, 0.07% from the prediction, and it meets PM 60° and gain 80 dB at every corner in simulation (least gain 82.1 dB at `slow_1v62`). The first sizer stopped on this case with `695.515 ohm is under the resistor's fixed 963.314 ohm`, because one candidate's Rz could not be made. Such a candidate is now dropped.
+The Miller cases failed on parts. Cc of 0.2 or 0.4 times 20 pF needs a plate of 44 to 63 µm a side against the 30 µm of one SKY130 plate, and the 80 dB case's best Rz, 954 Ω, lies under the 963 Ω head of one `res_high_po_0p35` piece. Both now come from the bodies of section "Parts".
 
-The SG13G2 case needs a large second stage, because the GBW at `ff_cold` is 1.8 times the GBW at `ss_hot` and the phase margin must hold at both. The first sizer met `tt`, missed the GBW at `ss_hot`, raised its aim at `tt` and then found no candidate at all.
+The folded cascode failed in its search. At 20 MHz, 454 candidates passed the estimate, but the full prediction judged only the first sixteen. Each of them missed the PM aim of 68° by 0.02° to 2.2° or a headroom stack by 1 to 42 mV, because the cheapest candidates sit right at the estimate's aims. The search now goes on down the whole ranked list, with headroom judged among the aims. A second fault showed on the way. The operating point of some low-current candidates did not settle at `ff_hot`, where the NMOS cascode M7 runs at about 50 mV in triode, and such a candidate was judged on nets that still moved by 34 mV. Its proof missed M7's gm by 23%. The iteration now halves its step whenever the change grows, which settles M7's current and gm within 0.3% of the simulation, and an operating point that still does not settle fails its candidate instead of giving figures.
+
+The 20 pF Miller case's falling slew, 0.70 V/µs against 0.83 V/µs predicted, counts as the listed miss of the SKY130 Miller row `miss:sizing:miller_sky130:tt:slew`, because a listed miss is keyed by block, kit, corner and figure and not by the targets.
+
+`tests/test_relaxed.py` sizes both Miller and folded-cascode cases above with their stricter partners in CI. `tests/test_miller_cases.py` sizes and proves `sky130_gain80` and `sg13g2_gbw40` at every corner, and simulates the sizing behind the best gain of `sky130_gain86` at every corner. Its least simulated gain must lie within the gain bound of the figure that the refusal names.
+
+## Relaxed targets
+
+A target that sizes must still size when it is relaxed: a lower GBW at the same load, a smaller load at the same GBW, a lower gain or a lower phase margin. The relaxed sizing must also take no more current than the strict one plus one grid step, because the strict sizing already meets the relaxed target. The grid step is the larger of 3% of the strict current, the Miller search's last bisection step, and one bias unit of the strict sizing, the folded-cascode search's step.
+
+`tests/cases/relaxed/pairs.toml` holds 17 pairs, one of each kind for each block and kit, and one more Miller load pair on SKY130. You run them all with
+
+    make relaxed
+
+which sizes both sides of each pair without proof, one worker and folder a sizing under `build/relaxed/`, and writes `reports/sizing/relaxed.csv`. A pair that fails must be listed in `signoff/pending` as `miss:sizing:relaxed:<key>`, or the command fails. The run that wrote the committed report, `wingspan relaxed --jobs 6` on the working tree on top of commit 3c619c6, took 107 s on eight cores.
+
+| block | kit | pairs | pass | fail |
+|---|---|---|---|---|
+| Miller | SKY130 | 5 | 5 | 0 |
+| Miller | SG13G2 | 4 | 4 | 0 |
+| folded cascode | SKY130 | 4 | 4 | 0 |
+| folded cascode | SG13G2 | 4 | 3 | 1 |
+
+The pair that fails is the SG13G2 folded cascode at 1 pF instead of the block file's 2 pF. The relaxed side is refused: its nearest candidate leaves the mirror M9 under 1 mV short of its stack room at `slow_1v08`, and the search estimates only the cheapest 600 of its 3618 screened choices. It is the listed miss `miss:sizing:relaxed:folded_cascode_sg13g2_load`. The SKY130 folded cascode at 60 dB takes one bias unit more than at 65 dB, which lies on the allowed current.
 
 ## Special cases
 
 - A stack that does not fit at some corner of the block file fails the sizing with a message that names the stack, the corner and the shortfall, for example `headroom: stack tail M5 under the pair at slow_1v62 is 259 mV short (room -96 mV, needs 163 mV)` for the SKY130 block file with the input at 0.35 of the supply. The sizer reports the candidate that came closest to fitting.
-- A target out of reach fails with the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `cannot meet GBW 2000 MHz at every corner of the set, which with its prediction bound asks for GBW 2100 MHz predicted: the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 60.71 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.72 dB, at slow_1v62`. Both messages come from the sizer on the working tree on top of commit 48f7719, before its changes were committed.
+- A target out of reach fails with what bound the nearest candidate and the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `... in the estimate the nearest candidate misses PM -44.37 deg against the aim of 63 deg at tt, 107 deg short; the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 101.4 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `no choice comes within 1 dB of the gain aim of 142 dB at tt: the best intrinsic gain is 89.87 dB, 52.1 dB short; the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.1 dB, at slow_1v62`. Both messages come from `tests/test_miller.py` and the sizer on the working tree on top of commit 2abebf2.
 - A kit that does not exist, such as `nokit`, a corner that the kit or the block file does not have, a missing or garbled block file, a value with an unknown suffix, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
 - Cc and Rz must be parts that the kit makes (section "Parts"). The search drops a candidate whose Cc or Rz no body makes and goes on with the others.
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
