@@ -361,5 +361,5 @@ The pair that fails is the SG13G2 folded cascode at 1 pF instead of the block fi
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
 - The Miller amplifier's falling slew misses its 15% bound on both kits (section "Step and swing"). The two rows are listed misses.
 - The bias current is an ideal source in the bench and is the same at every corner. A real bias generator moves it with the corner, which this proof does not cover.
-- `make bench-sizing` times one sizing and its `tt` proof, the step and swing runs included, and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. At commit b8ff627, pinned to two cores, the Miller amplifier took 25.0 s on SKY130 and 24.5 s on SG13G2, and the folded cascode 20.1 s and 23.1 s. The same command at the same commit, run once before, read 25.9, 19.8, 18.4 and 22.3 s, so single runs move by a few seconds. The SKY130 Miller amplifier has the least room. Its search judges about 22000 estimates, and its network solves take most of that time.
+- `make bench-sizing` times one sizing and its `tt` proof, the step and swing runs included, and writes `reports/sizing/benchmark.md`, which names its run. The plan's budget is 30 s. At commit b8ff627, pinned to two cores, the Miller amplifier took 25.0 s on SKY130 and 24.5 s on SG13G2, and the folded cascode 20.1 s and 23.1 s. The same command at commit b3a863f, whose code is the same, read 25.9, 19.8, 18.4 and 22.3 s, so single runs move by a few seconds. The SKY130 Miller amplifier has the least room. Its search judges about 22000 estimates, and its network solves take most of that time.
 - Predicting every corner of every candidate instead of stopping at the first miss chose the same SKY130 sizing in 19.3 s against 17.2 s, in one run of each pinned to two cores on the same tree. The saving is small here, because the first-stage current is set at one corner before judging and the gate voltages and curves of every choice at every corner take several seconds on their own.
