@@ -300,3 +300,17 @@ def test_an_operating_point_that_does_not_settle_fails(monkeypatch):
         miller.operating_point(sizing, "tt", tables)
     print(caught.value)
     assert "did not settle in 40 steps" in str(caught.value)
+
+
+def test_a_part_that_no_body_makes_is_named_and_stops_the_back_off():
+    # One square micrometre holds no plate of the kit, so every candidate's Cc is refused
+    targets = miller.make_targets("sky130", cl=2e-12, gbw=10e6, pm=60, gain_db=60, cm=0.6, corners=("tt", "ff_hot"),
+                                  part_area=1.0)
+    lines = []
+    with pytest.raises(miller.ReachError) as caught:
+        miller.size(targets, progress=lambda line: (print(line), lines.append(line)))
+    message = str(caught.value)
+    print(message)
+    assert re.search(r"every candidate needed a part the kit cannot make, the last one Cc of [\d.]+ pF cannot be made "
+                     r"from any capacitor body of sky130 in up to 16 units inside 1 um\^2", message), message
+    assert not any("out of reach, trying" in line for line in lines)

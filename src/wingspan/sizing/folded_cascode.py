@@ -875,11 +875,7 @@ class Tally:
 
     def words(self):
         """The nearest miss of the full prediction, or of the estimate when no candidate reached the full prediction."""
-        if self.nearest.miss is not None:
-            return self.nearest.words()
-        if self.estimated.miss is not None:
-            return f"{self.estimated.words()} in the estimate, and no candidate reached the full prediction"
-        return ""
+        return search.nearest_words(self.nearest, self.estimated)
 
     def fallen(self):
         """The reasons that candidates fell, in words, most frequent first."""
@@ -1174,10 +1170,6 @@ def size(targets, tables_root=None, progress=print, budget=None):
     raise out_of_reach(targets, tables, cache, goals, screened, progress, tally)
 
 
-class Unmoved(Exception):
-    """A lower GBW aim whose search failed for reasons that no lower aim moves."""
-
-
 def out_of_reach(targets, tables, cache, goals, screened, progress, tally=None):
     """The ReachError of the GBW: the nearest miss at the aim and the best GBW reached with the PM and gain held.
 
@@ -1219,7 +1211,7 @@ def out_of_reach(targets, tables, cache, goals, screened, progress, tally=None):
         if sizing is None:
             # Stop the way down where a lower aim cannot help, but not the bisection above an aim met
             if not met and not found.movable:
-                raise Unmoved(f"the back-off stopped at {gbw.show(least)}, where lowering the GBW cannot change the "
+                raise search.Unmoved(f"the back-off stopped at {gbw.show(least)}, where lowering the GBW cannot change the "
                               f"verdict, because the candidates fell to {found.fallen() or 'nothing'}")
             return None
         met.append(sizing)
@@ -1228,7 +1220,7 @@ def out_of_reach(targets, tables, cache, goals, screened, progress, tally=None):
     try:
         found = search.reach(searched, gbw, [gbw.least / 2 ** step for step in range(1, 7)])
         stopped = ""
-    except Unmoved as error:
+    except search.Unmoved as error:
         found, stopped = None, f"; {error}"
     if spent:
         stopped += (f"; the back-off's search at {', '.join(gbw.show(least) for least in spent)} made its "

@@ -159,10 +159,9 @@ class Misses:
         return self.full.miss or self.estimate.miss
 
     def words(self, targets=None):
-        if self.full.miss is not None:
-            return self.full.words()
-        if self.estimate.miss is not None:
-            return f"no candidate reached the full prediction, and in the estimate {self.estimate.words()}"
+        found = search.nearest_words(self.full, self.estimate)
+        if found:
+            return found
         if self.part:
             return f"every candidate needed a part the kit cannot make, the last one {self.part}"
         if self.note:
@@ -991,14 +990,6 @@ def _full_prediction(tables, parts, sizing, corner):
         return {"gbw": None, "pm": None, "gain_db": None}
 
 
-class Unchanged(Exception):
-    """A back-off step whose search was stopped by what the backed-off aim does not move."""
-
-    def __init__(self, reason):
-        super().__init__(reason)
-        self.reason = reason
-
-
 def out_of_reach(targets, tables, parts, cache, goals, choices, progress, nearest=None):
     """The ReachError of the target out of reach, with the best figure reached with the other targets held.
 
@@ -1024,7 +1015,7 @@ def out_of_reach(targets, tables, parts, cache, goals, choices, progress, neares
             sizing, _ = _search(targets, tables, parts, cache, changed, order, lambda line: None, REACH_CHOICES,
                                 nearest=step)
             if sizing is None and step.verdict is None and step.part:
-                raise Unchanged(step.part)
+                raise search.Unmoved(step.part)
             return None if sizing is None else search.Winner(sizing, sizing.current, sizing.corners)
         return searched
 
@@ -1039,11 +1030,11 @@ def out_of_reach(targets, tables, parts, cache, goals, choices, progress, neares
             figure = gain
             top = min(gain.least, best_gain)
             found = search.reach(run("gain_db", highest), gain, [top - step for step in (1, 2, 4, 8, 16, 32)])
-    except Unchanged as stop:
+    except search.Unmoved as stop:
         progress(f"size: out of reach, stopped backing off {figure.name}, because every candidate needed a part the kit "
                  f"cannot make")
         return ReachError(f"cannot meet the targets at every corner of the set: {bound}; backing off "
-                          f"{figure.name} does not help, because {stop.reason}")
+                          f"{figure.name} does not help, because {stop}")
     others = [goal for goal in goals if goal is not figure]
     words = " and ".join(_target_words(targets, goal.figure) for goal in others)
     wanted = _target_words(targets, figure.figure)

@@ -121,6 +121,20 @@ class Winner:
     figures: dict
 
 
+def nearest_words(full, estimate):
+    """The nearest miss of the full prediction in words, or of the estimate when no candidate reached the full
+    prediction; "" when neither missed."""
+    if full.miss is not None:
+        return full.words()
+    if estimate.miss is not None:
+        return f"{estimate.words()} in the estimate, and no candidate reached the full prediction"
+    return ""
+
+
+class Unmoved(Exception):
+    """A back-off step whose search failed for reasons that no lower aim moves."""
+
+
 @dataclass
 class Search:
     """Judges candidates at every corner and keeps the least-current one that meets every target.

@@ -355,7 +355,7 @@ The pair that fails is the SG13G2 folded cascode at 1 pF instead of the block fi
 ## Special cases
 
 - A stack that does not fit at some corner of the block file fails the sizing with a message that names the stack, the corner and the shortfall, for example `headroom: stack tail M5 under the pair at slow_1v62 is 259 mV short (room -96 mV, needs 163 mV)` for the SKY130 block file with the input at 0.35 of the supply. The sizer reports the candidate that came closest to fitting.
-- A target out of reach fails with what bound the nearest candidate and the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `... in the estimate the nearest candidate misses PM -44.37 deg against the aim of 63 deg at tt, 107 deg short; the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 101.4 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `no choice comes within 1 dB of the gain aim of 142 dB at tt: the best intrinsic gain is 89.87 dB, 52.1 dB short; the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.1 dB, at slow_1v62`. Both messages come from `tests/test_miller.py` and the sizer on the working tree on top of commit 2abebf2.
+- A target out of reach fails with what bound the nearest candidate and the best figure reached under the other targets. At `tt`, `ff_hot` and `slow_1v62` on SKY130, GBW 2000 MHz fails with `... the nearest candidate misses PM -44.37 deg against the aim of 63 deg at tt, 107 deg short in the estimate, and no candidate reached the full prediction; the best GBW with PM 60 deg and gain 60 dB at CL 2 pF is 101.4 MHz, at ff_hot`. Gain 140 dB at the same corners fails with `no choice comes within 1 dB of the gain aim of 142 dB at tt: the best intrinsic gain is 89.87 dB, 52.1 dB short; the best gain with GBW 10 MHz and PM 60 deg at CL 2 pF is 82.1 dB, at slow_1v62`. Both messages come from the sizer on the targets of `tests/test_miller.py`, the first on the working tree on top of commit 07c2f7a and the second on the working tree on top of commit 2abebf2.
 - A kit that does not exist, such as `nokit`, a corner that the kit or the block file does not have, a missing or garbled block file, a value with an unknown suffix, a target that is not a positive number, and a bound looser than the plan's all fail before any search.
 - Cc and Rz must be parts that the kit makes (section "Parts"). The search drops a candidate whose Cc or Rz no body makes and goes on with the others.
 - The proof fails when ngspice fails, when a figure or a device value is not printed or not a number, when the loop gain file is missing or garbled, and when the committed netlist differs from the sizing.
