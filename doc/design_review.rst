@@ -280,8 +280,8 @@ it. Where the part that a finding concerns is not built yet, the row names the l
        cheaper candidates that all miss, and be refused while the stricter target sized.
      - not rated by the review
      - Both sizers go on down their whole ranked list before they refuse, within a budget counted
-       in predictions; a search that spends its budget fails with a message of its own and is
-       not a refusal.
+       in predictions (28000 for the Miller sizer, 96 full predictions for the folded cascode). A
+       search that spends its budget fails with a message of its own and is not a refusal.
      - ``make relaxed`` sizes a fixed list of 17 pairs, each a target and a relaxed one, on both
        blocks and kits, and writes ``reports/sizing/relaxed.csv``. ``tests/test_relaxed.py`` runs
        the two pairs of the issue "The sizer on ordinary targets it was not tuned to" in CI.

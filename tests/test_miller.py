@@ -11,7 +11,7 @@ import pytest
 
 from wingspan import kits, prove, spice
 from wingspan.cli import main
-from wingspan.sizing import SizingError, folded_cascode, miller, search
+from wingspan.sizing import BudgetError, SizingError, folded_cascode, miller, search
 from wingspan.commands.size import parse_value
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -314,3 +314,13 @@ def test_a_part_that_no_body_makes_is_named_and_stops_the_back_off():
     assert re.search(r"every candidate needed a part the kit cannot make, the last one Cc of [\d.]+ pF cannot be made "
                      r"from any capacitor body of sky130 in up to 16 units inside 1 um\^2", message), message
     assert not any("out of reach, trying" in line for line in lines)
+
+
+def test_a_search_that_spends_its_budget_fails_and_does_not_refuse():
+    targets = miller.make_targets("sky130", cl=2e-12, gbw=10e6, pm=60, gain_db=86, cm=0.6, corners=("tt", "ff_hot"))
+    # One prediction is spent by the screening of the first margin, so the second margin finds the budget gone
+    with pytest.raises(SizingError) as caught:
+        miller.size(targets, progress=print, budget=1)
+    print(caught.value)
+    assert isinstance(caught.value, BudgetError) and not isinstance(caught.value, miller.ReachError)
+    assert str(caught.value).startswith("the Miller search spent its budget of 1 predictions")

@@ -51,8 +51,8 @@ REACH_SCREENED = 12
 # decibel of gain
 SHORTFALL_UNITS = {"gbw": 0.05, "pm": 3.0, "gain_db": 1.0}
 # Predictions that the search for the least current may spend before it fails, checked between batches of choices.
-# A prediction takes about 0.4 ms, so this is about 25 s on one core.
-PREDICTION_BUDGET = 60000
+# The SKY130 block file's sizing took 22.9 s for 21629 predictions, screening included, so this is about 30 s.
+PREDICTION_BUDGET = 28000
 
 
 @dataclass(frozen=True)

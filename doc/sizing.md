@@ -78,7 +78,7 @@ The sizer judges every candidate at every corner of the block file and keeps the
 
 The sizer picks gm/ID and L for three roles, the pair, the load and second stage, and the sinks, from a grid of choices. L takes the values 0.5, 1, 2 and 4 µm. On SKY130 each is a grid value of the tables. On SG13G2 they fall between the tables' L values and are interpolated in log L (guide "gm/ID tables"). For every choice it reads from the tables each device's gate and saturation voltages at every corner of the block file, and drops the choices whose stacks do not fit at some corner. It also drops the choices whose intrinsic gain at `tt` falls more than 1 dB under the gain aim.
 
-For each remaining choice it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it bisects the second-stage current for the least one that passes. At each step it sets the first-stage current so that the GBW meets its aim at the corner that bound the GBW last, and then judges the candidate at every corner. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. It screens every choice at two Cc shares, 0.2 and 0.4 of CL, and searches the whole Cc and Rz grid on the six cheapest. When none of those six gives a sizing that the full prediction passes, it goes on with the next six, down the whole screened list. The search may spend 60000 predictions, about 25 s on one core, checked before each group of six. A search that spends them fails with its own message, because it has neither met the targets nor ruled them out, and is not a refusal.
+For each remaining choice it searches Cc as a share of CL and Rz between the zero at infinity, 1/gm6, and the zero on the second pole. For each it bisects the second-stage current for the least one that passes. At each step it sets the first-stage current so that the GBW meets its aim at the corner that bound the GBW last, and then judges the candidate at every corner. Every device is counted in whole units at each step, so a small current runs one unit at a higher gm/ID instead of a device narrower than the table's. It screens every choice at two Cc shares, 0.2 and 0.4 of CL, and searches the whole Cc and Rz grid on the six cheapest. When none of those six gives a sizing that the full prediction passes, it goes on with the next six, down the whole screened list. The search may spend 28000 predictions, checked before each group of six, so it may pass the budget by one group. The SKY130 block file's sizing spent 21629 predictions in 22.9 s, about 1 ms each with the screening, on the working tree on top of commit e7b5ecd with the changes that became commit 1a3987a, so 28000 predictions come to about 30 s, the plan's budget for a sizing. A search that spends them fails with its own message, because it has neither met the targets nor ruled them out, and is not a refusal.
 
 Each prediction takes under a millisecond, but a sizing judges thousands of candidates. The search therefore predicts a candidate first at the corner that bound the last candidate, and at the other corners only while it passes, and stops at its first miss. `wingspan.sizing.search` holds this search apart from the Miller amplifier. It takes candidates, a prediction at one corner and the aims, so that the folded-cascode and lead sizers can use it with their own candidates. The table below gives the counts from the `make prove` run of the results below. "Before judging" counts the predictions that set the first-stage current.
 
@@ -112,11 +112,11 @@ The sizer draws Cc and Rz from the kit's own bodies, and `wingspan.sizing.passiv
 
 One ngspice run a kit and corner measures two sizes of every body and fits a capacitance per area and per perimeter, or a resistance per length with a fixed head term and the resistor's capacitance to its body terminal. The run's result is cached in `build/passives/` until the deck or the models change.
 
-For a value, the chooser tries arrangements of up to 16 units, fewest units first. A single unit comes before strings in series or plates in parallel. Within one arrangement it tries the bodies in the order of the table, so an Rz that one `res_high_po_0p35` piece makes is drawn as before. Each unit's size is rounded to 0.01 µm, and the drawn bodies of the part may take at most the block's part area, 40000 µm² unless the block file sets `targets.part_area_um2`. Repeated units are written as separate instances, `XCC_1` and `XCC_2` for plates in parallel and `XRZ_1_1` to `XRZ_1_3` for a string of three, with the string's inner nets `RZ_1` and `RZ_2`. A value that no arrangement makes is refused with the part, the value and the nearest value that the kit makes, for example:
+For a value, the chooser tries arrangements of up to 16 units, fewest units first. A single unit comes before strings in series or plates in parallel. Within one arrangement it tries the bodies in the order of the table, so an Rz that one `res_high_po_0p35` piece makes is drawn as before. Each unit's size is rounded to 0.01 µm, and the drawn bodies of the part may take at most the block's part area, 40000 µm² unless the block file sets `targets.part_area_um2`. Repeated units are written as separate instances, `XCC_1` and `XCC_2` for plates in parallel and `XRZ_1_1` to `XRZ_1_3` for a string of three, with the string's inner nets `RZ_1` and `RZ_2`. A value that no arrangement makes is refused with the part, the value and the nearest value that the kit makes, for example, as `tests/test_passives.py` prints it at commit 1a3987a:
 
     Cc of 100 pF cannot be made from any capacitor body of sky130 in up to 16 units inside 40000 um^2; the nearest that can be made is 29.09 pF
 
-A resistor that sets a bias current is chosen by its spread over the corners instead, the least ratio of its largest to its least value, and never from a body marked "no" above. ngspice 45 applies no temperature coefficient to `res_xhigh_po`, so its simulated value would hide the spread that the chip shows. `wingspan passives` records each resistor body's simulated value at -40, 27 and 125 °C beside the change that its model card's tc1 and tc2 give, in `reports/passives/<kit>_temperature.csv`. In that record every SKY130 `res_xhigh_po` width changes by under 0.06% from 27 to 125 °C, against -21.6% by its card, and each width is a listed miss in `signoff/pending`. Every other body follows its card within 0.15 percentage points.
+A resistor that sets a bias current is chosen by its spread over the corners instead, the least ratio of its largest to its least value, and never from a body marked "no" above. ngspice 45 applies no temperature coefficient to `res_xhigh_po`, so its simulated value would hide the spread that the chip shows. `wingspan passives` records each resistor body's simulated value at -40, 27 and 125 °C beside the change that its model card's tc1 and tc2 give, in `reports/passives/<kit>_temperature.csv`. In that record, written by `wingspan passives` on the passives changes over commit e7b5ecd, every SKY130 `res_xhigh_po` width changes by under 0.06% from 27 to 125 °C, against -21.6% by its card, and each width is a listed miss in `signoff/pending`. Every other body follows its card within 0.15 percentage points.
 
 ## How a sizing is proved
 
@@ -229,7 +229,7 @@ One template, `templates/folded_cascode.spice.j2`, renders `cells/sky130/folded_
 
 The sizer first drops every choice whose stacks do not fit at `tt`, at the low-supply corner and at the headroom corners `sf_1v62` and `fs_1v62` (`sf_1v08` and `fs_1v08` on SG13G2), which are `sf` and `fs` at -40 °C and the lowest supply, or whose intrinsic gain misses the gain aim by more than 1 dB at some corner. For the rest it finds the fewest tail units that meet the GBW aim at the corner that bound the GBW last and judges the candidate at every corner from per-ampere curves, the pair and the cascodes at the VDS that their neighbours leave them. This estimate reads the DC gain up to 2 dB high where a stack leaves its cascode less room at a hot corner than planned, so it passes candidates within 1.5 dB under the gain aim.
 
-The estimate's candidates are then drawn, their stacks sized at `tt`, and judged by the full prediction, which solves the operating point of every device, the bias stacks included, at each corner and alone decides. It judges the eight cheapest and the eight of highest estimated gain first, and then the rest of the ranked list in rising current, the highest estimated gain first among equal currents. A candidate that misses only the GBW gets one more tail unit, up to three. Headroom is judged with the aims, corner by corner: the winner must keep every stack at the stack corners and, at `ff_hot`, leave each folding source and mirror device VDSAT plus 50 mV under its cascode's gate. The search may spend 96 full predictions, about 15 s on one core. A search that spends them fails with its own message and is not a refusal. A check that fails names the stack, the corner and the shortfall in millivolts, for example `headroom: stack mirror M9 under the cascode gate VBNC at slow_1v08 is 8 mV short (room 226 mV, needs 234 mV)`.
+The estimate's candidates are then drawn, their stacks sized at `tt`, and judged by the full prediction, which solves the operating point of every device, the bias stacks included, at each corner and alone decides. It judges the eight cheapest and the eight of highest estimated gain first, and then the rest of the ranked list in rising current, the highest estimated gain first among equal currents. A candidate that misses only the GBW gets one more tail unit, up to three. Headroom is judged with the aims, corner by corner: the winner must keep every stack at the stack corners and, at `ff_hot`, leave each folding source and mirror device VDSAT plus 50 mV under its cascode's gate. The search may spend 96 full predictions. A full prediction took about 0.16 s on one core, and about 0.28 s at `ff_hot`, in the timings on the working tree on top of commit e7b5ecd with the changes that became commit 1a3987a, so the budget comes to 15 to 27 s. A search that spends them fails with its own message and is not a refusal. A check that fails names the stack, the corner and the shortfall in millivolts, for example `headroom: stack mirror M9 under the cascode gate VBNC at slow_1v08 is 8 mV short (room 226 mV, needs 234 mV)`.
 
 The folding node's pole, gm6 over the capacitance at X2, and the mirror's pole at Y1 are recorded beside the figures. They are part of the network, which gives the phase margin.
 
