@@ -25,9 +25,11 @@ $(STAMP): pyproject.toml
 test: $(STAMP)
 	$(VENV)/bin/python -m pytest -n 2 --dist worksteal
 
-# Build and check every table of both kits; only tables whose inputs changed are rebuilt
+# Build and check every table of both kits; only tables whose inputs changed are rebuilt. Name another folder to
+# build into, as in `make tables TABLES_OUT=build/tables.next`, while others read build/tables.
+TABLES_OUT :=
 tables: $(STAMP)
-	$(WINGSPAN) tables
+	$(WINGSPAN) tables $(if $(TABLES_OUT),--out $(TABLES_OUT))
 
 bench-tables: $(STAMP)
 	$(WINGSPAN) bench-tables --kit sky130 --corner tt
@@ -73,9 +75,10 @@ passives: $(STAMP)
 margin: $(STAMP)
 	$(WINGSPAN) margin
 
-# Run the input stage's wirings through gm_stage at every corner and code, the mirror fault and one timed run
+# Run the input stage through gm_stage and stage_op at every corner and code, the mirror fault and one timed run
 study-input-stage: $(STAMP)
 	$(WINGSPAN) study-input-stage
+	$(WINGSPAN) study-input-stage --supply
 	$(WINGSPAN) study-input-stage --fault
 	$(WINGSPAN) study-input-stage --time
 

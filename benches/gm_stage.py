@@ -56,7 +56,7 @@ def read_curve(path):
     return columns
 
 
-def check_curve(columns, name=FILE):
+def check_curve(columns, name=FILE, max_step=MAX_STEP):
     """Check the common-mode grid, the supply and the sign of gm, naming the line of each fault."""
     cm, vdd, gm, lines = columns["cm"], columns["vdd"], columns["gm"], columns["line"]
     if len(cm) < 2:
@@ -80,8 +80,8 @@ def check_curve(columns, name=FILE):
         raise MeasurementError(f"{name} line {lines[1]}: cm step {first_step:.10g} V, so cm does not rise")
     for index in range(1, len(cm)):
         step = cm[index] - cm[index - 1]
-        if step > MAX_STEP + MAX_STEP_TOLERANCE:
-            raise MeasurementError(f"{name} line {lines[index]}: cm step {step:.10g} V exceeds {MAX_STEP:g} V")
+        if step > max_step + MAX_STEP_TOLERANCE:
+            raise MeasurementError(f"{name} line {lines[index]}: cm step {step:.10g} V exceeds {max_step:g} V")
         if abs(step - first_step) > GRID_TOLERANCE:
             raise MeasurementError(f"{name} line {lines[index]}: cm step {step:.10g} V differs from the first "
                                    f"step {first_step:.10g} V")

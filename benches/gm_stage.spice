@@ -3,7 +3,8 @@ gm_stage: gm of the rail-to-rail input stage against the common mode
 .param code=8
 .param unit=1.2u
 .param tail={unit*(code+0.25)}
-* Bias currents into IBN and IBC per ampere of tail current
+* The selector runs at this fraction of the tail, and its bias currents at ibn_ratio and ibc_ratio of that
+.param sense_fraction=0.2
 .param ibn_ratio=0.2 ibc_ratio=0.2
 * The summing stage holds the N pair's drains this far under VDD and the P pair's this far over VSS
 .param summing_margin=0.2
@@ -15,10 +16,10 @@ VDD vdd 0 {vdd}
 IREFT reft 0 {tail}
 XMREFT reft reft vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOT itail reft vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-IREFN refn 0 {ibn_ratio*tail}
+IREFN refn 0 {ibn_ratio*sense_fraction*tail}
 XMREFN refn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOBN ibn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-IREFC refc 0 {ibc_ratio*tail}
+IREFC refc 0 {ibc_ratio*sense_fraction*tail}
 XMREFC refc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOBC ibc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 

@@ -3,6 +3,7 @@ gm_stage_op: gm of the input stage's pairs from the operating point at five comm
 .param code=8
 .param unit=1.2u
 .param tail={unit*(code+0.25)}
+.param sense_fraction=0.2
 .param ibn_ratio=0.2 ibc_ratio=0.2
 .param summing_margin=0.2
 .option itl1=500
@@ -13,10 +14,10 @@ VDD vdd 0 {vdd}
 IREFT reft 0 {tail}
 XMREFT reft reft vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOT itail reft vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-IREFN refn 0 {ibn_ratio*tail}
+IREFN refn 0 {ibn_ratio*sense_fraction*tail}
 XMREFN refn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOBN ibn refn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
-IREFC refc 0 {ibc_ratio*tail}
+IREFC refc 0 {ibc_ratio*sense_fraction*tail}
 XMREFC refc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 XMOBC ibc refc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 VNS1 ns1 0 {vdd-summing_margin}

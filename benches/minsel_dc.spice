@@ -2,7 +2,10 @@ minsel_dc: DC transfer of the minimum-current selector
 * The bias code sets every current by the converter's law I_U (code + 1/4). A row's `at` overrides code.
 .param code=8
 .param unit=1.2u
-.param tail={unit*(code+0.25)}
+* The input stage runs the selector at sense_fraction of its tail current, so the deck's tail, the selector's
+* full-scale input, is that fraction of I_U (code + 1/4).
+.param sense_fraction=0.2
+.param tail={sense_fraction*unit*(code+0.25)}
 * Bias currents into IBN and IBC per ampere of tail current
 .param ibn_ratio=0.2 ibc_ratio=0.2
 * Give Newton more iterations at each sweep's starting operating point before ngspice falls back to
@@ -42,28 +45,28 @@ VRAMP ramp 0 PWL(0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11
 + 84 84 85 85 86 86 87 87 88 88 89 89 90 90 91 91 92 92 93 93 94 94 95 95
 + 96 96 97 97 98 98 99 99 100 100 101 101 102 102 103 103 104 104 105 105 106 106 107 107
 + 108 108 109 109 110 110 111 111)
-* IN1 is fed through a low-threshold PMOS sense device, as the input stage feeds it. Its gate sits on a
+* IN1 is fed through a standard-threshold PMOS sense device, as the input stage feeds it. Its gate sits on a
 * diode copy carrying the same current, so its source stays near VDD as a current source's would.
 G1D s1 0 p1 0 {tail/100}
-XS1D s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XS1D s1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.419 l=4 m=9
 G1 vdd f1 p1 0 {tail/100}
 * Read the input at its source, before the sense device's junctions take their share
 VF1 f1 m1 0
-XS1 a1 s1 m1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XS1 a1 s1 m1 vdd sky130_fd_pr__pfet_01v8 w=4.419 l=4 m=9
 VM1 a1 in1 0
 * IN2 is drawn through a low-threshold NMOS sense device in the same way.
 G2D vdd s2 p2 0 {tail/100}
-XS2D s2 s2 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XS2D s2 s2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.662 l=4 m=10
 G2 f2 0 p2 0 {tail/100}
 VF2 m2 f2 0
-XS2 a2 s2 m2 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+XS2 a2 s2 m2 0 sky130_fd_pr__nfet_01v8_lvt w=0.662 l=4 m=10
 VM2 in2 a2 0
 * The sense devices' source junctions bound each ideal feed about 0.5 V beyond its rail. Their
 * current leaves the input at IN1 or IN2 short of its source, and the output's error against the source
 * counts that share against the selector.
 
-* output: a low-threshold PMOS diode, as the summing stage presents
-XOUT od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+* output: a standard-threshold PMOS diode, as the input stage's copy of the output presents
+XOUT od od vdd vdd sky130_fd_pr__pfet_01v8 w=4.419 l=4 m=10
 VOUT od out 0
 
 XDUT in1 in2 out vdd 0 ibn ibc minsel

@@ -1,7 +1,8 @@
 * {{ generated }}
 * Rail-to-rail input stage: complementary pairs whose rail currents meet in the minimum-current selector.
 * NS1 and NS2 take the N pair's drain currents, PS1 and PS2 give the P pair's. ITAIL, IBN and IBC take
-* currents that follow the bias code.
+* currents that follow the bias code. The replicas, the sense mirrors and the selector run at a fraction of
+* the tail current.
 .subckt input_stage INP INN VDD VSS NS1 NS2 PS1 PS2 ITAIL IBN IBC
 * tail bias
 XMBT ITAIL ITAIL VSS VSS {{ d.MBT }}
@@ -20,33 +21,18 @@ XMRN2 RN INN TRN VSS {{ d.MRN2 }}
 XMSP RN RN VDD VDD {{ d.MSP }}
 XMSPO IN1 RN VDD VDD {{ d.MSPO }}
 XMFL IN1 BP VDD VDD {{ d.MFL }}
-{%- if wiring in ("a", "b") %}
 * P rail current from a replica pair, out of IN2
 XMRTP TRP BP VDD VDD {{ d.MRTP }}
 XMRP1 RP INP TRP VDD {{ d.MRP1 }}
 XMRP2 RP INN TRP VDD {{ d.MRP2 }}
-{%- else %}
-* P rail current copied from the P pair's own tail, out of IN2
-XMTPC RP X VDD VDD {{ d.MTPC }}
-{%- endif %}
 XMSN RP RP VSS VSS {{ d.MSN }}
 XMSNO IN2 RP VSS VSS {{ d.MSNO }}
-{%- if wiring == "a" %}
-* minimum-current selector, its output drawn from the P tail's own node
-XSEL IN1 IN2 TP VDD VSS IBN IBC minsel
-XMTP TP BP VDD VDD {{ d.MTP }}
-{%- else %}
 * minimum-current selector
 XSEL IN1 IN2 OUT VDD VSS IBN IBC minsel
-* P tail from a diode that carries the P rail current less the minimum
+* P tail from a diode that carries the P rail current less the minimum, scaled up to the tail
 XMOD OUT OUT VDD VDD {{ d.MOD }}
 XMOX X OUT VDD VDD {{ d.MOX }}
-{%- if wiring == "b" %}
 XMSNX X RP VSS VSS {{ d.MSNX }}
-{%- else %}
-XMSNX X ITAIL VSS VSS {{ d.MSNX }}
-{%- endif %}
 XMPD X X VDD VDD {{ d.MPD }}
 XMTP TP X VDD VDD {{ d.MTP }}
-{%- endif %}
 .ends input_stage

@@ -52,7 +52,7 @@ def test_hand_calculation():
     text = ci_time.render(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING), stages, "commit 0000000")
     print(text)
     # whole run: 453 + 270 = 723 s, 12.05 min
-    assert "| whole CI run | 53 | 12.1 | yes | limit 60 min |" in text
+    assert "| whole CI run | 55 | 12.1 | yes | limit 60 min |" in text
     assert "| `minsel_dc`, its code rows and its fault | 8 | 4.3 | yes |" in text
 
 

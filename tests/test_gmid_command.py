@@ -21,7 +21,7 @@ def faked(monkeypatch):
     found = {"rows": []}
     monkeypatch.setattr(sweep, "build", lambda *args, **kwargs: ([{"plan": plan, "status": "current", "path": None,
                                                                    "points": 1, "seconds": 0.0}], 0.0))
-    monkeypatch.setattr(command, "run_checks", lambda pairs, jobs: found["rows"])
+    monkeypatch.setattr(command, "run_checks", lambda pairs, jobs, root=None: found["rows"])
     return found
 
 
@@ -92,3 +92,27 @@ def test_reference_loop_that_fails_raises(tmp_path):
     with pytest.raises(Exception, match="reference loop failed") as error:
         benchmark.time_reference(broken, tmp_path / "loop", [(0.5, 0.6, 0.0)])
     print(error.value)
+
+
+def test_tables_build_and_check_in_the_folder_named(monkeypatch, tmp_path, capsys):
+    plan = sweep.Plan(kits.SG13G2, "tt", "nfet", lengths=(1.0, 2.0))
+    seen = {}
+
+    def build(*args, **kwargs):
+        seen["build"] = kwargs
+        return [{"plan": plan, "status": "built", "path": None, "points": 1, "seconds": 0.0}], 0.0
+
+    def check_corner(kit, corner, root=None, folder=None):
+        seen["check"] = (root, folder)
+        return [row("tt", "sg13_lv_nmos", "weak", "id", 0.1, "pass")]
+
+    monkeypatch.setattr(sweep, "build", build)
+    monkeypatch.setattr(check, "check_corner", check_corner)
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    found = command.tables(["sg13g2"], ["tt"], pending=pending, out=tmp_path / "reports", root=tmp_path / "next")
+    print(capsys.readouterr().out)
+    print(f"build {seen['build']}, check {seen['check']}")
+    assert found == 0
+    assert (seen["build"]["root"], seen["build"]["runs"]) == (tmp_path / "next", tmp_path / "next/runs")
+    assert seen["check"] == (tmp_path / "next", tmp_path / "next/checks/sg13g2/tt")

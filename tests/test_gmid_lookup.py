@@ -5,8 +5,9 @@ import json
 import numpy as np
 import pytest
 
+from wingspan import kits
 from wingspan.gmid import LookupRangeError, Table, TableError
-from wingspan.gmid import check, table as table_module
+from wingspan.gmid import check, sweep, table as table_module
 
 SLOPE = 1.3
 TEMP = 27
@@ -216,3 +217,42 @@ def test_lagrange_weights_agree_for_few_and_many_rows():
     cubic = lambda x: 2 * x ** 3 - x ** 2 + 0.5 * x - 3
     assert np.allclose((many * cubic(points)).sum(axis=1), cubic(at))
     assert np.allclose((few * cubic(points)).sum(axis=1), cubic(at))
+
+
+def kit_grid_table(key):
+    """A made-up EKV table on the VSB, VDS and VGS grids of a SKY130 device, at three L."""
+    plan = sweep.Plan(kits.SKY130, "tt", key, lengths=(0.5, 1.0, 2.0))
+    grids = {"l_um": plan.lengths.tolist(), "vsb": plan.vsb.tolist(), "vds": plan.vds.tolist(), "vgs": plan.vgs.tolist()}
+    header, arrays = made_up(grids)
+    header.update(kit="sky130", device=plan.device.name, device_key=key)
+    return Table(header, arrays, source=f"made-up table on the grids of {plan.name}")
+
+
+@pytest.mark.parametrize("key, edge", [("nfet_lvt", 1.8), ("pfet_lvt", 1.8), ("nfet", 1.2), ("pfet", 1.2)])
+def test_vsb_one_millivolt_past_the_grid_edge_is_refused(key, edge):
+    table = kit_grid_table(key)
+    inside = round(edge - 0.001, 3)
+    current = table.lookup("ID", L=1.0, VDS=0.9, VSB=inside, VGS=1.2)
+    expected = ekv(1.0, inside, 0.9, 1.2)[0]
+    print(f"{table.header['device']}: ID at VSB {inside} is {current:.4g} A against {expected:.4g} A")
+    assert current == pytest.approx(expected, rel=1e-3)
+    past = round(edge + 0.001, 3)
+    message = rf"{table.header['device']} at tt: VSB = {past} is outside the table's grid of 0 to {edge:g}"
+    with pytest.raises(LookupRangeError, match=message) as error:
+        table.lookup("ID", L=1.0, VDS=0.9, VSB=past, VGS=1.2)
+    print(error.value)
+
+
+def test_check_points_cover_each_device_vsb_grid():
+    wide = check.between_points(kit_grid_table("nfet_lvt"))
+    header, arrays = made_up(dict(kit_grid_table("nfet_lvt").header["grids"], vsb=kits.SKY130.vsb_grid("nfet")))
+    header.update(kit="sky130", device=kits.SKY130.device("nfet_lvt").name, device_key="nfet_lvt")
+    narrow = check.between_points(Table(header, arrays, source="made-up table to 1.2 V"))
+    print("VSB of the check points to 1.8 V:", [point["vsb"] for point in wide])
+    print("VSB of the same draws to 1.2 V:  ", [point["vsb"] for point in narrow])
+    assert max(point["vsb"] for point in wide) > 1.2
+    assert all(0 <= point["vsb"] <= 1.8 for point in wide)
+    # Draw the same L, VGS and VDS from the same seed, with VSB spread over the wider grid
+    for one, other in zip(wide, narrow):
+        assert (one["l_um"], one["vgs"], one["vds"]) == (other["l_um"], other["vgs"], other["vds"])
+        assert one["vsb"] == pytest.approx(1.5 * other["vsb"], abs=2e-4)

@@ -198,11 +198,39 @@ def test_a_group_of_mixed_polarity_is_refused():
         sweep.group_deck(group)
 
 
-def test_the_plans_group_by_kit_corner_and_polarity():
-    found = sweep.groups(sweep.plans(["sky130"], ["tt"]))
-    names = [[plan.device_key for plan in group] for group in found]
+def test_the_plans_group_by_kit_corner_polarity_and_vsb_grid():
+    found = sweep.groups(sweep.plans(["sky130", "sg13g2"], ["tt"]))
+    names = [[plan.name for plan in group] for group in found]
     print(f"groups at tt: {names}")
-    assert sorted(map(sorted, names)) == [["nfet", "nfet_lvt"], ["pfet", "pfet_lvt"]]
+    assert sorted(map(sorted, names)) == [["sg13g2/tt/nfet"], ["sg13g2/tt/pfet"], ["sky130/tt/nfet"],
+                                          ["sky130/tt/nfet_lvt"], ["sky130/tt/pfet"], ["sky130/tt/pfet_lvt"]]
+
+
+@pytest.mark.parametrize("kit_name, key, stop, count", [
+    ("sky130", "nfet", 1.2, 7), ("sky130", "pfet", 1.2, 7), ("sky130", "nfet_lvt", 1.8, 10), ("sky130", "pfet_lvt", 1.8, 10),
+    ("sg13g2", "nfet", 0.8, 9), ("sg13g2", "pfet", 0.8, 9),
+])
+def test_each_device_sweeps_its_own_vsb_grid(kit_name, key, stop, count):
+    kit = kits.kit(kit_name)
+    plan = sweep.Plan(kit, "tt", key, lengths=(1.0, 2.0))
+    print(f"{plan.name}: VSB {plan.vsb.tolist()}")
+    assert plan.vsb[0] == 0 and plan.vsb[-1] == stop and len(plan.vsb) == count
+    assert np.allclose(np.diff(plan.vsb), kit.sweep.vsb_step)
+    assert tuple(plan.vsb) == kit.vsb_grid(key) == kit.vsb_grid(kit.device(key).name)
+
+
+def test_a_group_of_two_vsb_grids_is_refused():
+    group = [sweep.Plan(kits.SKY130, "tt", key, lengths=(1.0, 2.0), prefix=f"x{key}_") for key in ("nfet", "nfet_lvt")]
+    with pytest.raises(TableError, match="VSB steps") as error:
+        sweep.group_deck(group)
+    print(error.value)
+
+
+def test_a_vsb_stop_of_no_device_is_refused():
+    with pytest.raises(kits.KitError, match="nokit_nmos") as error:
+        kits.Kit(name="nokit", vdd=1.8, vdd_low=1.62, devices={"nfet": kits.SKY130.devices["nfet"]}, corners={},
+                 sweep=kits.Sweep(0.025, 0.05, 0.05, 0.2, 1.2, vsb_stops={"nokit_nmos": 1.8}))
+    print(error.value)
 
 
 def test_raw_reader_agrees_with_spicelib(finished):
@@ -232,4 +260,4 @@ def test_longest_runs_start_first(monkeypatch):
     print("\n".join(names))
     works = [sweep.work(group) for group in started]
     assert works == sorted(works, reverse=True)
-    assert [group[0].kit.name for group in started] == ["sky130", "sky130", "sg13g2", "sg13g2"]
+    assert [group[0].kit.name for group in started] == ["sky130"] * 4 + ["sg13g2"] * 2

@@ -88,6 +88,21 @@ def test_lookup_just_under_least_length_raises(tables):
     print(error.value)
 
 
+@pytest.mark.parametrize("kit_name", list(kits.KITS))
+def test_each_table_holds_its_device_vsb_grid(tables, kit_name):
+    kit = kits.kit(kit_name)
+    for key in kit.devices:
+        table = load(kit.name, "tt", key)
+        edge = float(table.grids["VSB"][-1])
+        print(f"{table.header['device']}: VSB {table.header['grids']['vsb']}")
+        assert tuple(table.header["grids"]["vsb"]) == kit.vsb_grid(key)
+        # Answer 1 mV inside the edge and refuse 1 mV past it
+        assert table.lookup("ID", L=1.0, VDS=kit.vdd / 2, VSB=round(edge - 0.001, 3), VGS=0.8 * kit.vdd) > 0
+        with pytest.raises(LookupRangeError, match=rf"VSB = {round(edge + 0.001, 3)} is outside") as error:
+            table.lookup("ID", L=1.0, VDS=kit.vdd / 2, VSB=round(edge + 0.001, 3), VGS=0.8 * kit.vdd)
+        print(error.value)
+
+
 def test_unknown_kit_and_missing_table_name_what_exists(tmp_path):
     with pytest.raises(kits.KitError, match="no kit 'nokit'; the kits are sky130, sg13g2"):
         load("nokit", "tt", "nfet")

@@ -72,7 +72,7 @@ def test_garbled_line_is_refused(tmp_path):
 
 def test_stale_netlist_is_refused(tmp_path):
     block = (ROOT / "blocks/r2r_opamp.toml").read_text()
-    changed = re.sub(r"^(M6 = \{ type = \"pfet_lvt\", w = )([0-9.]+)", lambda found: found.group(1) + str(2 * float(found.group(2))),
+    changed = re.sub(r"^(M6 = \{ type = \"pfet\", w = )([0-9.]+)", lambda found: found.group(1) + str(2 * float(found.group(2))),
                      block, flags=re.M)
     assert changed != block
     path = tmp_path / "sizing.toml"

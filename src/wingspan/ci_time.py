@@ -48,7 +48,7 @@ class Part:
 
 # The plan's shares, from the architecture's section "Shares of the CI time on two cores"
 PARTS = (
-    Part("install, tables, tests, netlists and layouts, proofs at `tt`", 10,
+    Part("install, tables, tests, netlists and layouts, proofs at `tt`", 12,
          stages=("install packages", "tool versions", "tables", "make test", "netlists and layouts", "proofs at tt")),
     Part("DRC, LVS and RC extraction of every cell", 3, checks=("drc", "lvs", "pex")),
     Part("`minsel_dc`, its code rows and its fault", 8, benches=("minsel_dc",), faults=("selector_mirror_1to2",)),

@@ -1,6 +1,7 @@
 """wingspan command line"""
 
 import argparse
+import os
 import shlex
 import sys
 
@@ -26,8 +27,14 @@ def parser():
                        "its .dc form over mismatch samples instead")
     study.add_argument("--samples", type=int, default=40, help="mismatch samples of --fallbacks")
     study.add_argument("--revision", help="count the fallbacks of this commit's bench and cell instead")
-    stage = commands.add_parser("study-input-stage", help="run the input stage's wirings through the gm_stage bench at every "
-                                "corner and code, and write reports/studies/input_stage_candidates.csv")
+    stage = commands.add_parser("study-input-stage", help="run the input stage through the gm_stage bench at every corner "
+                                "and code, and write reports/sizing/input_stage_sky130.csv")
+    stage.add_argument("--supply", action="store_true", help="run the stage_op bench at every corner and code and write "
+                       "the supply and branch currents into reports/studies/ instead")
+    stage.add_argument("--trace", metavar="CELL", help="print the branch currents of this input stage netlist at tt and "
+                       "ff_hot, code 0, instead")
+    stage.add_argument("--sense-fraction", type=float, help="the selector's fraction of the tail that --trace feeds its bias at")
+    stage.add_argument("--code", type=int, default=0, help="the bias code of --trace; default 0")
     stage.add_argument("--fault", action="store_true", help="run the committed stage with the selector_mirror_1to2 patch "
                        "at steps of 10 and 50 mV instead")
     stage.add_argument("--time", action="store_true", help="time one gm_stage run at tt pinned to two cores instead")
@@ -39,6 +46,7 @@ def parser():
     tables.add_argument("--jobs", type=int, help="parallel ngspice runs; default one a core")
     tables.add_argument("--force", action="store_true", help="rebuild tables whose inputs have not changed")
     tables.add_argument("--no-check", action="store_true", help="build only, without the .op comparison")
+    tables.add_argument("--out", help="folder of the tables, their runs and checks; default build/tables")
     plot = commands.add_parser("plot-gmid", help="draw gm/ID against ID/W and gm/gds against gm/ID into build/plots")
     plot.add_argument("--kit", required=True)
     plot.add_argument("--corner", default="tt")
@@ -119,6 +127,15 @@ def main(argv=None):
         from wingspan.studies import input_stage
         if arguments.fault:
             input_stage.mirror_fault()
+        elif arguments.supply:
+            rows = input_stage.supply(arguments.jobs)
+            if any(not row.get("simulated_ua") for row in rows):
+                return 1
+        elif arguments.trace:
+            if arguments.sense_fraction is None:
+                print("wingspan: --trace needs --sense-fraction", file=sys.stderr)
+                return 2
+            input_stage.trace(os.path.abspath(arguments.trace), arguments.sense_fraction, code=arguments.code)
         elif arguments.time:
             input_stage.time_one()
         else:
@@ -128,7 +145,7 @@ def main(argv=None):
     elif arguments.command == "tables":
         from wingspan.gmid import command
         return command.tables(arguments.kit or list(kits.KITS), arguments.corner, arguments.device, arguments.jobs,
-                              arguments.force, not arguments.no_check)
+                              arguments.force, not arguments.no_check, root=arguments.out)
     elif arguments.command == "plot-gmid":
         from wingspan.gmid import plot, TableError
         try:

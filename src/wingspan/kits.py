@@ -27,6 +27,8 @@ class Sweep:
     vds_step: float
     vsb_step: float
     vsb_stop: float
+    # VSB stops of devices, by key, that end their grid elsewhere in the same steps
+    vsb_stops: dict = field(default_factory=dict)
 
     def vgs(self, vdd):
         return _grid(0.0, vdd, self.vgs_step)
@@ -34,8 +36,8 @@ class Sweep:
     def vds(self, vdd):
         return _grid(self.vds_start, vdd, self.vds_step)
 
-    def vsb(self):
-        return _grid(0.0, self.vsb_stop, self.vsb_step)
+    def vsb(self, device_key=None):
+        return _grid(0.0, self.vsb_stops.get(device_key, self.vsb_stop), self.vsb_step)
 
 
 def _grid(start, stop, step):
@@ -136,6 +138,11 @@ class Kit:
     length: LengthGrid = None
     refusals: tuple = ()
 
+    def __post_init__(self):
+        unknown = sorted(set(self.sweep.vsb_stops) - set(self.devices)) if self.sweep else []
+        if unknown:
+            raise KitError(f"kit {self.name} gives a VSB stop to {', '.join(unknown)}, which is no device of the kit")
+
     def device(self, key):
         if key not in self.devices:
             raise KitError(f"kit {self.name} has no device {key!r}; it has {', '.join(sorted(self.devices))}")
@@ -195,6 +202,10 @@ class Kit:
         folder = root / "ihp-sg13g2/libs.tech/ngspice/models"
         return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}", f".lib {folder}/cornerRES.lib res_{corner.res}",
                 f".lib {folder}/cornerCAP.lib cap_{corner.cap}"]
+
+    def vsb_grid(self, device_key):
+        """The VSB values of a device's tables, in volts."""
+        return self.sweep.vsb(self.device_key(device_key))
 
     def length_bins(self, device_key):
         """The model bins (lmin, lmax) in um of a device at its table W; one open range where the models are not binned."""
@@ -377,7 +388,9 @@ SKY130 = Kit(
     corners=_corners(1.8, 1.62, "1v62", {"typ": "typ", "high": "high", "low": "low"}),
     environment={"PDK": "sky130A"},
     init=("set ngbehavior=hsa",),
-    sweep=Sweep(vgs_step=0.025, vds_start=0.05, vds_step=0.05, vsb_step=0.2, vsb_stop=1.2),
+    # Sweep the low-threshold pairs to the supply, because the rail-to-rail input stage lifts their sources near it
+    sweep=Sweep(vgs_step=0.025, vds_start=0.05, vds_step=0.05, vsb_step=0.2, vsb_stop=1.2,
+                vsb_stops={"nfet_lvt": 1.8, "pfet_lvt": 1.8}),
     operating_point=OperatingPoint(
         prefix="m",
         names={"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",

@@ -2,6 +2,7 @@
 
 import csv
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from wingspan import kits, spice
 from wingspan.gmid import check, sweep
@@ -35,13 +36,14 @@ def merge_report(kit_name, rows, out=None):
     return check.write_report(kit_name, merged, out)
 
 
-def run_checks(pairs, jobs):
+def run_checks(pairs, jobs, root=None):
     """Check every table of each (kit, corner) against one .op run; returns all rows."""
     rows = []
 
     def one(pair):
         kit, corner = pair
-        return check.check_corner(kit, corner)
+        folder = root / "checks" / kit.name / corner if root else None
+        return check.check_corner(kit, corner, root=root, folder=folder)
 
     with ThreadPoolExecutor(jobs) as pool:
         for (kit, corner), found in zip(pairs, pool.map(one, pairs)):
@@ -75,10 +77,12 @@ def summary(rows, listed):
     return lines
 
 
-def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True, pending=None, out=None):
-    """Build the tables, check them and report; returns the exit code."""
+def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify=True, pending=None, out=None, root=None):
+    """Build the tables into root (default build/tables), check them and report; returns the exit code."""
+    root = Path(root) if root else None
     try:
-        results, _ = sweep.build(kit_names, corners, devices, jobs=jobs, force=force)
+        results, _ = sweep.build(kit_names, corners, devices, jobs=jobs, root=root, runs=root / "runs" if root else None,
+                                 force=force)
     except (TableError, kits.KitError) as error:
         print(f"tables: {error}")
         return 1
@@ -90,7 +94,7 @@ def tables(kit_names, corners=None, devices=None, jobs=None, force=False, verify
         if pair not in pairs:
             pairs.append(pair)
     try:
-        rows = run_checks(pairs, jobs or sweep.workers())
+        rows = run_checks(pairs, jobs or sweep.workers(), root)
     except (TableError, spice.SpiceError) as error:
         print(f"tables: check failed: {error}")
         return 1

@@ -185,7 +185,7 @@ class Plan:
         sweep = kit.sweep
         self.vgs = np.array(sweep.vgs(kit.vdd))
         self.vds = np.array(sweep.vds(kit.vdd))
-        self.vsb = np.array(vsb if vsb is not None else sweep.vsb())
+        self.vsb = np.array(vsb if vsb is not None else kit.vsb_grid(self.device_key))
         self.lengths = np.array(lengths if lengths is not None else kit.length_grid(self.device_key))
         self.width = self.device.table_w
         if not len(self.lengths) or self.lengths.min() < self.device.least_l:
@@ -283,11 +283,17 @@ def _trace(traces, vector, path):
     raise TableError(f"raw file {path} has no trace {vector}")
 
 
+def group_key(plan):
+    """What the plans of one deck share: kit, corner, polarity and VSB steps, because the deck steps VSB for all."""
+    return plan.kit.name, plan.corner, plan.sign, tuple(plan.vsb.tolist())
+
+
 def group_deck(plans):
     """One deck that sweeps every plan of a group: one kit, corner, polarity and grid, the models loaded once."""
     first = plans[0]
-    if len({(plan.kit.name, plan.corner, plan.sign, len(plan.vsb)) for plan in plans}) != 1:
-        raise TableError("a sweep group must share its kit, corner, polarity and VSB steps")
+    if len({group_key(plan) for plan in plans}) != 1:
+        raise TableError("a sweep group must share its kit, corner, polarity and VSB steps; got "
+                         + ", ".join(f"{plan.device.name} with VSB {plan.vsb.min():g} to {plan.vsb.max():g} V" for plan in plans))
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     corner = first.kit.corner(first.corner)
@@ -427,10 +433,10 @@ def work(group):
 
 
 def groups(found):
-    """The plans in groups of one kit, corner and polarity, each group swept by one run, in the order of the plans."""
+    """The plans in groups of one kit, corner, polarity and VSB grid, each group swept by one run, in the order of the plans."""
     grouped = {}
     for plan in found:
-        grouped.setdefault((plan.kit.name, plan.corner, plan.sign), []).append(plan)
+        grouped.setdefault(group_key(plan), []).append(plan)
     return list(grouped.values())
 
 

@@ -11,6 +11,7 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 | `minsel_dc` | `minsel` | `err_pct`, `cross_pct` | minsel_err, minsel_cross |
 | `gm_stage` | `input_stage` | `gm_dev_pct` | none; the study "Rail-to-rail input stage" and the stage's sizing record |
 | `gm_stage_op` | `input_stage` | `gm_op_us` at five common modes | none; the second reading of `gm_stage` in `tests/test_input_stage.py` |
+| `stage_op` | `input_stage` | `iq_ua` and the branch currents at three common modes | none; the stage's supply current and its trace in the study "Rail-to-rail input stage" |
 | `buffer_loop` | any amplifier block, through the wrapper `dut` | `gain_db`, `ugf_mhz`, `pm_deg`, `iq_ua`, loop gain by the Tian probe | none yet; the Miller and folded-cascode proofs (sizing guide) |
 | `buffer_loop_lc` | any amplifier block, through the wrapper `dut` | the same, with the loop broken by a large inductor and capacitor | none; the second reading of `buffer_loop` in the tests |
 | `step` | any amplifier block, through the wrapper `dut` | `slew_rise_vus`, `slew_fall_vus`, `slew_vus` | slew, once the lead amplifier exists |
@@ -19,17 +20,18 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 ### minsel_dc
 
 The deck measures the DC transfer of the minimum-current selector with the neighbours it has in the amplifier.
-Every current follows the bias code through the converter's law I_U (code + 1/4), with I_U = 1.2 uA. The deck
-sets `code=8`, which gives a tail current of 9.9 uA. A specification row that sets `code` in its `at` table runs
-the deck at that code instead, as `minsel_err_codes` does at codes 0 and 15.
+Every current follows the bias code through the converter's law I_U (code + 1/4), with I_U = 1.2 uA. The input
+stage runs the selector at `sense_fraction` (0.2) of its tail current, so the deck's tail, the selector's
+full-scale input, is 0.2 I_U (code + 1/4). The deck sets `code=8`, which gives 1.98 uA. A specification row that
+sets `code` in its `at` table runs the deck at that code instead, as `minsel_err_codes` does at codes 0 and 15.
 
 | node | neighbour in the deck |
 |---|---|
 | IBN | a standard PMOS mirror from a reference diode, as the converter output presents, carrying `ibn_ratio` times the tail current |
 | IBC | a second such mirror, carrying `ibc_ratio` times the tail current |
-| IN1 | a low-threshold PMOS sense device that feeds I_in1 from VDD, with its gate on a diode copy of the same current |
-| IN2 | a low-threshold NMOS sense device that draws I_in2 to VSS, with its gate on a diode copy of the same current |
-| OUT | a low-threshold PMOS diode to VDD, as the summing stage presents |
+| IN1 | a standard-threshold PMOS sense device of the size of the stage's MSPO that feeds I_in1 from VDD, with its gate on a diode copy of the same current |
+| IN2 | a low-threshold NMOS sense device of the size of the stage's MSNO that draws I_in2 to VSS, with its gate on a diode copy of the same current |
+| OUT | a standard-threshold PMOS diode of the size of the stage's MOD, the copy of the output into node X |
 
 The deck sweeps each input from 10% to 120% of the tail current in steps of 1%, against the other input held at
 25%, 50% and 100% of it, in both orders. Each sweep is a slow transient ramp rather than a `.dc` sweep. The swept
@@ -198,8 +200,9 @@ tree that became commit 4c25661, gave at most +0.132 points as the rows read, at
 The deck measures the transconductance of the input stage alone against the input common mode. The stage's
 summing nodes are held at their planned DC levels by voltage sources, `summing_margin` (0.2 V) under VDD for the
 N pair's drains NS1 and NS2 and over VSS for the P pair's drains PS1 and PS2. ITAIL, IBN and IBC come from
-standard PMOS mirrors, as the converter will feed them, at the tail current I_U (code + 1/4) and 0.2 times it.
-The deck sets `code=8`, which a row's `at` or `--at code=N` overrides.
+standard PMOS mirrors, as the converter will feed them, at the tail current I_U (code + 1/4) and at 0.2 times
+the selector's full-scale input, `sense_fraction` times the tail. The deck sets `code=8`, which a row's `at` or
+`--at code=N` overrides. `tests/test_input_stage.py` holds each bench's `sense_fraction` equal to the block file's.
 
 The common mode steps from 0 V to VDD in 10 mV. At each point the deck runs `.ac` at 1 kHz with 1 V of
 differential input, half on each input, and reads gm from `.ac` only, as the AC current into the summing-node
@@ -230,6 +233,27 @@ operating point, half the sum of the four devices' `@m...[gm]`, because each dev
 input. It prints `gm_op_us` after a line that names the common mode. It runs on the schematic only, because an
 extracted netlist renumbers the devices. `tests/test_input_stage.py` runs both decks through
 `signoff sim --schematic` at tt and holds the two readings within 2% at the five common modes.
+
+### stage_op
+
+The deck holds the circuit of `gm_stage` with both inputs at the common mode and reads the stage's own supply
+through 0 V sources in its VDD pin and in ITAIL, IBN and IBC. At 0.0556, 0.5 and 0.9444 of the supply (0.1, 0.9
+and 1.7 V at 1.8 V) it prints, after a line that names the common mode, the figures below. It runs on the
+schematic only, because it reads `@m...[id]`. `wingspan study-input-stage` puts each device's model from the cell
+into the `@m` names, so the deck runs on a cell of another commit too.
+
+| figure | what it is |
+|---|---|
+| `iq_ua` | the stage's supply current, its VDD pin and its three bias inputs, in uA |
+| `supply_ua`, `bias_ua` | the VDD pin's share and the bias inputs' share |
+| `n_tail_ua`, `p_tail_ua` | the N tail MTN and the P tail MTP |
+| `n_replica_tail_ua`, `p_replica_tail_ua` | the replica tails MRTN and MRTP |
+| `sense_in1_ua`, `floor_ua` | the N rail's copy into IN1 (MSPO) and the floor (MFL) |
+| `sense_in2_ua`, `sense_x_ua` | the P rail's copies out of IN2 (MSNO) and out of X (MSNX) |
+| `selector_out_ua`, `x_diode_ua` | the selector's output through MOD and the diode MPD at X |
+| `in2_mv` | the voltage of the selector's IN2 node |
+
+The N pair's current comes from the summing nodes' sources, so `iq_ua` leaves it to the summing stage's share.
 
 ### Decks of the amplifier benches
 

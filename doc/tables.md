@@ -9,7 +9,7 @@ One table holds one device of one kit at one corner. It is swept at a fixed widt
 | axis | SKY130 | SG13G2 |
 |---|---|---|
 | L (µm) | each model bin gridded on its own from the least L to 8, 52 values (`pfet_01v8_lvt` 40 from 0.35) | 20 values from 0.13 to 8 |
-| VSB (V) | 0 to 1.2 in steps of 0.2 | 0 to 0.8 in steps of 0.1 |
+| VSB (V) | 0 to 1.2 in steps of 0.2, to 1.8 for the `_lvt` devices | 0 to 0.8 in steps of 0.1 |
 | VDS (V) | 0.05 to 1.8 in steps of 0.05 | 0.04 to 1.2 in steps of 0.04 |
 | VGS (V) | 0 to 1.8 in steps of 0.025 | 0 to 1.2 in steps of 0.02 |
 | W (µm) | 5 | 5 |
@@ -17,6 +17,16 @@ One table holds one device of one kit at one corner. It is swept at a fixed widt
 Each point keeps id, gm, gds, gmb, vth and vdsat, and the device's capacitance matrix cgg, cgs, cgd, cdd, cdg, cds, csg, csd and css, as the device's model reports them at that bias. All voltages and the drain current are magnitudes, so a PMOS table reads like an NMOS one. The diagonal terms cgg, cdd and css are dQ/dV of the terminal's own charge, and the others are -dQi/dVj, the charge of terminal i against the voltage of terminal j. The matrix is not symmetric (cdg is not cgd), because the drain and the source share the channel charge unequally. The terms between the gate and the drain or source, and the diagonal ones, include the overlap capacitances, and cdd and css include the drain and source junctions. SKY130's BSIM4 model reports the off-diagonal terms as dQi/dVj and the overlap and junction capacitances apart, so the sweep negates the former and adds the latter. SG13G2's PSP model reports the off-diagonal terms as -dQi/dVj, but its overlap and junction capacitances apart too, so the sweep adds them.
 
 The devices and grids are kit facts in `wingspan.kits`.
+
+Each device has a VSB grid of its own. The rail-to-rail input stage lifts the sources of its low-threshold pairs to near the 1.8 V supply at the ends of its common-mode range, so the tables of those two devices reach the supply.
+
+| device | VSB (V) | values |
+|---|---|---|
+| `nfet_01v8`, `pfet_01v8` | 0 to 1.2 in steps of 0.2 | 7 |
+| `nfet_01v8_lvt`, `pfet_01v8_lvt` | 0 to 1.8 in steps of 0.2 | 10 |
+| `sg13_lv_nmos`, `sg13_lv_pmos` | 0 to 0.8 in steps of 0.1 | 9 |
+
+The table's header records the grid it was swept on, and a lookup outside it fails (see "Special cases").
 
 ### The L axis
 
@@ -43,7 +53,7 @@ You build every table of both kits with one command.
 
     make tables
 
-It runs one ngspice process a kit, corner and polarity, as many at a time as the machine has cores, longest first, and prints each table as it is finished. On SKY130 one run sweeps `nfet` with `nfet_lvt` and another `pfet` with `pfet_lvt`. Each run loads the transistor models alone (see "The model lines") and renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. With `wingspan tables --kit sky130 --corner tt --force` on the working tree on top of commit c7c0b1a, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against the tables of that commit, swept device by device, where Newton stopped a little apart. `make netlist` then drew the same netlists from the tables of every corner built that way. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with numpy and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for the SKY130 `tt` `nfet_01v8` table, one timing each on the working tree on top of commit ceb99e1), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
+It runs one ngspice process a kit, corner, polarity and VSB grid, as many at a time as the machine has cores, longest first, and prints each table as it is finished. A run steps VSB for every instance in its deck, so only devices with the same VSB grid share a run. On SKY130 each of the four devices therefore runs alone. Each run loads the transistor models alone (see "The model lines") and renders its deck from `templates/gmid_sweep.spice.j2` into `build/tables/runs/<kit>/<corner>/<devices>/`. The deck loads the models once, holds one instance an L of each device and sweeps VGS inside VDS with a nested `.dc`, once for each VSB. A device swept beside another comes out within a part in 10^7 of the same device swept alone. With `wingspan tables --kit sky130 --corner tt --force` on the working tree on top of commit c7c0b1a, 28 of the about 54 million values of the four SKY130 `tt` tables moved by that much against the tables of that commit, swept device by device, where Newton stopped a little apart. `make netlist` then drew the same netlists from the tables of every corner built that way. The test `test_a_group_of_devices_in_one_run_agrees_with_each_device_alone` holds the two within 1e-6. The parser reads the binary raw files with numpy and writes `build/tables/<kit>/<corner>/<device>.npz`, in single precision and without compression, and then removes the raw files. Single precision holds about seven digits, far finer than the models, and halves the tables. Compression saved about 10% of a table's size and made each load four times slower (0.79 s against 0.21 s for the SKY130 `tt` `nfet_01v8` table, one timing each on the working tree on top of commit ceb99e1), and a sizing loads up to 20 tables. Past 3 GB of build folder signoff copies a built file of over 1 MB into a fault's copy only when the fault names it in `needs`, so the selector's fault names the four tables that its build reads.
 
 You can build one kit and corner alone.
 
@@ -57,6 +67,12 @@ You can build one kit and corner alone.
 | `--jobs N` | parallel ngspice runs (default one a core) |
 | `--force` | rebuild tables whose inputs have not changed |
 | `--no-check` | build only, without the operating-point check |
+| `--out F` | build into folder F, with its runs and checks, instead of `build/tables` |
+
+Others may read `build/tables` while you rebuild it. Build into another folder, let the check pass and then replace the folder in one move.
+
+    make tables TABLES_OUT=build/tables.next
+    rm -rf build/tables && mv build/tables.next build/tables
 
 A table is rebuilt only when its inputs change. Its header holds one hash over the rendered deck, the `.spiceinit` lines, the kit's model files and the ngspice version, and the build compares it with the hash of the table on disk. The header also records the kit, corner, device, W, the grids, the model lines, the model files' hash and the ngspice version.
 
@@ -117,7 +133,7 @@ The lookup interpolates L through a cubic in log L of the four nearest grid valu
 | kind | points a table | L | VGS, VDS and VSB |
 |---|---|---|---|
 | `grid` | 3, in weak, moderate and strong inversion (85%, 50% and 25% of the peak gm/ID) | the grid value nearest 1 µm | in the middle of a grid cell, VDS near half the supply and VSB in the first cell |
-| `between` | 10 | drawn evenly in log L over the grid, never on a grid value and never in a refused range | drawn evenly inside each grid |
+| `between` | 10 | drawn evenly in log L over the grid, never on a grid value and never in a refused range | drawn evenly inside the table's own grids, so VSB reaches 1.8 V on the `_lvt` tables |
 
 The `between` points come from a fixed seed and the table's kit, corner and device, so a run draws the same points as the last one until the grid or the refused ranges change. Values are rounded to what the `.op` deck writes, 5 significant digits of L and 0.1 mV of bias.
 
@@ -144,6 +160,8 @@ At the headroom corners the check on the uncommitted headroom-corner changes ove
 | SG13G2 | `fs_1v08` | `sg13_lv_pmos` | `between_6` | id -1.31%, gm -1.31% | L 0.65591 µm, VGS 1.0713 V, VDS 0.058 V, VSB 0.2132 V | 28 µA |
 
 The first three lie where the device is off. The last lies in the first two VDS cells, as most of the earlier misses do. The `weak` point at `fs_1v08` is not in weak inversion, because the peak gm/ID at its bias comes from leakage (see "Special cases").
+
+The `_lvt` grids to 1.8 V move the `between` points of the `_lvt` tables, because each point's VSB is drawn over the table's own grid from the same seed. With the working tree on top of commit f10b424, 60 of those 180 points lie above VSB 1.2 V, and all their 180 values are within 1%, the worst id -0.44% of `nfet_01v8_lvt` at `sf_1v62`, L 1.0845 µm and VSB 1.39 V. No point missed that `signoff/pending` does not list. The listed point `nfet_01v8_lvt` `between_4` at `ss_cold` moved to VSB 0.88 V and is now within 1%. The listed point `nfet_01v8_lvt` `between_5` at `fs` moved to VSB 0.35 V and still misses, by gm -1.01% and gds +1.46%.
 
 ### Refused L ranges
 
@@ -173,6 +191,17 @@ The rows of the headroom corners come from a dense sweep of their own on the unc
 The dense sweep found no SG13G2 range to refuse. Its only misses over 1% there were the gm of `sg13_lv_pmos` at VGS under 0.1 V, where leakage drives gm through zero (see "Special cases"). At `sf_1v08` and `fs_1v08` the misses also lie only where the device is off, at VGS up to 0.14 V and drain currents under 1.1 pA at W 5 µm. The dense sweep ran at two VSB values, so a miss that appears only at another VSB is found by the `between` check alone.
 
 ## Build time and lookup time
+
+The `_lvt` VSB grids to 1.8 V add a fifth to the points of each SKY130 corner, 4,330,944 against 3,605,616. Their runs sweep one device each, and in the quieter runs these took 18% less time a point than the earlier runs of two devices each, so the whole build came out a little faster than before. These are `make tables` from an empty table folder on two cores (`taskset -c 0,1`), each run into a table folder of its own, the working tree on top of commit f10b424 against that commit.
+
+| figure | commit f10b424 | working tree |
+|---|---|---|
+| `make tables` while other work loaded the machine (s) | 551.7 | 541.1 |
+| `make tables` on a quieter machine (s) | 506.6 | 480.9 |
+| processor time of the quieter run (s) | 1004.4 | 955.5 |
+| SKY130 runs of the quieter run, their times added up (s) | 789.7 | 774.9 |
+
+Neither fits the share of 8 minutes (480 s) on this machine. The quieter run of the working tree took 0.9 s over it and that of the commit 26.6 s, and a loaded machine adds about a tenth. The runs described below built the same 54 tables in 349.5 s on an earlier state of the build. Splitting each table into runs of 26 L values took 476.8 s in one run, within the spread of single runs, so the build keeps one run a table.
 
 On two cores (`taskset -c 0,1`), `wingspan tables` built and checked all 54 tables from an empty table folder in a median of 349.5 s over three runs, against 423.2 s over four runs of commit e7b5ecd. The runs are on the working tree on top of commit e7b5ecd, taken in turn with those of the commit, each into a table folder of its own. Other work ran on the machine's other cores throughout, so single runs spread by up to 17%. The tables of both came out equal bit for bit, all 575,696,160 values of the 54 tables, and the check wrote the same reports with the same verdicts.
 
@@ -204,7 +233,7 @@ The headroom corners add 12 tables. On two cores (`taskset -c 0,1`), building an
 
 ## Special cases
 
-- A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`. So does an L under the device's least L, an L in a refused range, or a gm/ID that the device cannot reach at that bias.
+- A query outside a grid raises `gmid.LookupRangeError` with the grid's range, for example `VDS = 2 is outside the table's grid of 0.05 to 1.8`, or `sky130_fd_pr__nfet_01v8 at tt: VSB = 1.201 is outside the table's grid of 0 to 1.2`. So does an L under the device's least L, an L in a refused range, or a gm/ID that the device cannot reach at that bias.
 - A kit, corner or device that does not exist raises `kits.KitError`, which names the ones that exist. A missing table tells you the command that builds it.
 - A raw file that is missing, cut or garbled, or whose sweep does not follow the grid, stops the build of that table with `gmid.TableError` and writes no table. A table file that is cut, garbled or lacks a quantity fails to load with the same error.
 - A SKY130 library section that the build cannot write out as transistor lines, or whose left-out files could change a transistor, stops the build with `gmid.TableError` (see "The model lines").
