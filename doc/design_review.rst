@@ -31,8 +31,10 @@ it. Where the part that a finding concerns is not built yet, the row names the l
        and ``fs`` at 1.62 V. A case 1 mV past the margin fails and one 1 mV inside it passes. The
        check reads ``sf`` and ``fs`` from their tables at 27 °C, because the tables hold these two
        corners at 27 °C only. The ``ss`` table at -40 °C bounds the sum from above, because both
-       kinds of device are slow there. The row gm_flat of the whole amplifier stays pending in
-       ``r2r_opamp:spec:gm_flat*``.
+       kinds of device are slow there. The sizer runs the check whenever it sizes the stage, so
+       ``wingspan netlist`` writes no cell for a block file that fails it, and a test renders a
+       block 1 mV past the tightest stack and sees it refused. The row gm_flat of the whole
+       amplifier stays pending in ``r2r_opamp:spec:gm_flat*``.
    * - R2
      - A bias word written in a transient is lost before ``op`` and ``ac``, so every code measures
        the same and a stuck bit goes unseen.
@@ -235,21 +237,27 @@ it. Where the part that a finding concerns is not built yet, the row names the l
        specification's 200 µA, and a PTAT unit over ``res_high_po`` lifts it to about 300 µA at
        ``ff_hot``.
      - not rated by the review
-     - Not built. The replicas and sense mirrors are to run at a fraction of the tail, the
-       folding sources to be trimmed, IREF to come from a flatter current, and the sizer to judge
-       UGF, PM and Iq at every corner with that corner's currents.
-     - The issue "The input stage within its supply-current share and alive at code 0 and
-       125 °C", and the pending row ``r2r_opamp:spec:iq*``.
+     - The replicas, sense mirrors, selector and copies of its output run at a fifth of the tail,
+       and the sizer predicts the stage's supply current at every corner and code. The folding
+       sources, IREF and the judgement of UGF, PM and Iq of the whole amplifier are not built.
+     - ``make study-input-stage`` on commit 080d461: 22.9 µA at ``tt``, code 8 and 0.9 V, predicted
+       22.7 µA, and every corner and code in ``reports/studies/input_stage_supply.csv`` (study
+       "Rail-to-rail input stage", section "Supply current"). ``tests/test_input_stage.py`` holds the
+       prediction within 3% of the ``stage_op`` bench at ``tt`` and code 8. The amplifier's row
+       stays pending in ``r2r_opamp:spec:iq*``.
    * - V2
      - At ``ff_hot``, code 0 and a common mode of 0.1 V the sense mirror output MSPO puts 324 nA
        into the selector's IN1 while its replica tail carries 11 nA, because one device of its
        size leaks 322 nA at VSG = 0, so the P tail gets picoamperes.
      - not rated by the review
-     - Not built. The mirror outputs are to be cascoded, drawn smaller or of standard-threshold
-       devices, and the sizer to hold each output's off-state leakage at ``ff_hot`` under 5% of
-       its code-0 current.
-     - The issue "The input stage within its supply-current share and alive at code 0 and
-       125 °C", and the pending row ``miss:input_stage:gm_stage:ff_hot:code_0``.
+     - The PMOS mirrors MSP, MSPO, MOD and MOX and the selector's mirror M5 and M6 are
+       standard-threshold. The sizer refuses a sizing in which any mirror output leaks 5% or more
+       of its code-0 current at ``ff_hot`` with its gate at its source and the supply across it.
+     - ``make study-input-stage`` on commit 080d461: the stage reads gm_dev_pct 6.55% at
+       ``ff_hot`` and code 0, 99.1% before (study "Rail-to-rail input stage", section "Code 0 at
+       125 °C"). ``tests/test_input_stage.py`` holds a leak 1 point past the limit and 1 point
+       inside it, and the table's leak against a single ``.op``. The NMOS sense mirror's outputs
+       still disagree at code 0, which stands in ``miss:input_stage:gm_stage:ff_cold:code_0``.
    * - V3
      - A ``.dc`` sweep of the stage's common mode at ``tt`` fell back to gmin stepping at 22 of 27
        points, about 700 Newton iterations a point, and ``itl2`` and ``rshunt`` changed nothing. A

@@ -37,11 +37,11 @@ You can run each stage alone, because each one reads only what the stage before 
 | `make tables` | builds the gm/ID tables of both kits at every corner into `build/tables/` and checks each against single ngspice operating points |
 | `make bench-tables` | times one kit and corner of the table build and writes `reports/tables/benchmark.md` |
 | `make plots` | draws gm/ID against ID/W and gm/gds against gm/ID of every device at `tt` into `build/plots/` |
-| `make netlist` | writes `cells/sky130/minsel.spice` from `blocks/r2r_opamp.toml`, sizes the input stage from the tables into `cells/sky130/input_stage.spice`, and sizes the Miller amplifier of each kit from `blocks/miller_<kit>.toml` into `cells/<kit>/miller.spice` |
+| `make netlist` | writes `cells/sky130/minsel.spice` from `blocks/r2r_opamp.toml`, sizes the input stage from the tables into `cells/sky130/input_stage.spice` after its headroom and leakage checks, and sizes the Miller amplifier of each kit from `blocks/miller_<kit>.toml` into `cells/<kit>/miller.spice` |
 | `make prove` | sizes the Miller amplifier of both kits, simulates it at every corner of its block file and writes `reports/sizing/` |
 | `make prove-tt` | the same proof at `tt` only, as CI runs it |
 | `make margin` | checks the VDS margins of the selector's loop at every corner and three bias codes and writes `reports/studies/minsel_margin.csv` |
-| `make study-input-stage` | runs the input stage's three wirings through the `gm_stage` bench at every corner and at codes 0, 8 and 15, runs the selector mirror fault against the stage, times one run on two cores, and writes `reports/studies/input_stage_*.csv` and `reports/sizing/input_stage_sky130.csv` |
+| `make study-input-stage` | runs the input stage through the `gm_stage` bench and its supply and branch currents through the `stage_op` bench at every corner and at codes 0, 8 and 15, predicted beside simulated, runs the selector mirror fault against the stage, times one run on two cores, and writes `reports/studies/input_stage_*.csv` and `reports/sizing/input_stage_sky130.csv` |
 | `make bench-sizing` | times one sizing and its `tt` proof for each kit and writes `reports/sizing/benchmark.md` |
 | `make relaxed` | sizes both sides of every pair of targets in `tests/cases/relaxed/pairs.toml`, a target and a relaxed one, and writes `reports/sizing/relaxed.csv` |
 | `make passives` | records each resistor body's simulated value at -40, 27 and 125 °C beside its model card in `reports/passives/` |
