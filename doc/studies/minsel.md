@@ -8,9 +8,11 @@ M8 but not its figures, so the wiring below is reconstructed from the text.
 ## The design
 
 The cell sinks at OUT the smaller of two currents. IN1 takes a current fed in from above, IN2 gives a current
-drawn out below. IBN and IBC each take 0.2 times the tail current from the converter, so the whole cell scales
-with the bias code. The tail current is I_U (code + 1/4) with I_U = 1.2 uA, which gives 0.3 uA at code 0, 9.9 uA
-at the mid code 8 and 18.3 uA at code 15.
+drawn out below. The input stage runs the selector at a fifth of its tail current, so the selector's full-scale
+input is 0.2 I_U (code + 1/4) with I_U = 1.2 uA, which gives 60 nA at code 0, 1.98 uA at the mid code 8 and 3.66
+uA at code 15. IBN and IBC each take 0.2 times that full-scale input from the converter, so the whole cell scales
+with the bias code. The sections up to "Special cases" that name a commit before the change to a fifth describe
+the selector at the whole tail current, 0.3 uA, 9.9 uA and 18.3 uA.
 
 | port | direction | what it carries |
 |---|---|---|
@@ -18,8 +20,8 @@ at the mid code 8 and 18.3 uA at code 15.
 | IN2 | current out | I_in2, shared by M1 and M3 |
 | OUT | current in | min(I_in1, I_in2), the drain current of M3 |
 | VDD, VSS | supply | 1.8 V |
-| IBN | current in | 0.2 times the tail current, the bias of VBN, the gate of M2 and M3 |
-| IBC | current in | 0.2 times the tail current, the bias of VBC, the gate of every loop cascode |
+| IBN | current in | 0.2 times the full-scale input, the bias of VBN, the gate of M2 and M3 |
+| IBC | current in | 0.2 times the full-scale input, the bias of VBC, the gate of every loop cascode |
 
 M1 to M4 are one size and form the translinear loop VGS1 + VGS2 = VGS3 + VGS4. M2 and M3 share their gate at
 VBN. M1 and M3 share their source, from which I_in2 is drawn. M4 and M2 have their sources on VB. The mirror M5
@@ -32,7 +34,7 @@ M1 turns off and M3 takes all of I_in2.
 | M1 to M4 | the loop, nfet_01v8 W 40 L 4, four units each in common centroid |
 | M7 | the VB loop: with M2 it forms a flipped follower, so VB is a low-impedance node that sinks I_in1 plus the mirrored current |
 | MC1 to MC4 | cascodes at VBC on the four loop drains, nfet_01v8_lvt W 20 L 2, so M1 sees the drain voltage of M4 and M3 that of M2 at the balance point |
-| M5, M6 | the 1:1 mirror, low-threshold PMOS W 40 L 16 |
+| M5, M6 | the 1:1 mirror, standard-threshold PMOS W 80 L 8 (low-threshold W 40 L 16 before the change to a fifth) |
 | M5C, M6C | cascodes of the mirror at VBP, so M5 and M6 see equal drain voltages |
 | M8 | the speed-up device: a weak follower from VBN that keeps the gate of M1 from falling far when M1 and M4 are off |
 | MVB | VBN, a diode at IBN |
@@ -82,8 +84,7 @@ M1 to M4, and it passes.
 
 The input stage draws IN2 through a real NMOS mirror output, which needs more drain voltage than IN2 had. The
 bias diodes MVB and MNB are therefore drawn at W 0.42 µm and L 2 µm instead of W 1.68 µm, which raises VBN and
-with it IN2, from 72 mV to 191 mV at tt and code 8 (study "Rail-to-rail input stage", section "The selector's IN2
-node"). The sign-off run of commit 54ad2e6 on the extracted layout read the figures below. The section "Figures
+with it IN2, from 72 mV to 191 mV at tt and code 8 (single operating points of the stage, run once and not kept). The sign-off run of commit 54ad2e6 on the extracted layout read the figures below. The section "Figures
 at every corner and code" and the run of 120 mismatch samples come from commit 4c25661, after the change. The
 other tables of the sections that follow come from commit 6aaba73 or earlier, before it, and were not rerun.
 
@@ -99,8 +100,81 @@ The higher VBN lifts the loop's sources, so M1, M2 and M4 keep less drain voltag
 54ad2e6 finds 10 points at 125 C, at ss_hot and ff_hot and codes 0 and 15, where one of them keeps 5 to 47 mV
 less than 4 kT/q + 50 mV. Each is a miss row in `signoff/pending`. The selector's rows still hold at those
 corners on the extracted layout. Raising VBC by as much as VBN, through a narrower replica diode MRL, would give
-the margin back. A trial of that with MVB at L 4 µm left no room for the mirror cascode at slow_1v62 and code 15
-(study "Rail-to-rail input stage", section "The selector's IN2 node").
+the margin back. A trial of that with MVB at L 4 µm left no room for the mirror cascode at slow_1v62 and code 15,
+where the selector's error rose to 53% in a run that was not kept.
+
+## At a fifth of the tail current
+
+The input stage must stay inside its share of the supply current (design review, finding V1), so it runs its
+replicas, its sense mirrors and this cell at a fifth of its tail current (study "Rail-to-rail input stage"). The
+selector's inputs then reach down to 6 nA at code 0, and its low-threshold mirror M5 and M6 leaked too much for
+them. On the schematic at ff_hot and code 0 the cell as it was read minsel_err 35.8%. A standard-threshold mirror
+of the old W 40 L 16 cured that but took too much VSG at slow_1v62 and code 15 (5.5%), and the same mirror at W 80
+L 8 holds every corner and code. Those three were single `signoff sim --schematic` runs on the working tree, not
+kept. At a fifth of the former current the standard-threshold mirror needs the VSG that the low-threshold one
+needed before, which is why step 3 of "What was tried at the codes" failed at the whole current and works now.
+The `minsel_dc` bench follows the stage: its tail parameter is the selector's full-scale input, and its
+neighbours at IN1 and OUT are standard-threshold PMOS of the stage's sizes.
+
+Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --at code=0,8,15 -j 3` on the extracted layout of commit
+080d461, with RC parasitics, which also ran slow_1v62. The table gives the worst figure of each run.
+
+| corner | err_pct code 0 | err_pct code 8 | err_pct code 15 | cross_pct code 0 | cross_pct code 8 | cross_pct code 15 |
+|---|---|---|---|---|---|---|
+| tt | 0.68 | 0.62 | 0.66 | 2.99 | 1.84 | 1.68 |
+| ss_hot | 28.36 | 0.84 | 0.79 | 2.02 | 1.91 | 1.73 |
+| ss_cold | 0.60 | 0.71 | 0.96 | 2.54 | 1.68 | 1.73 |
+| ff_hot | 27.88 | 0.80 | 0.78 | 2.94 | 2.23 | 2.06 |
+| ff_cold | 0.59 | 0.63 | 0.73 | 2.73 | 1.85 | 1.77 |
+| sf | 0.69 | 0.63 | 0.67 | 3.20 | 1.99 | 1.82 |
+| fs | 0.66 | 0.61 | 0.65 | 2.82 | 1.70 | 1.55 |
+| slow_1v62 | 0.62 | 1.16 | 1.15 | 2.38 | 2.25 | 2.02 |
+
+The rows minsel_err and minsel_cross hold at code 8 at the seven corners, at most 0.84% and 2.23%. The stretch row
+minsel_err_codes holds at codes 0 and 15 at ss_cold and slow_1v62 and at code 15 at ff_hot, and misses at ff_hot
+and code 0 with 27.88%. ss_hot at code 0, which the row does not name, reads 28.36%. Both come from the junctions
+of the layout (see below). At slow_1v62 and code 15 the row reads 1.15%, against 4.46% at the whole tail current
+with the low-threshold mirror.
+
+### The code-0 error on the layout
+
+On the schematic the cell holds 3.0% at ff_hot and code 0 (one `signoff sim --schematic` run on the working tree
+on top of commit f10b424, not kept), but the extracted layout reads 27.88% there. The
+extracted netlist carries each diffusion's area and perimeter, and at 125 °C their junctions leak nanoamperes to
+the substrate against inputs of 6 nA. The OUT node's junctions, and those of D3 under it, add to the current that
+OUT sinks, so the output reads above the smaller input. Two runs of the same extracted netlist of the run above at
+ff_hot and code 0, with ngspice and the bench's post script by hand and not kept, separate the share. With every
+device's `ad`, `as`, `pd` and `ps` set to zero the cell read 3.03%, as on the schematic. With only the six devices
+on OUT and D3 set to zero it read 14.98%. The rest comes from the junctions on the other nodes. At the whole tail
+current the same leakage against 30 nA gave 9.97% (see Figures at every corner and code). The stretch row
+minsel_err_codes stays open at ff_hot and code 0. Smaller diffusions on OUT and D3, for example units that share
+their drains, are the next thing to try.
+
+### Margins at code 0
+
+Run: `make margin` on commit 080d461, which writes `reports/studies/minsel_margin.csv`.
+
+Run: `make margin` on commit 080d461, which writes `reports/studies/minsel_margin.csv`. It finds 8 points, all at
+code 0 and 125 °C, where a loop device keeps less than 4 kT/q + 50 mV (187 mV) across it. Each is a miss row in
+`signoff/pending`.
+
+| device | ss_hot, code 0 | ff_hot, code 0 |
+|---|---|---|
+| M1 | 90 mV | 74 mV |
+| M2 | 83 mV | 66 mV |
+| M3 | 176 mV | 160 mV |
+| M4 | 85 mV | 69 mV |
+
+At the whole tail current the same check found 5 to 47 mV short at those corners and codes 0 and 15. At a fifth
+of the current the loop devices sit deeper in weak inversion, so every VGS of the loop and of its replica bias
+falls by about n UT ln 5, some 70 mV at 125 °C, and the drains D1 to D4 fall with them. Code 15 passes now. A
+trial that gave VBN and VBC their former densities back, with MVB and MNB at L 10 µm and MRL at W 2 µm (one
+`signoff sim --schematic` and one `make margin` run on the working tree on top of commit 080d461, not kept),
+failed minsel_err at ss_hot with 5.48% and 23 margin points, so the bias stays as it was. Drawing the whole
+selector at a fifth of its widths, with the bias diodes that cannot narrow drawn five times longer, would keep
+every current density of the validated cell. In one `signoff sim --schematic` run on the working tree on top of
+commit f10b424, not kept, it read err_pct near 100% at ss_cold and at slow_1v62 and code 15, and ss_hot gave no
+operating point. Its cause was not traced.
 
 ## Figures at every corner and code
 
@@ -201,6 +275,33 @@ The loop drives the sample. M1, M3 and M4 each moved by 1.1 to 1.5 sigma of a fo
 three pushed the output the same way, about 2 sigma of the loop term. The mirror adds a quarter of a percent. All
 six together give 3.53% against the sample's 3.44%, so the devices that the table leaves out and the
 nonlinearity of the sum move it by less than 0.1 point.
+
+### 300 samples
+
+The issue that asked for the input stage's repair reports a run of `signoff sim signoff/r2r_opamp.toml minsel_dc
+--corner slow_1v62 --samples 300` on the extracted cell of commit e7b5ecd, the cell of the 120 samples above. It
+kept minsel_err at or under 5% in 298 of 300 samples. Samples 1 to 120 read as this study records them, worst
+4.67%. Sample 133 read 5.08% and sample 185 read 5.26%. That run was not repeated here on that cell, because the
+cell changed with the move to a fifth of the tail current.
+
+Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --corner slow_1v62 --samples 300` on the extracted layout of
+commit 080d461, at code 8.
+
+| figure | whole tail current, the issue's run on commit e7b5ecd | a fifth of it, commit 080d461 |
+|---|---|---|
+| samples with minsel_err at or under 5% | 298 of 300 | 291 of 300 |
+| samples 1 to 120 at or under 5% | 120 of 120 | 118 of 120 |
+| median minsel_err | 1.71%, the 120 samples above | 1.86% |
+| worst minsel_err | 5.26%, sample 185 | 6.02%, sample 154 |
+| samples past 5% | 133 (5.08%), 185 (5.26%) | 240 (5.12%), 135 (5.18%), 95 (5.28%), 213 (5.49%), 74 (5.49%), 292 (5.67%), 277 (5.69%), 230 (5.75%), 154 (6.02%) |
+| worst minsel_cross | 4.15%, the 120 samples above | 5.84%, sample 98 |
+| samples that fell back to a transient operating point | 0, the 120 samples above | 0 |
+
+The figures of commit 080d461 come from each sample's `post.log` in the run's folder. The same seed draws the
+same samples, and samples 133 and 185 read 0.69% and 1.74% on the new cell. Each of the nine samples past 5% is a
+miss row in `signoff/pending`. At a fifth of the current the loop and the mirror sit deeper in weak inversion, so
+their gm/ID, which multiplies each threshold shift in the equation above, is larger, and the spread widens. This
+reasoning was not checked against the sample's devices as sample 76 was.
 
 ## Convergence
 
