@@ -10,13 +10,13 @@ CELLS = {"minsel": "minsel.spice.j2", "input_stage": "input_stage.spice.j2"}
 COMMAND = "wingspan netlist"
 
 
-def render(cell, block, generated=None):
-    """A cell's netlist from the block file; the input stage is sized from the tables."""
+def render(cell, block, generated=None, stage=None):
+    """A cell's netlist from the block file; the input stage is sized from the tables unless its sizing is given."""
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     if cell == "input_stage":
         from wingspan.sizing import r2r
-        sized = r2r.size(r2r.load_choice(block)).devices
+        sized = (stage or r2r.size(r2r.load_choice(block))).devices
     else:
         sized = sizing.devices(block, cell)
     values = {name: device.spice() for name, device in sized.items()}
@@ -30,13 +30,15 @@ def write(block=None, out=None, cells=None):
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells or CELLS:
+        stage = None
         if cell == "input_stage":
             from wingspan.sizing import r2r
             tables = r2r.Tables()
-            for line in r2r.summary(r2r.size(r2r.load_choice(block), tables), tables):
+            stage = r2r.size(r2r.load_choice(block), tables)
+            for line in r2r.summary(stage, tables):
                 print(f"netlist: {line}")
         path = out / f"{cell}.spice"
-        path.write_text(render(cell, block))
+        path.write_text(render(cell, block, stage=stage))
         print(f"netlist: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
         written.append(path)
     return written
