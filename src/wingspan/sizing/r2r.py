@@ -61,6 +61,9 @@ class Sizing:
     choice: Choice
     devices: dict
     widths: dict = field(default_factory=dict)
+    # The checks' findings, kept by size() so that a report need not run them again
+    stacks: list = field(default_factory=list)
+    leaks: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -249,8 +252,8 @@ def size(choice, tables=None, check=True):
     add(ratio(kit, "MOX", choice.copy_device, output, RATIO_UNITS))
     result = Sizing(choice, devices, {"pair_n": pair_n, "pair_p": pair_p})
     if check:
-        check_headroom(result, tables)
-        check_leakage(result, tables)
+        result.stacks = check_headroom(result, tables)
+        result.leaks = check_leakage(result, tables)
     return result
 
 
@@ -309,8 +312,7 @@ def mirror_outputs(choice, code=LEAKAGE_CODE):
 def leak_of(sizing, tables, name, corner=LEAKAGE_CORNER):
     """A device's channel current with VGS = 0, VSB = 0 and the corner's supply across it."""
     device = sizing.devices[name]
-    key = next(key for key in ("nfet", "pfet", "nfet_lvt", "pfet_lvt") if tables.kit.device(key).name == device.model)
-    table = tables.get(corner, key)
+    table = tables.get(corner, tables.kit.device_key(device.model))
     vdd = tables.kit.corner(corner).vdd
     return float(table.values(device.l, vdd, 0.0, 0.0, ("id",))["id"]) * _scale(device, table)
 
@@ -537,10 +539,10 @@ def supply(sizing, tables, corner, code=None, fraction_of_vdd=0.5):
 def summary(sizing, tables):
     """Lines that state the sizing's headroom, leakage and supply current, for the netlist command to print."""
     lines = []
-    for found in check_headroom(sizing, tables):
+    for found in sizing.stacks or check_headroom(sizing, tables):
         lines.append(f"input_stage headroom at {found.corner}: {found.parts()} leaves {-found.shortfall_mv:.1f} mV "
                      f"of the {1000 * found.vdd:.0f} mV supply")
-    worst = max(check_leakage(sizing, tables), key=lambda entry: entry.ratio)
+    worst = max(sizing.leaks or check_leakage(sizing, tables), key=lambda entry: entry.ratio)
     lines.append(f"input_stage leakage: the worst mirror output is {worst}")
     lines.append(f"input_stage supply at tt, code {sizing.choice.code}, half the supply: "
                  f"{supply(sizing, tables, 'tt') * 1e6:.2f} uA predicted")
