@@ -9,6 +9,8 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 | bench | cell | prints | rows |
 |---|---|---|---|
 | `minsel_dc` | `minsel` | `err_pct`, `cross_pct` | minsel_err, minsel_cross |
+| `minsel_kick` | `minsel` | `avg_err_pct`, `peak_err_pct`, `step_change_pct` | minsel_kick_avg, minsel_kick_peak, minsel_kick_step, rows of the project's own |
+| `stage_kick` | `minsel` in the schematic `input_stage`, through a command | `supply_dev_pct`, `p_pair_dev_pct`, `step_change_pct` | stage_kick_supply, stage_kick_p_pair, stage_kick_step, rows of the project's own |
 | `gm_stage` | `input_stage` | `gm_dev_pct` | none; the study "Rail-to-rail input stage" and the stage's sizing record |
 | `gm_stage_op` | `input_stage` | `gm_op_us` at five common modes | none; the second reading of `gm_stage` in `tests/test_input_stage.py` |
 | `stage_op` | `input_stage` | `iq_ua` and the branch currents at three common modes | none; the stage's supply current and its trace in the study "Rail-to-rail input stage" |
@@ -194,6 +196,59 @@ rows now count it, as the specification's "differ by 20% or more" reads. The sam
 commit 9cbcc82, with VBN raised, between `signoff sim` on a checkout of 9cbcc82 and a `signoff run` of the working
 tree that became commit 4c25661, gave at most +0.132 points as the rows read, at ff_hot and code 8, and at most
 0.013 points by the old rule.
+
+### minsel_kick
+
+The deck tests that the selector comes back to its operating point after a small disturbance. `minsel_dc` cannot
+show an unstable loop, because its slow ramp makes every point a DC solution. This deck starts the cell from its
+operating point with the neighbours of `minsel_dc` (the converter's bias mirrors, the sense devices at IN1 and IN2,
+the diode at OUT), adds a kick of 0.01 % of the tail current to IN1 for 200 ns at 1 us, and runs on to 22 us. The
+window from 2 us to 22 us is the one judged. Below the mid code every time of the run stretches by 8.25 / (code +
+1/4), because the cell's time constants grow as its currents fall.
+
+| case | IN1 | IN2 |
+|---|---|---|
+| 1 | 10 % | 100 % |
+| 2 | 50 % | 100 % |
+| 3 | 100 % | 50 % |
+
+Each case runs twice, with a largest time step of 20 ns and of 10 ns. The deck writes one file a run,
+`kick_in1_10_step_1.txt` to `kick_in1_100_step_2.txt`, whose columns are `time`, `source1`, `source2`, `iout`,
+`start` and `stop`, the last two the window's bounds on every row. The deck solves with KLU, which ran it about
+three times faster than Sparse on the extracted cell. KLU stalled on the planted fault's extracted cell in
+`minsel_dc`, and no planted fault runs this bench.
+
+`minsel_kick.py` reads the six files and prints these figures.
+
+| figure | what it is |
+|---|---|
+| `avg_err_pct` | the largest, over the cases, of the output's average over the window against the smaller source, in percent of it, from the runs at 10 ns |
+| `peak_err_pct` | the largest excursion of the output from the smaller source inside the window, in percent of it, from the same runs |
+| `step_change_pct` | the largest change of either figure between the runs at 20 ns and at 10 ns, in points of percent |
+
+The average uses the trapezoid rule over the solved points, with points interpolated at the window's edges. The
+script fails the run, and prints no figure, when a file is missing, cut short or garbled, when times run backwards,
+when a run ends before its window, when fewer than 200 solved points lie inside the window, when a source moves
+inside the window or stands off its case's percent, when the log lacks a run or holds one out of order, and when
+ngspice found an operating point only through its transient fallback.
+
+### stage_kick
+
+The bench gives the input stage the same kind of kick. A command, `stage_kick.py --run`, writes the deck into the
+run folder from signoff's header, the extracted selector and the stage's schematic `cells/sky130/input_stage.spice`,
+because a signoff deck must place the signed-off cell itself, and the stage holds it. It runs ngspice there and then
+measures. The deck holds the summing nodes 0.2 V from their rails, as `stage_op` does, and adds 0.01 % to ITAIL for
+200 ns at 1 us, at common modes of 0.1, 0.5 and 0.9 of the supply. The window, the stretch below the mid code and
+the two steps are those of `minsel_kick`. A row's `at` code reaches the deck through `SIGNOFF_CODE`.
+
+| figure | what it is |
+|---|---|
+| `supply_dev_pct` | the largest excursion of the stage's supply current inside the window from its operating point, in percent of it |
+| `p_pair_dev_pct` | the largest excursion of the P pair's current, read at the summing nodes, from its operating point, in percent of the tail current |
+| `step_change_pct` | the largest change of either figure between the two steps, in points of percent |
+
+The script refuses the same faults as `minsel_kick.py`, and a run whose first row is not at 0 s, where the
+operating point stands.
 
 ### gm_stage
 
