@@ -1,6 +1,7 @@
 """CI time report tests"""
 
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,9 @@ from wingspan import ROOT, ci_time
 CASES = ROOT / "tests" / "cases" / "ci_time"
 REPORT = CASES / "report.json"
 OUTPUT = CASES / "ci_output.txt"
-BENCHES = ["minsel_dc"]
+BENCHES = ["minsel_dc", "minsel_kick", "stage_kick"]
+# Summed run seconds of each bench, which share the spec check's time
+RUNS = {"minsel_dc": 300.0, "minsel_kick": 60.0, "stage_kick": 90.0}
 FAULTS = ["selector_mirror_1to2"]
 PENDING = {"release:bench:loop", "release:fault:cc_halved", "release:bench:gm_cm", "release:fault:selector_mirror_1to2_gm",
            "release:bench:codes", "release:fault:bias_bit_stuck", "release:bench:mc", "release:bench:offset",
@@ -35,7 +38,7 @@ def test_hand_calculation():
     print("timing the case CI output and report.json")
     stages = ci_time.parse_stages(OUTPUT.read_text())
     checks = ci_time.read_checks(REPORT)
-    rows = rows_by_part(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING))
+    rows = rows_by_part(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING, RUNS))
     # stages before sign-off: 1 + 2 + 276 + 96 + 42 + 36 = 453 s
     assert rows[ci_time.PARTS[0].name][1] == pytest.approx(453.0)
     # DRC 6.1 s, LVS 1.7 s and extraction 7.0 s side by side: 7.0 s
@@ -49,7 +52,7 @@ def test_hand_calculation():
     assert loop[1] is None
     assert loop[2] == ["bench `loop` not built (pending `release:bench:loop`)",
                        "fault `cc_halved` not built (pending `release:fault:cc_halved`)"]
-    text = ci_time.render(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING), stages, "commit 0000000")
+    text = ci_time.render(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING, RUNS), stages, "commit 0000000")
     print(text)
     # whole run: 453 + 270 = 723 s, 12.05 min
     assert "| whole CI run | 55 | 12.1 | yes | limit 60 min |" in text
@@ -78,7 +81,7 @@ def test_layout_part_takes_the_longer_check(tmp_path, first, second):
 
     checks = ci_time.read_checks(write_report(tmp_path, change))
     stages = ci_time.parse_stages(OUTPUT.read_text())
-    rows = rows_by_part(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING))
+    rows = rows_by_part(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING, RUNS))
     assert rows[ci_time.PARTS[1].name][1] == pytest.approx(9.5)
 
 
@@ -140,11 +143,42 @@ def test_damaged_ci_output_fails(change, message):
 
 
 def test_two_benches_in_one_spec_time_fail():
-    print("listing gm_cm as a second bench, which report.json cannot time apart from minsel_dc")
+    print("three benches in one spec check, with no run times to share its time")
     stages = ci_time.parse_stages(OUTPUT.read_text())
     checks = ci_time.read_checks(REPORT)
-    with pytest.raises(ci_time.CiTimeError, match="cannot be split"):
-        ci_time.share_rows(stages, checks, ["minsel_dc", "gm_cm"], FAULTS, PENDING - {"release:bench:gm_cm"})
+    with pytest.raises(ci_time.CiTimeError, match="cannot be split without their run times"):
+        ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING)
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 90.0), (90.0, 30.0)])
+def test_spec_time_is_shared_by_run_time(first, second):
+    # By hand: 147.2 s shared 1:3 gives 36.8 s and 110.4 s, and in the other order the reverse
+    print(f"minsel_dc ran {first} s and minsel_kick {second} s in all")
+    split = ci_time.split_spec(147.2, ["minsel_dc", "minsel_kick"], {"minsel_dc": first, "minsel_kick": second})
+    assert split["minsel_dc"] == pytest.approx(147.2 * first / 120.0)
+    assert split["minsel_kick"] == pytest.approx(147.2 * second / 120.0)
+    stages = ci_time.parse_stages(OUTPUT.read_text())
+    rows = rows_by_part(ci_time.share_rows(stages, ci_time.read_checks(REPORT), BENCHES, FAULTS, PENDING,
+                                           {"minsel_dc": first, "minsel_kick": second, "stage_kick": 10.0}))
+    # the whole spec check and the fault still land in the selector's part: 147.2 + 112.3 s
+    assert rows[ci_time.PARTS[2].name][1] == pytest.approx(259.5)
+
+
+def test_run_times_from_the_run_folders(tmp_path):
+    # By hand: tt runs from 100 s to 130 s and ss_cold from 200 s to 245 s, 75 s; the kick's one run 12 s
+    print("timing made-up run folders by their files")
+    for bench, run, start, stop in (("minsel_dc", "tt", 100, 130), ("minsel_dc", "ss_cold", 200, 245),
+                                    ("minsel_kick", "tt", 300, 312)):
+        folder = tmp_path / bench / run
+        folder.mkdir(parents=True)
+        for name, when in (("run.sp", start), ("run.log", (start + stop) / 2), ("post.log", stop)):
+            (folder / name).write_text("x\n")
+            os.utime(folder / name, (when, when))
+    assert ci_time.run_seconds(tmp_path, ["minsel_dc", "minsel_kick"]) == {"minsel_dc": 75.0, "minsel_kick": 12.0}
+    with pytest.raises(ci_time.CiTimeError, match="holds no run of the bench stage_kick"):
+        ci_time.run_seconds(tmp_path, ["minsel_dc", "stage_kick"])
+    with pytest.raises(ci_time.CiTimeError, match="no run time of the bench minsel_kick"):
+        ci_time.split_spec(147.2, ["minsel_dc", "minsel_kick"], {"minsel_dc": 75.0, "minsel_kick": 0.0})
 
 
 @pytest.mark.parametrize("benches, pending, message", [
@@ -156,7 +190,7 @@ def test_untimed_part_fails(benches, pending, message):
     stages = ci_time.parse_stages(OUTPUT.read_text())
     checks = ci_time.read_checks(REPORT)
     with pytest.raises(ci_time.CiTimeError, match=message):
-        ci_time.share_rows(stages, checks, benches, FAULTS, pending)
+        ci_time.share_rows(stages, checks, benches, FAULTS, pending, {**RUNS, "ripple": 1.0})
 
 
 def test_part_over_its_share_is_named(tmp_path):
@@ -167,7 +201,7 @@ def test_part_over_its_share_is_named(tmp_path):
 
     checks = ci_time.read_checks(write_report(tmp_path, change))
     stages = ci_time.parse_stages(OUTPUT.read_text().replace("(270 s)", "(560 s)"))
-    text = ci_time.render(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING), stages, "commit 0000000")
+    text = ci_time.render(ci_time.share_rows(stages, checks, BENCHES, FAULTS, PENDING, RUNS), stages, "commit 0000000")
     # 147.2 + 400 = 547.2 s, 9.12 min, 1.12 over the share of 8
     assert "| `minsel_dc`, its code rows and its fault | 8 | 9.1 | no |" in text
     assert "misses its share by 1.1 minutes" in text
@@ -178,5 +212,6 @@ def test_repository_benches_and_faults_belong_to_parts():
     benches, faults = ci_time.read_config(ROOT / ci_time.CONFIG)
     pending = ci_time.read_pending(ROOT / ci_time.PENDING)
     stages = ci_time.parse_stages(OUTPUT.read_text())
-    rows = ci_time.share_rows(stages, ci_time.read_checks(REPORT), benches, faults, pending)
+    runs = {name: 1.0 for name in benches}
+    rows = ci_time.share_rows(stages, ci_time.read_checks(REPORT), benches, faults, pending, runs)
     assert len(rows) == len(ci_time.PARTS) + 1

@@ -23,7 +23,8 @@ LIMIT_MINUTES = 60
 STAGES = ("install packages", "tool versions", "tables", "make test", "netlists and layouts", "proofs at tt", "signoff")
 SIGNOFF_STAGE = "signoff"
 CHECKS = ("lock", "drc", "lvs", "pex", "lef", "spec", "rebuilt", "goals", "faults")
-SELECTOR_RUNS = "build/signoff/r2r_opamp/spec/minsel_dc"
+SPEC_RUNS = "build/signoff/r2r_opamp/spec"
+SELECTOR_RUNS = f"{SPEC_RUNS}/minsel_dc"
 # six sweeps of 111 grid points a run
 SELECTOR_POINTS = 6 * 111
 # The ramp bench of commit dd74247 took about 110 s a run on one thread, the figure of the repair's CI run
@@ -51,7 +52,8 @@ PARTS = (
     Part("install, tables, tests, netlists and layouts, proofs at `tt`", 12,
          stages=("install packages", "tool versions", "tables", "make test", "netlists and layouts", "proofs at tt")),
     Part("DRC, LVS and RC extraction of every cell", 3, checks=("drc", "lvs", "pex")),
-    Part("`minsel_dc`, its code rows and its fault", 8, benches=("minsel_dc",), faults=("selector_mirror_1to2",)),
+    Part("`minsel_dc`, its code rows and its fault", 8, benches=("minsel_dc", "minsel_kick", "stage_kick"),
+         faults=("selector_mirror_1to2",)),
     Part("`loop` (ugf, pm at 5 points, dc_gain, iq) and `cc_halved`", 5, benches=("loop",), faults=("cc_halved",)),
     Part("`gm_cm`, its code rows and `selector_mirror_1to2_gm`", 8, benches=("gm_cm",),
          faults=("selector_mirror_1to2_gm",)),
@@ -142,9 +144,9 @@ def read_pending(path):
     return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
-def part_time(part, stages, checks, benches, faults, pending):
+def part_time(part, stages, checks, benches, faults, pending, bench_seconds):
     """Return (seconds or None, notes) of one part: the sum of its stages, the longest of its layout checks,
-    since signoff starts DRC and extraction together, and the spec and fault checks of its benches and faults."""
+    since signoff starts DRC and extraction together, its benches' shares of the spec check and its faults' check."""
     seconds = 0.0
     timed = False
     notes = []
@@ -155,13 +157,16 @@ def part_time(part, stages, checks, benches, faults, pending):
         longest = max(checks[name][1] for name in part.checks)
         seconds += longest
         timed = True
-    for kind, names, built, check in (("bench", part.benches, benches, "spec"), ("fault", part.faults, faults, "faults")):
+    for kind, names, built in (("bench", part.benches, benches), ("fault", part.faults, faults)):
         for name in names:
             if name in built:
-                if len(built) != 1:
-                    raise CiTimeError(f"{kind} {name}: report.json gives one time for the {check} check, which ran "
-                                      f"{len(built)} {kind}s ({', '.join(built)}), so it cannot be split")
-                seconds += checks[check][1]
+                if kind == "bench":
+                    seconds += bench_seconds[name]
+                else:
+                    if len(built) != 1:
+                        raise CiTimeError(f"fault {name}: report.json gives one time for the faults check, which ran "
+                                          f"{len(built)} faults ({', '.join(built)}), so it cannot be split")
+                    seconds += checks["faults"][1]
                 timed = True
             elif f"release:{kind}:{name}" in pending:
                 notes.append(f"{kind} `{name}` not built (pending `release:{kind}:{name}`)")
@@ -174,17 +179,50 @@ def part_time(part, stages, checks, benches, faults, pending):
     return (seconds if timed else None), notes
 
 
-def share_rows(stages, checks, benches, faults, pending):
+def split_spec(spec_seconds, benches, runs):
+    """Return {bench: seconds} that share the spec check's time in proportion to each bench's summed run time."""
+    if len(benches) == 1:
+        return {benches[0]: spec_seconds}
+    if runs is None:
+        raise CiTimeError(f"report.json gives one time for the spec check, which ran {len(benches)} benches "
+                          f"({', '.join(benches)}), so it cannot be split without their run times")
+    missing = [name for name in benches if not runs.get(name)]
+    if missing:
+        raise CiTimeError(f"no run time of the bench{'es' if len(missing) > 1 else ''} {', '.join(missing)}, "
+                          "so the spec check's time cannot be split")
+    total = sum(runs[name] for name in benches)
+    return {name: spec_seconds * runs[name] / total for name in benches}
+
+
+def run_seconds(folder, benches):
+    """Return {bench: seconds} summed over the bench's run folders under the spec folder, each run from its first
+    file to its last, by the files' modification times."""
+    folder = Path(folder)
+    summed = {}
+    for name in benches:
+        runs = sorted({path.parent for path in (folder / name).rglob("*") if path.is_file()})
+        if not runs:
+            raise CiTimeError(f"{folder / name} holds no run of the bench {name}")
+        total = 0.0
+        for run in runs:
+            times = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
+            total += max(times) - min(times)
+        summed[name] = total
+    return summed
+
+
+def share_rows(stages, checks, benches, faults, pending, runs=None):
     """Return the rows of the share table as (part, share in minutes, seconds or None, notes)."""
     for kind, names in (("bench", benches), ("fault", faults)):
         held = {name for part in PARTS for name in (part.benches if kind == "bench" else part.faults)}
         stray = [name for name in names if name not in held]
         if stray:
             raise CiTimeError(f"{kind} {', '.join(stray)} of {CONFIG} belongs to no part of the plan")
+    bench_seconds = split_spec(checks["spec"][1], benches, runs) if benches else {}
     rows = []
     inside_signoff = 0.0
     for part in PARTS:
-        seconds, notes = part_time(part, stages, checks, benches, faults, pending)
+        seconds, notes = part_time(part, stages, checks, benches, faults, pending, bench_seconds)
         rows.append((part.name, part.share_minutes, seconds, notes))
         if seconds is not None and not part.stages:
             inside_signoff += seconds
@@ -247,8 +285,8 @@ def render(rows, stages, run_name, selector=None):
     lines.append(f"The whole run took {total_seconds / 60:.1f} minutes against the limit of {LIMIT_MINUTES}.")
     if selector:
         spec_seconds, runs = selector
-        lines += ["", f"The selector's bench ran {runs} times, {SELECTOR_POINTS} grid points a run, in the {spec_seconds:.0f} s "
-                  f"of the spec check. Counting both cores busy for the whole check, a grid point cost "
+        lines += ["", f"The selector's bench ran {runs} times, {SELECTOR_POINTS} grid points a run, in its {spec_seconds:.0f} s "
+                  f"of the spec check, the check's time shared among the benches by their summed run times. Counting both cores busy for the whole check, a grid point cost "
                   f"{point_cost(spec_seconds, runs):.3f} core-seconds, against about {SELECTOR_SECONDS_BEFORE:.3f} with the "
                   f"ramp bench of commit dd74247 and ngspice's default solver (about 110 s a run)."]
     return "\n".join(lines) + "\n"
@@ -293,8 +331,9 @@ def main():
         stages = parse_stages(output)
         checks = read_checks(clone / SIGNOFF_REPORT)
         benches, faults = read_config(clone / CONFIG)
-        rows = share_rows(stages, checks, benches, faults, read_pending(clone / PENDING))
-        selector = (checks["spec"][1], count_runs(clone / SELECTOR_RUNS))
+        runs = run_seconds(clone / SPEC_RUNS, benches)
+        rows = share_rows(stages, checks, benches, faults, read_pending(clone / PENDING), runs)
+        selector = (split_spec(checks["spec"][1], benches, runs)["minsel_dc"], count_runs(clone / SELECTOR_RUNS))
         text = render(rows, stages, describe_commit(clone), selector)
     except (CiTimeError, subprocess.CalledProcessError) as error:
         print(f"ci-time: {error}", file=sys.stderr)
