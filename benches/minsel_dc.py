@@ -10,8 +10,11 @@ INPUTS = ("in1", "in2")
 HELD_PERCENT = (25, 50, 100)
 GRID_PERCENT = tuple(range(10, 121))
 COLUMNS = ("time", "percent", "source1", "source2", "i1", "i2", "iout", "tail")
-# Each ramp solves its operating point one step below the grid and reaches the grid's first point at 1 s
+# Each sweep starts one step below the grid and reaches the grid's first point 1 s later
 RAMP_START_PERCENT = GRID_PERCENT[0] - 1
+SWEEP_SECONDS = GRID_PERCENT[-1] - RAMP_START_PERCENT
+# The inputs move to the next sweep's start over this time
+MOVE_SECONDS = 5
 RATIO = 1.2
 RATIO_TOLERANCE = 1e-9
 # Percent, time, tail and the sources' currents are read where they are exact, so they hold to rounding
@@ -19,10 +22,14 @@ GRID_TOLERANCE = 1e-6
 SOURCE_TOLERANCE = 1e-6
 TAIL_TOLERANCE = 1e-9
 LOG = "run.log"
-SWEEPS = tuple(f"sweep {swept} held {held}" for swept in INPUTS for held in HELD_PERCENT)
+# The deck runs the six sweeps one after the other in one transient, in this order
+ORDER = tuple((swept, held) for held in HELD_PERCENT for swept in INPUTS)
+SWEEPS = tuple(f"sweep {swept} held {held}" for swept, held in ORDER)
+STARTED = "sweeps started"
+ENDED = "sweeps ended"
 FALLBACK = "Transient op started"
 ESCAPE = re.compile(r"\x1b(?:\[[0-?]*[ -/]*[@-~]|[@-Z\\-_])")
-ECHO = re.compile(r"minsel_dc: (sweep .*)")
+ECHO = re.compile(r"minsel_dc: (sweeps .*)")
 
 
 class MeasurementError(Exception):
@@ -31,6 +38,14 @@ class MeasurementError(Exception):
 
 def sweep_file(swept, held):
     return f"sweep_{swept}_held_{held}.txt"
+
+
+def sweep_start(name):
+    """Return the time in seconds at which the sweep of a file starts in the run, one step below its grid."""
+    starts = {sweep_file(swept, held): index * (SWEEP_SECONDS + MOVE_SECONDS) for index, (swept, held) in enumerate(ORDER)}
+    if name not in starts:
+        raise MeasurementError(f"{name} is not a sweep file of the deck")
+    return starts[name]
 
 
 def read_sweep(path):
@@ -91,9 +106,10 @@ def grid_rows(rows, name):
     for (_, (before, *_)), (number, (after, *_)) in zip(rows, rows[1:]):
         if after < before:
             raise MeasurementError(f"{name} line {number}: time {after:.10g} s comes before {before:.10g} s")
+    start = sweep_start(name)
     picked = []
     for grid in GRID_PERCENT:
-        time = grid - RAMP_START_PERCENT
+        time = start + grid - RAMP_START_PERCENT
         number, row = min(rows, key=lambda line: abs(line[1][0] - time))
         if abs(row[0] - time) > GRID_TOLERANCE:
             raise MeasurementError(f"{name}: no solved point at {time} s ({grid} %), the nearest is "
@@ -136,44 +152,48 @@ def read_sweeps(folder):
 
 
 def read_log(folder):
-    """Return the lines of run.log without escape sequences, split into sections by the deck's echo lines."""
+    """Return the lines of run.log without escape sequences, split into the part before the transient, the
+    transient and the part after it by the deck's echo lines."""
     path = Path(folder) / LOG
     try:
         text = path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
     sections = {None: []}
+    marks = {}
     title = None
     for number, line in enumerate(ESCAPE.sub("", text).splitlines(), 1):
         echo = ECHO.fullmatch(line.strip())
         if echo:
             title = echo[1]
-            if title not in SWEEPS:
-                raise MeasurementError(f"{LOG} line {number}: unknown sweep {title!r}, so the log is garbled")
+            if title not in (STARTED, ENDED):
+                raise MeasurementError(f"{LOG} line {number}: unknown line {echo[0]!r}, so the log is garbled")
             if title in sections:
-                raise MeasurementError(f"{LOG} line {number}: {title} starts a second time, so the log is garbled")
+                raise MeasurementError(f"{LOG} line {number}: {title} a second time, so the log is garbled")
+            marks[title] = number
             sections[title] = []
             continue
         sections[title].append((number, line))
-    missing = [title for title in SWEEPS if title not in sections]
+    missing = [title for title in (STARTED, ENDED) if title not in sections]
     if missing:
-        raise MeasurementError(f"{LOG} has no {', '.join(missing)}, so ngspice stopped early or the log was cut short")
+        raise MeasurementError(f"{LOG} has no line 'minsel_dc: {missing[0]}', so ngspice stopped early or the log "
+                               f"was cut short")
+    if marks[ENDED] < marks[STARTED]:
+        raise MeasurementError(f"{LOG} line {marks[ENDED]}: {ENDED} before {STARTED}, so the log is garbled")
     return sections
 
 
 def fallback_points(sections):
-    """Return (sweep, percent) for each sweep whose starting point ngspice solved only through its transient
-    operating point. Each ramp solves an operating point at its start alone, one step below the grid, so the
-    fallback belongs there."""
-    points = []
+    """Return (sweep, percent) for the run's starting point if ngspice solved it only through its transient
+    operating point. The transient solves one operating point alone, at the start of the first sweep, one step
+    below the grid, so any fallback belongs there."""
     for title, lines in sections.items():
         for number, line in lines:
             if FALLBACK in line:
                 if title is None:
-                    raise MeasurementError(f"{LOG} line {number}: a transient operating point comes before the first sweep")
-                points.append((title, RAMP_START_PERCENT))
-                break
-    return points
+                    raise MeasurementError(f"{LOG} line {number}: a transient operating point comes before the sweeps started")
+                return [(SWEEPS[0], RAMP_START_PERCENT)]
+    return []
 
 
 # Judge the output against the sources rather than the currents that IN1 and IN2 receive, so that any share

@@ -36,33 +36,62 @@ sets `code` in its `at` table runs the deck at that code instead, as `minsel_err
 | OUT | a standard-threshold PMOS diode of the size of the stage's MOD, the copy of the output into node X |
 
 The deck sweeps each input from 10% to 120% of the tail current in steps of 1%, against the other input held at
-25%, 50% and 100% of it, in both orders. Each sweep is a slow transient ramp rather than a `.dc` sweep. The swept
-input rises 1% a second from 9% at 0 s, so that it reaches the grid's first point, 10%, at 1 s and its last,
-120%, at 111 s. The ramp has a corner at every whole second, so ngspice solves each point of the grid itself. The
-ramp starts one step below the grid because ngspice converges the operating point at its start only to reltol,
-and the grid's first point then comes from the transient like every other.
+25%, 50% and 100% of it, in both orders. The six sweeps run one after the other in a single slow transient, so
+that ngspice solves one operating point only, at the start of the first sweep. In each sweep the swept input
+rises 1% a second from 9% at the sweep's start, so that it reaches the grid's first point, 10%, 1 s later and its
+last, 120%, 111 s after the start. The swept input has a corner at every whole second, so ngspice solves each
+point of the grid itself. Each sweep starts one step below the grid because ngspice converges the operating point
+at the start of the run only to reltol, and the grid's first point then comes from the transient like every other.
 
-The deck uses a ramp because each point then starts from the point before it with the node capacitances in the
+Between two sweeps both inputs move in a straight line over 5 s to the start of the next sweep. The cell's time
+constants are of microseconds, so the inputs move quasi-statically, and each sweep's first grid point comes 1 s
+after its move ends. The sweeps alternate between the inputs, so the larger input stays the larger one through
+every move and the selector never switches over in a move. In a trial on the schematic at tt, not kept, the same
+transient with the sweeps in the order in1 held at 25%, 50% and 100% and then in2 took 11460 transient Newton
+iterations and rejected 48 time points, against 6021 and none in the order of the table. Its moves cut the time
+step to under 10 µs where the inputs crossed.
+
+| sweep | file | start (s) | first grid point (s) | last grid point (s) |
+|---|---|---|---|---|
+| in1, in2 held at 25% | `sweep_in1_held_25.txt` | 0 | 1 | 111 |
+| in2, in1 held at 25% | `sweep_in2_held_25.txt` | 116 | 117 | 227 |
+| in1, in2 held at 50% | `sweep_in1_held_50.txt` | 232 | 233 | 343 |
+| in2, in1 held at 50% | `sweep_in2_held_50.txt` | 348 | 349 | 459 |
+| in1, in2 held at 100% | `sweep_in1_held_100.txt` | 464 | 465 | 575 |
+| in2, in1 held at 100% | `sweep_in2_held_100.txt` | 580 | 581 | 691 |
+
+The PWL sources VRAMP1 and VRAMP2 carry the two inputs in percent of the tail. ER1 and ER2 add them to VP1 and
+VP2 with a gain that the netlist leaves at 0. A tool that runs an operating point or a `.dc` sweep of VP1 and VP2
+on the circuit, as `wingspan margin` and the `.dc` form of the test below do, then sees the inputs at VP1 and VP2.
+The control section sets VP1 and VP2 to 0 and both gains to 1 before the transient. `minsel_dc.py` holds the
+same schedule in `ORDER`, `SWEEP_SECONDS` and `MOVE_SECONDS`, and the test `test_deck_schedule_matches_script`
+checks the deck's corners against it.
+
+The deck uses ramps because each point then starts from the point before it with the node capacitances in the
 matrix. That converges where `.dc` needed gmin stepping at most points. On the extracted cell at tt the ramp
 bench ran in about 90 s, where the `.dc` form took about 10 s for each of its 666 points (single trial runs of
-`signoff sim` during this work, not kept). The test `test_ramp_agrees_with_dc_sweeps` runs the same circuit as
-ramps and as `.dc` sweeps on the schematic at tt. In its run on the tree of commit 6aaba73 the output currents of the two agreed within 1.7e-4 at every
-point, inside ngspice's reltol of 1e-3.
+`signoff sim` during this work, not kept). The test `test_ramp_agrees_with_dc_sweeps` in
+`tests/test_minsel_study.py` runs the same circuit as ramps and as `.dc` sweeps on the schematic at tt. In its
+run on the working tree on top of commit 6b573be the output currents of the two agreed within 2.65e-4 at every
+point, inside ngspice's reltol of 1e-3. The largest difference lay at 25% in the sweep of in2 against in1 held at
+25%, where the inputs cross. The bench of six transients gave 8.9e-5 in the same comparison on the same cell.
 
 Each input is fed by a voltage-controlled current source with a 0 V source, VF1 or VF2, in series. The deck reads
 each input there, where its value is exact, before a sense device's junctions take their share. It reads the
 currents that IN1 and IN2 receive through VM1 and VM2 as well, for a reader who wants to see that share.
 
-Each of the six sweeps goes to its own file, from `sweep_in1_held_25.txt` to `sweep_in2_held_100.txt`, which
-`minsel_dc.py` reads. Each file has a header and one row for every point that ngspice solved, about 500 rows,
-with eight columns. The deck does not run `linearize`. In one run of the planted fault at tt, `linearize` fitted
-across two solved points a few nanoseconds apart at 51 s and moved a held source by 2.5e-6 of its value, while
-both solved points held it exactly.
+The deck cuts the run into one file for each sweep, from `sweep_in1_held_25.txt` to `sweep_in2_held_100.txt`,
+which `minsel_dc.py` reads. Each file has a header and one row for every point that ngspice solved in its sweep,
+from 9% at the start to 120% at the end, about 490 rows, with eight columns. The deck prints 16 digits, because
+at 691 s the 11 digits that `signoff` sets would print a point a few nanoseconds before a corner at the corner's
+own time. The deck does not run `linearize`. In one run of the planted fault at tt, `linearize` fitted across two
+solved points a few nanoseconds apart at 51 s and moved a held source by 2.5e-6 of its value, while both solved
+points held it exactly.
 
 | column | what it is |
 |---|---|
-| `time` | the time of the row in seconds, which is the percent less 9 |
-| `percent` | the swept input in percent of the tail current, computed from `time` and the sweep's sources |
+| `time` | the time of the row in the run in seconds, which is the sweep's start plus the percent less 9 |
+| `percent` | the swept input in percent of the tail current, read from VRAMP1 or VRAMP2 through VP1 or VP2 and the gain of ER1 or ER2 |
 | `source1` | the current of the source that feeds IN1, in amperes |
 | `source2` | the current of the source that draws IN2, in amperes |
 | `i1` | the current into IN1, in amperes |
@@ -72,11 +101,11 @@ both solved points held it exactly.
 
 `minsel_dc.py` takes the tail current from these files rather than from the deck, so it judges each run at the
 code that the run used. For each point of the grid it picks the solved row whose time lies nearest the grid
-point's time, and checks it before it computes a figure.
+point's time in the run, and checks it before it computes a figure.
 
 | check | tolerance |
 |---|---|
-| no row's time comes before the row above it | equal times pass, because `wrdata` prints 11 digits |
+| no row's time comes before the row above it | equal times pass, because `wrdata` rounds each time to 16 digits |
 | a solved row lies at each grid point's time | 1e-6 s |
 | `percent` of that row lies on its grid value | 1e-6 % |
 | every row of the six files carries the tail current of the first row of `sweep_in1_held_25.txt` | one part in 10^9 |
@@ -100,19 +129,20 @@ You can run the script by hand on a run folder, which must hold the six sweep fi
 
 #### Operating-point fallbacks
 
-Each ramp solves an operating point only at its start, at 9%. When Newton iteration fails there, ngspice falls
-back to gmin stepping, then to source stepping, and last to a transient operating point. That last fallback can
-settle the point on a dead selector, so `minsel_dc.py` refuses every run that used it.
+The transient solves one operating point, at the start of the first sweep, with in1 at 9% and in2 at 25%. When
+Newton iteration fails there, ngspice falls back to gmin stepping, then to source stepping, and last to a
+transient operating point. That last fallback can settle the point on a dead selector, so `minsel_dc.py` refuses
+every run that used it.
 
-The deck echoes a line such as `minsel_dc: sweep in1 held 25` before each sweep, which splits `run.log` into six
-sections. The script needs each of the six sections exactly once. A line that contains `Transient op started`
-inside a section marks a fallback at the start of that sweep. For each such sweep the script prints one line in
-the order of the log, prints no figure and exits 1:
+The deck echoes `minsel_dc: sweeps started` before the transient and `minsel_dc: sweeps ended` after it. The
+script needs each of the two lines exactly once, in that order. A line that contains `Transient op started` after
+the first of them marks a fallback at the start of the run. The script then prints this line, prints no figure
+and exits 1:
 
-    minsel_dc: sweep in2 held 50 at 9 %: ngspice solved this point only through its transient operating point
+    minsel_dc: sweep in1 held 25 at 9 %: ngspice solved this point only through its transient operating point
 
-A sweep with two fallbacks still gets one line. Notes about gmin or source stepping alone do not fail the run. If
-you see this message, read the named section of `run.log`, where the notes above `Initial Transient Solution`
+Two fallbacks still give one line. Notes about gmin or source stepping alone do not fail the run. If you see this
+message, read `run.log` after `minsel_dc: sweeps started`, where the notes above `Initial Transient Solution`
 show how ngspice reached the starting point.
 
 #### Failures
@@ -124,32 +154,81 @@ show how ngspice reached the starting point.
 | a sweep file is missing, empty, cut short or garbled, has the wrong header or no rows, or holds a non-finite number | the file, and the line where there is one |
 | a file has the five columns of the old `.dc` bench, or the six of the ramp bench of commit dd74247 | the file and its header |
 | a row's time comes before the row above it | the file and line |
-| no solved row lies within 1e-6 s of a grid point's time | the file, the grid point and the nearest row |
+| no solved row lies within 1e-6 s of a grid point's time in the run, as in a file of the bench of six transients, whose times start at 0 s in every sweep | the file, the grid point and the nearest row |
 | `percent` of a grid point's row is off its grid value | the file and line |
 | a row carries a tail current more than one part in 10^9 away from the first row of `sweep_in1_held_25.txt` | the file and line |
 | a source is off its grid value | the file, line and source |
 | a sweep has no point of equal sources, or more than one | the sweep |
-| `run.log` is missing, lacks one of the six sweeps, holds one twice or holds a sweep that the deck does not run | the log, or the sweeps and line |
-| a transient operating point comes before the first sweep | the line |
-| a sweep started from a transient operating point | each such sweep, at 9 % |
+| `run.log` is missing, lacks `minsel_dc: sweeps started` or `minsel_dc: sweeps ended`, holds one of them twice or the second before the first, or holds another line `minsel_dc: sweeps ...` | the log, and the line where there is one |
+| a transient operating point comes before `minsel_dc: sweeps started` | the line |
+| the run started from a transient operating point | the first sweep, at 9 % |
+
+The log of the bench of six transients names each sweep in its own line and holds neither of the two lines, so
+the script refuses it as a log that was cut short.
 
 #### Run time
 
-The bench runs with ngspice's default solver, Sparse 1.3. Most of its time went into the wiring of the supply
-nets. With tap rings and bars contacted along their whole length, the extracted selector had 7847 wiring
-resistors, 7587 of them on VDD and VSS. The taps are now contacted in short groups (layout guide, section "Design
-of minsel"), which leaves 2838 resistors and makes each run about three times faster with the same figures.
+The bench runs with ngspice's default solver, Sparse 1.3. Do not use `.options klu`, because it stalled on the
+extracted cell of the planted fault, as the attempts below record.
+
+Until the change to one transient, the deck ran each sweep as a transient of its own and solved six operating
+points. On the extracted cell at tt, five of the six needed dynamic gmin stepping at code 8 and all six at code 0,
+and they took about half of each run's Newton iterations. The deck now solves one. The table compares the two forms
+on one extraction of the working-tree layout on top of commit 6b573be, which held 3277 wiring resistors, taken with
+`signoff extract signoff/r2r_opamp.toml minsel --to DIR`. Each run is the deck as `signoff` writes it at tt and
+code 8, with `rusage all` added, in batch ngspice 45 with one thread and the start-up lines that `signoff` writes.
+The runs went one at a time, the two forms in turn, on an eight-core machine that other jobs shared at a load
+average between 2 and 8. Their run folders were scratch copies and were not kept.
+
+| deck | time of four runs (s) | Newton iterations | of them in the transient | time points | operating points with gmin stepping |
+|---|---|---|---|---|---|
+| six transients | 27.3, 24.8, 23.2, 21.3 | 12135 | 5962 | 2958 | 5 of 6 |
+| one transient | 15.9, 12.5, 14.7, 11.7 | 7363 | 6020 | 2963 | 1 of 1 |
+
+The operating points fell from 6173 Newton iterations to 1343. With its five moves the transient took 58 more
+Newton iterations and 5 more time points. `signoff sim signoff/r2r_opamp.toml minsel_dc --corner tt` on the
+working tree gave the figures of the one-transient runs at code 8 and within 0.0001 of them at code 0.
+
+The next table gives the figures of both forms on the same extraction, run the same way, three runs at once. The
+last column is the largest difference of I_out at a grid point between the two, in parts of I_out. Every
+difference lies within ngspice's reltol of 1e-3, and the largest lie where the inputs cross, where I_out is
+steepest. The figure at ff_hot and code 0 reads past the row's limit of 5% in both forms, on this extraction of
+a layout that was still changing.
+
+| corner | code | `err_pct`, six transients (%) | `err_pct`, one transient (%) | `cross_pct`, six transients (%) | `cross_pct`, one transient (%) | largest difference of I_out |
+|---|---|---|---|---|---|---|
+| tt | 8 | 0.6225 | 0.6225 | 1.8414 | 1.8422 | 2.4e-4 |
+| tt | 0 | 0.6767 | 0.6767 | 2.9889 | 2.9889 | 4.4e-4 |
+| ss_cold | 8 | 0.7083 | 0.7083 | 1.6776 | 1.6784 | 1.3e-4 |
+| ss_cold | 0 | 0.5987 | 0.5987 | 2.5416 | 2.5416 | 4.8e-4 |
+| ff_hot | 8 | 0.8048 | 0.8048 | 2.2349 | 2.2210 | 3.0e-4 |
+| ff_hot | 0 | 27.8819 | 27.8819 | 2.9380 | 2.9441 | 6.9e-4 |
+
+The planted fault `selector_mirror_1to2` stays caught. On an extraction of the faulted layout, run the same way
+at code 8 with up to three runs at once, the two forms read these figures.
+
+| corner | `err_pct`, six transients (%) | `err_pct`, one transient (%) | time, six transients (s) | time, one transient (s) | Newton iterations, six transients | Newton iterations, one transient |
+|---|---|---|---|---|---|---|
+| tt | 52.6295 | 52.6291 | 50.8 | 32.9 | 19560 | 13960 |
+| sf | 52.9158 | 52.9154 | 60.4 | 31.3 | 20078 | 12640 |
+
+The rest of this section ran the bench of six transients.
+
+Most of the time of the bench of six transients went into the wiring of the supply nets. With tap rings and
+bars contacted along their whole length, the extracted selector had 7847 wiring resistors, 7587 of them on VDD
+and VSS. The taps are now contacted in short groups (layout guide, section "Design of minsel"), which leaves 2838
+resistors and makes each run about three times faster with the same figures.
 
 These attempts were run on the RC-extracted selector, one thread an ngspice run and four runs at once on an
 eight-core machine. Their run folders were scratch copies and were not kept.
 
 | attempt | healthy selector | fault `selector_mirror_1to2`, 7 corners | kept |
 |---|---|---|---|
-| Sparse, continuous tap contacts, the ramp bench of commit dd74247 | about 94 s a run over 24 runs at codes 0, 8 and 15 | 646 s in all with this bench's deck | reference |
+| Sparse, continuous tap contacts, the ramp bench of commit dd74247 | about 94 s a run over 24 runs at codes 0, 8 and 15 | 646 s in all with the deck of six transients | reference |
 | 1. `.options klu`, the ramp bench of commit dd74247 | at slow_1v62, 13.7 s against 99.8 s with Sparse and equal figures, in the run that the repair cites | tt gave no figure, because a held source read 2.5e-6 off after `linearize`; ff_cold ran over 20 minutes in its first sweep and was stopped | no |
 | 2. `.options klu`, every solved point written without `linearize` | not run | tt ran in 18 s with a figure; ff_cold stalled between 95 s and 105 s of its first sweep and was cut at 240 s | no |
-| 3. `.options klu pivrel=0.1`, this bench | 18.6 s a run over the 13 runs of the rows, with the figures of Sparse | 163 s in all and the figures of Sparse to four decimals; on a second extraction of the same faulty layout, whose nodes Magic named in another order, ff_cold stalled again | no |
-| 4. Sparse, tap contacts in groups, this bench | 31.5 s a run over 24 runs | caught at every corner, 204 s in all on two cores in the run below | yes |
+| 3. `.options klu pivrel=0.1`, the bench of six transients | 18.6 s a run over the 13 runs of the rows, with the figures of Sparse | 163 s in all and the figures of Sparse to four decimals; on a second extraction of the same faulty layout, whose nodes Magic named in another order, ff_cold stalled again | no |
+| 4. Sparse, tap contacts in groups, the bench of six transients | 31.5 s a run over 24 runs | caught at every corner, 204 s in all on two cores in the run below | yes |
 
 KLU was not kept, because whether it stalled on the planted fault depended on the order of the extracted nodes.
 On the second extraction at ff_cold, `pivrel` 0.1 and 0.5 stalled, 0.3 took 136 s, and 0.01 and 1 took 20 s and
@@ -162,10 +241,11 @@ check, whose only bench is this one, and 204 s for the fault, 6.8 minutes agains
 
 The table gives each row's figure at every corner and code of the row, on the selector of commit dd74247. The
 column dd74247 is `signoff sim signoff/r2r_opamp.toml minsel_dc --at code=0,8,15` on a checkout of that commit.
-The column "this bench" is the same command on that checkout with this bench and the tap groups, and the last
-column is that run judged by the rule of commit dd74247, against the currents that IN1 and IN2 receive.
+The column "six transients" is the same command on that checkout with the bench of six transients and the tap
+groups, and the last column is that run judged by the rule of commit dd74247, against the currents that IN1 and
+IN2 receive.
 
-| row | corner | code | dd74247 (%) | this bench (%) | difference | this bench by the old rule (%) |
+| row | corner | code | dd74247 (%) | six transients (%) | difference | six transients by the old rule (%) |
 |---|---|---|---|---|---|---|
 | minsel_err | tt | 8 | 0.7667 | 0.8714 | +0.1047 | 0.7681 (+0.0014) |
 | minsel_err | ss_hot | 8 | 1.0414 | 1.2199 | +0.1785 | 1.0446 (+0.0032) |
