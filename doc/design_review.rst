@@ -4,8 +4,8 @@ Design review findings
 This table lists every finding of the design review of the first-release plan (R1 to R12), of a
 second review of the plan (C1 and C2), of the review of the changed plan (T1 to T4), findings U3
 and U5 of the third review ("Design review of the first-release plan", section "Turn 3"), and the
-findings of the fourth review (V1 to V5, section "Turn 4"). The other findings of the third review
-are not in this table yet. Each row
+findings of the fourth review (V1 to V5, section "Turn 4"), and the faults of the built cells that issues
+reported (S1). The other findings of the third review are not in this table yet. Each row
 gives the case that would fail, how much it would cost, the fix, and the test or run that covers
 it. Where the part that a finding concerns is not built yet, the row names the line of
 ``signoff/pending`` that holds it open. You can look up a row there by its key.
@@ -293,3 +293,9 @@ it. Where the part that a finding concerns is not built yet, the row names the l
      - ``make relaxed`` sizes a fixed list of 17 pairs, each a target and a relaxed one, on both
        blocks and kits, and writes ``reports/sizing/relaxed.csv``. ``tests/test_relaxed.py`` runs
        the two pairs of the issue "The sizer on ordinary targets it was not tuned to" in CI.
+   * - S1
+     - The selector's VB loop oscillates after any disturbance, at every corner.
+     - high
+     - A Miller capacitor CC with a nulling resistor RZ across M7.
+     - The rows minsel_kick_avg, minsel_kick_peak, stage_kick_supply and stage_kick_p_pair on the
+       extracted cell.

@@ -27,4 +27,7 @@ XM6C G1 VBP A6 VDD {{ d.M6C }}
 * VB loop and speed-up device
 XM7 VB IN1 VSS VSS {{ d.M7 }}
 XM8 VDD IBN G1 VSS {{ d.M8 }}
+* loop compensation: Miller capacitor across M7 with its nulling resistor
+XCC IN1 CX {{ d.CC }}
+XRZ CX VB VSS {{ d.RZ }}
 .ends minsel

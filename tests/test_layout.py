@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from wingspan.layout import LayoutError, build, minsel, schematic, write_script
+from wingspan.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -21,7 +22,12 @@ def test_script_places_every_unit_and_labels_every_port(tmp_path):
 
     # count units by device
     placed = re.findall(r"^place \S+ (\S+)_\d+ ", text, re.M)
+    passives = re.findall(r"^place(?:_turned)? \S+ ([A-Z]\w*) ", text, re.M)
     for instance in subcircuit.instances:
+        if instance.kind != "mos":
+            print(f"{instance.name}: {passives.count(instance.name)} of 1 {instance.kind} placed")
+            assert passives.count(instance.name) == 1
+            continue
         print(f"{instance.name}: {placed.count(instance.name)} of {instance.units} units placed")
         assert placed.count(instance.name) == instance.units
     dummies = placed.count("DUMMY")
@@ -70,6 +76,41 @@ def test_garbled_line_is_refused(tmp_path):
         write_script(netlist_path=CASES / "layout_garbled.spice", script_path=tmp_path / "minsel.tcl")
 
 
+def test_script_draws_the_passives_with_magic_generators(tmp_path):
+    script = tmp_path / "minsel.tcl"
+    build(run_magic=False, script_path=script)
+    text = script.read_text()
+    calls = re.findall(r"\[magic::gencell_makecell (sky130::sky130_fd_pr__(?:cap|res)_\S+ .*)\]$", text, re.M)
+    print(f"passive generator calls: {calls}")
+    assert "sky130::sky130_fd_pr__cap_mim_m3_1 w 22.000 l 22.000" in calls
+    assert "sky130::sky130_fd_pr__res_high_po_0p35 l 50.000" in calls
+    assert re.search(r"^place \$cell\(sky130_fd_pr__cap_mim_m3_1_\S+\) CC ", text, re.M)
+    assert re.search(r"^place_turned \$cell\(sky130_fd_pr__res_high_po_0p35_\S+\) RZ 90 ", text, re.M)
+
+
+def test_resized_passive_is_refused(tmp_path):
+    print("layout of tests/cases/layout_passive_resized.spice, CC drawn 20 um wide")
+    with pytest.raises(LayoutError, match=r"CC is w=20 l=22 but the sizing gives w=22 l=22; run `wingspan netlist`"):
+        write_script(netlist_path=CASES / "layout_passive_resized.spice", script_path=tmp_path / "minsel.tcl")
+
+
+def test_passive_without_body_is_refused(tmp_path):
+    print("layout of tests/cases/layout_passive_garbled.spice")
+    with pytest.raises(LayoutError, match=r"layout_passive_garbled.spice:3: XRZ needs first end, second end, body and a model"):
+        write_script(netlist_path=CASES / "layout_passive_garbled.spice", script_path=tmp_path / "minsel.tcl")
+
+
+def test_passive_past_the_kit_sizes_is_refused(tmp_path):
+    block = (ROOT / "blocks/r2r_opamp.toml").read_text()
+    changed = re.sub(r"^(RZ = \{ type = \"res_high_po_0p35\", l = )[0-9.]+", r"\g<1>100.01", block, flags=re.M)
+    assert changed != block
+    path = tmp_path / "sizing.toml"
+    path.write_text(changed)
+    print(f"RZ lengthened to 100.01 um in {path}, past the kit's 100 um")
+    with pytest.raises(SizingError, match=r"RZ: sky130_fd_pr__res_high_po_0p35 needs 0.5 um <= L <= 100 um"):
+        write_script(sizing_path=path, script_path=tmp_path / "minsel.tcl")
+
+
 def test_stale_netlist_is_refused(tmp_path):
     block = (ROOT / "blocks/r2r_opamp.toml").read_text()
     changed = re.sub(r"^(M6 = \{ type = \"pfet\", w = )([0-9.]+)", lambda found: found.group(1) + str(2 * float(found.group(2))),
@@ -90,3 +131,25 @@ def test_magic_builds_the_gds(tmp_path):
     print(f"{gds}: {gds.stat().st_size} bytes")
     assert gds.stat().st_size > 10000
     assert (tmp_path / "minsel.mag").exists()
+    # check the poly resistor's implant
+    layers = gds_layers(gds)
+    print(f"GDS layers: {' '.join(f'{layer}/{datatype}' for layer, datatype in sorted(layers))}")
+    assert (86, 20) in layers, "the GDS lacks the RPM implant, so LVS reads RZ as a generic poly resistor"
+
+
+def gds_layers(path):
+    """The layer and datatype pairs of a GDS file's shapes."""
+    data = path.read_bytes()
+    found, layer, offset = set(), None, 0
+    while offset + 4 <= len(data):
+        length, kind = int.from_bytes(data[offset:offset + 2], "big"), data[offset + 2]
+        if length < 4:
+            break
+        value = int.from_bytes(data[offset + 4:offset + 6], "big") if length >= 6 else None
+        if kind == 0x0D:
+            layer = value
+        elif kind in (0x0E, 0x16) and layer is not None:
+            found.add((layer, value))
+            layer = None
+        offset += length
+    return found

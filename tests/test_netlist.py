@@ -82,3 +82,48 @@ def test_study_deck_holds_models_cell_and_bench_once():
 def test_study_runs_the_seven_corners_of_the_selector_rows():
     print(f"study corners: {', '.join(study.CORNERS)}")
     assert study.CORNERS == ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs")
+
+
+def test_passives_render_as_kit_instances():
+    text = netlist.render("minsel", sizing.load())
+    print("\n".join(line for line in text.splitlines() if line.startswith(("XCC", "XRZ"))))
+    assert "XCC IN1 CX sky130_fd_pr__cap_mim_m3_1 w=22 l=22\n" in text
+    assert "XRZ CX VB VSS sky130_fd_pr__res_high_po_0p35 l=50\n" in text
+
+
+@pytest.mark.parametrize("name, spec, message", [
+    ("CC", {"type": "cap_mim_m3_1", "l": 22}, "needs w in um"),
+    ("RZ", {"type": "res_high_po_0p35"}, "needs l in um"),
+    ("CC", {"type": "cap_mim_m3_1", "w": "22u", "l": 22}, "w = '22u' is not a size"),
+    ("RZ", {"type": "res_high_po_0p35", "l": True}, "l = True is not a size"),
+])
+def test_passive_without_a_size_fails(name, spec, message):
+    block = sizing.load()
+    block["minsel"]["device"][name] = spec
+    print(f"{name} = {spec}")
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.devices(block, "minsel")
+
+
+@pytest.mark.parametrize("name, key, side", [("CC", "cap_mim_m3_1", "w"), ("CC", "cap_mim_m3_1", "l"),
+                                             ("RZ", "res_high_po_0p35", "l")])
+def test_passive_just_past_the_kit_sizes_fails(name, key, side):
+    body = kits.SKY130.body(key)
+    for size in (body.least - 0.01, body.most + 0.01):
+        block = sizing.load()
+        block["minsel"]["device"][name][side] = size
+        print(f"{name} {side} = {size:g} um, the kit draws {body.least:g} to {body.most:g} um")
+        with pytest.raises(sizing.SizingError, match=rf"{name}: {body.model} needs .* got {side.upper()} = {size:g} um"):
+            sizing.devices(block, "minsel")
+    for size in (body.least, body.most):
+        block = sizing.load()
+        block["minsel"]["device"][name][side] = size
+        print(f"{name} {side} = {size:g} um is drawn")
+        assert getattr(sizing.devices(block, "minsel")[name], side) == size
+
+
+def test_resistor_of_another_width_fails():
+    block = sizing.load()
+    block["minsel"]["device"]["RZ"]["w"] = 0.69
+    with pytest.raises(sizing.SizingError, match="0.35 um wide; give only its l"):
+        sizing.devices(block, "minsel")

@@ -29,11 +29,17 @@ def check(subcircuit, sized, sizing_path):
         if instance.model != device.model:
             raise LayoutError(f"{where}: {instance.name} is a {instance.model} in the schematic but a {device.model} "
                               "in the sizing; run `wingspan netlist`")
-        if (abs(instance.w - device.unit_w) > 1e-3 * device.unit_w or abs(instance.l - device.l) > 1e-3 * device.l
-                or instance.units != device.units):
-            raise LayoutError(f"{where}: {instance.name} is w={instance.w:g} l={instance.l:g} m={instance.units} but "
-                              f"the sizing gives w={device.unit_w:g} l={device.l:g} m={device.units}; "
-                              "run `wingspan netlist`")
+        # compare the sizes
+        drawn = {"w": (instance.w, device.unit_w), "l": (instance.l, device.l), "m": (instance.units, device.units)}
+        if instance.kind == "resistor" and not instance.w:
+            # A fixed-width resistor body gives only its length.
+            del drawn["w"]
+        if instance.kind != "mos":
+            del drawn["m"]
+        if any(abs(have - want) > 1e-3 * want for have, want in drawn.values()):
+            have = " ".join(f"{key}={pair[0]:g}" for key, pair in drawn.items())
+            want = " ".join(f"{key}={pair[1]:g}" for key, pair in drawn.items())
+            raise LayoutError(f"{where}: {instance.name} is {have} but the sizing gives {want}; run `wingspan netlist`")
     unused = sorted(set(sized) - {instance.name for instance in subcircuit.instances})
     if unused:
         print(f"layout: note: {', '.join(unused)} are sized but not in {_shown(subcircuit.path)}")

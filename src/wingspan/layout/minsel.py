@@ -3,6 +3,7 @@
 import itertools
 
 from wingspan.layout import sky130
+from wingspan.layout.band import Band, Passive
 from wingspan.layout.rows import Floorplan, Region, Row, Slot
 from wingspan.layout.script import LayoutError
 
@@ -57,13 +58,14 @@ class Builder:
     def __init__(self, subcircuit, sized):
         self.subcircuit = subcircuit
         self.sized = sized
-        self.devices = {instance.name: instance for instance in subcircuit.instances}
+        self.devices = {instance.name: instance for instance in subcircuit.instances if instance.kind == "mos"}
+        self.passives = [instance for instance in subcircuit.instances if instance.kind != "mos"]
         self.placed = set()
         self.counter = {}
         self.cells = {}
         self.rails = {}
         for polarity in ("n", "p"):
-            bulks = {instance.bulk for instance in subcircuit.instances if self.cell(instance.name).polarity == polarity}
+            bulks = {instance.bulk for instance in self.devices.values() if self.cell(instance.name).polarity == polarity}
             if len(bulks) > 1:
                 raise LayoutError(f"{CELL}: the {polarity}mos bulks are {', '.join(sorted(bulks))}; "
                                   "one ring can tie only one")
@@ -110,6 +112,12 @@ class Builder:
     def leftovers(self, polarity):
         return tuple(name for name in self.devices if name not in self.placed and self.cell(name).polarity == polarity)
 
+    def band(self):
+        """The capacitors and resistors, for a band below the regions."""
+        passives = [Passive(instance.name, sky130.passive_cell(self.sized[instance.name], instance.name), instance.nets)
+                    for instance in self.passives]
+        return Band(passives) if passives else None
+
 
 def _plan(subcircuit, sized, rows):
     """The floor plan with `rows` rows for each matched group."""
@@ -135,7 +143,7 @@ def _plan(subcircuit, sized, rows):
                 kept.append(row)
         if kept:
             regions.append(Region(polarity, builder.rails[polarity], kept))
-    plan = Floorplan(CELL, subcircuit.ports, regions)
+    plan = Floorplan(CELL, subcircuit.ports, regions, builder.band())
     plan.place()
     plan.route()
     return plan
@@ -153,10 +161,18 @@ def floorplan(subcircuit, sized):
         counts = {sized[name].units for name in names if name in sized and subcircuit.instance(name)}
         options.append(row_counts(counts.pop()) if len(counts) == 1 else [1])
     best = None
+    refused = None
     for choice in itertools.product(*options):
-        plan = _plan(subcircuit, sized, dict(zip(groups, choice)))
+        # Skip a split whose trunks would cross a capacitor, and refuse the cell only when every split does.
+        try:
+            plan = _plan(subcircuit, sized, dict(zip(groups, choice)))
+        except LayoutError as error:
+            refused = error
+            continue
         width, height = plan.extent
         score = (width * height, sum(choice))
         if best is None or score < best[0]:
             best = (score, plan)
+    if best is None:
+        raise refused
     return best[1]

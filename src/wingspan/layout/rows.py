@@ -26,6 +26,7 @@ STRIPE_WIDTH = 300
 STRIPE_END = 200
 TRUNK_WIDTH = 340
 TRUNK_PITCH = 680
+TRUNK_END = 250
 PIN_PITCH = 850
 WELL_SURROUND = 300
 WELL_GAP = 1000
@@ -188,12 +189,13 @@ def _contact_groups(start, end):
 
 
 class Floorplan:
-    """Regions of rows from the bottom up, tracks joined by metal4 trunks, pins on top."""
+    """A band of passives, regions of rows above it, tracks joined by metal4 trunks, pins on top."""
 
-    def __init__(self, cell, ports, regions):
+    def __init__(self, cell, ports, regions, band=None):
         self.cell = cell
         self.ports = list(ports)
         self.regions = [region for region in regions if region.rows]
+        self.band = band
         self.trunks = {}
         self.script = Script()
         if not self.regions:
@@ -217,6 +219,9 @@ class Floorplan:
         self.inside = (left, left + width)
         right = left + width + RING_MARGIN + RING_WIDTH
         y = 0
+        if self.band:
+            self.band.place(self.origin, right - self.origin)
+            y = self.band.top
         for number, region in enumerate(self.regions):
             if number:
                 wells = [region.polarity, self.regions[number - 1].polarity].count("p")
@@ -255,6 +260,8 @@ class Floorplan:
         for region, row in self.rows:
             for net, y in row.nets():
                 where.setdefault(net, []).append(row.y + y)
+        for net, y in self.band.tracks() if self.band else ():
+            where.setdefault(net, []).append(y)
         rails = [region.rail for region in self.regions]
         missing = [net for net in self.ports if net not in where]
         if missing:
@@ -264,6 +271,10 @@ class Floorplan:
         reach = {net: [] for net in trunked}
         for slot in self.slots:
             for _, net, x, _ in slot.terminals():
+                if net in reach:
+                    reach[net].append(x)
+        for passive in self.band.passives if self.band else ():
+            for net, _, x, _ in passive.pins():
                 if net in reach:
                     reach[net].append(x)
         # sweep from the left
@@ -285,6 +296,12 @@ class Floorplan:
             shift = min(overflow, min(self.trunks.values()) - self.inside[0])
             self.trunks = {net: x - max(shift, 0) for net, x in self.trunks.items()}
         self.pin_y = self.top + PIN_RISE
+        self.spans = {}
+        for net in self.trunks:
+            ys = where[net] + ([self.pin_y] if net in self.ports else [])
+            self.spans[net] = (min(ys) - TRUNK_END, max(ys) + TRUNK_END)
+        if self.band:
+            self.band.check_trunks(self.cell, self.trunks, self.spans)
 
     # drawing
 
@@ -296,6 +313,7 @@ class Floorplan:
         self._draw_devices()
         self._draw_wells()
         self._draw_routes()
+        self._draw_band()
         self._draw_pins()
         script.add(checks(self.cell))
         return script
@@ -305,7 +323,10 @@ class Floorplan:
         cells = {}
         for slot in self.slots:
             cells.setdefault(slot.cell.key, slot.cell)
-        script.comment("unit cells from Magic's generator")
+        passives = self.band.passives if self.band else []
+        for passive in passives:
+            cells.setdefault(passive.cell.key, passive.cell)
+        script.comment("unit cells and passives from Magic's generator")
         for key, cell in cells.items():
             script.add(f"set cell({key}) [magic::gencell_makecell {cell.generator()}]")
         script.add()
@@ -315,6 +336,16 @@ class Floorplan:
             script.add(f"place $cell({slot.cell.key}) {slot.name} {um(slot.x)} {um(slot.y)}")
             half = slot.cell.half_width
             script.grow(slot.x - half, slot.y - slot.cell.below, slot.x + half, slot.y + slot.cell.below)
+        if passives:
+            script.add()
+            script.comment("passives")
+        for passive in passives:
+            if passive.cell.orientation:
+                script.add(f"place_turned $cell({passive.cell.key}) {passive.name} {passive.cell.orientation} "
+                           f"{um(passive.x)} {um(passive.y)}")
+            else:
+                script.add(f"place $cell({passive.cell.key}) {passive.name} {um(passive.x)} {um(passive.y)}")
+            script.grow(*passive.box)
         short = [slot for slot in self.slots if slot.cell.gate_bar_half < sky130.GATE_BAR_LEAST]
         if short:
             script.add()
@@ -373,6 +404,52 @@ class Floorplan:
                     script.rect("m3", x1, track - TRACK_WIDTH // 2, x2, track + TRACK_WIDTH // 2)
                 script.add()
 
+    def _draw_band(self):
+        if not self.band:
+            return
+        script = self.script
+        for number, shelf in enumerate(self.band.shelves, 1):
+            script.comment(f"passives shelf {number}: {', '.join(passive.name for passive in shelf.passives)}")
+            reach = {}
+            # bring every pin to its track
+            for passive in shelf.passives:
+                for net, pin, x, y in passive.pins():
+                    track = shelf.tracks[net]
+                    self._pin(pin, x, y, track)
+                    reach.setdefault(net, []).append(x)
+            for net, track in shelf.tracks.items():
+                xs = reach[net]
+                # join the trunk
+                if net in self.trunks:
+                    script.square("via3", self.trunks[net], track, sky130.VIA3_HALF)
+                    xs = xs + [self.trunks[net]]
+                x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
+                if x2 - x1 < TRACK_LEAST:
+                    x2 = x1 + TRACK_LEAST
+                script.rect("m3", x1, track - TRACK_WIDTH // 2, x2, track + TRACK_WIDTH // 2)
+            script.add()
+
+    def _pin(self, pin, x, y, track):
+        """A passive's pin brought down or up to metal2, then a metal2 stripe to its track and via2 onto it."""
+        script = self.script
+        if pin.layer == "m4":
+            # Lift the pin off the plate on a metal4 tab, so that its metal3 pad keeps clear of the bottom plate.
+            script.rect("m4", x - sky130.TAB_HALF, y - pin.y + pin.tab, x + sky130.TAB_HALF, y + sky130.TAB_HALF)
+            script.square("via3", x, y, sky130.VIA3_HALF)
+            script.square("m3", x, y, sky130.PIN_PAD_HALF)
+            script.square("via2", x, y, sky130.VIA2_HALF)
+            half = sky130.VIA2_HALF
+        else:
+            if pin.layer == "li":
+                script.square("mcon", x, y, sky130.MCON_HALF)
+            half = sky130.VIA1_HALF
+            script.rect("m1", x - half - 50, y - half, x + half + 50, y + half)
+            script.square("via1", x, y, half)
+        low = min(y - half - 50, track - STRIPE_END)
+        high = max(y + half + 50, track + STRIPE_END)
+        script.rect("m2", x - STRIPE_WIDTH // 2, low, x + STRIPE_WIDTH // 2, high)
+        script.square("via2", x, track, sky130.VIA2_HALF)
+
     def _stripe(self, kind, x, via, track):
         """Via1 on a terminal, metal2 to the net's track, via2 onto it."""
         script = self.script
@@ -392,10 +469,8 @@ class Floorplan:
         script = self.script
         script.comment("trunks")
         for net, x in self.trunks.items():
-            ys = [row.y + y for _, row in self.rows for name, y in row.nets() if name == net]
-            if net in self.ports:
-                ys.append(self.pin_y)
-            script.rect("m4", x - TRUNK_WIDTH // 2, min(ys) - 250, x + TRUNK_WIDTH // 2, max(ys) + 250)
+            low, high = self.spans[net]
+            script.rect("m4", x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high)
         script.add()
         script.comment("ports")
         uses = {region.rail: {"p": "power", "n": "ground"}[region.polarity] for region in self.regions}
@@ -414,7 +489,8 @@ class Floorplan:
     def extent(self):
         """Width and height of the placed and routed cell, known before drawing."""
         well = WELL_SURROUND if self.origin else 0
-        right = max([region.box[2] + well for region in self.regions] + [x + PIN_SIZE // 2 for x in self.trunks.values()])
+        right = max([region.box[2] + well for region in self.regions] + [x + PIN_SIZE // 2 for x in self.trunks.values()]
+                    + [self.band.right if self.band else 0])
         return right, self.pin_y + PIN_SIZE // 2
 
     @property
@@ -425,8 +501,13 @@ class Floorplan:
 
 def checks(cell):
     return f"""\
-# checks and output
+# output and checks
+# Write before the DRC check, because after Magic's first pass over the GDS layers, its DRC check's or a GDS
+# write's, it leaves the poly resistor's implant (RPM, 86/20) out of every later GDS of the session.
 select top cell
+writeall force
+gds write {cell}
+puts "{cell}: wrote {cell}.mag and {cell}.gds"
 drc style drc(full)
 drc on
 drc check
@@ -443,8 +524,5 @@ if {{$errors > 0}} {{
         puts "{cell}: drc $why, [llength $boxes] boxes, the first at $corners um"
     }}
 }}
-writeall force
-gds write {cell}
-puts "{cell}: wrote {cell}.mag and {cell}.gds"
 quit -noprompt
 """

@@ -3,25 +3,51 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from wingspan import kits
 from wingspan.layout.script import LayoutError
+
+
+# Terminals in instance-line order, by kind of device
+TERMINALS = {
+    "mos": ("drain", "gate", "source", "bulk"),
+    "capacitor": ("top", "bottom"),
+    "resistor": ("plus", "minus", "body"),
+}
+SPOKEN = {"drain": "drain", "gate": "gate", "source": "source", "bulk": "bulk", "top": "top plate",
+          "bottom": "bottom plate", "plus": "first end", "minus": "second end", "body": "body"}
 
 
 @dataclass(frozen=True)
 class Instance:
+    """One device of the schematic, its nets in the order of its terminals and its sizes in um."""
     name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
+    terminals: tuple
     model: str
     w: float
     l: float
     units: int
     line: int
+    kind: str = "mos"
 
     @property
     def nets(self):
-        return {"drain": self.drain, "gate": self.gate, "source": self.source}
+        return dict(zip(TERMINALS[self.kind], self.terminals))
+
+    @property
+    def drain(self):
+        return self.nets["drain"]
+
+    @property
+    def gate(self):
+        return self.nets["gate"]
+
+    @property
+    def source(self):
+        return self.nets["source"]
+
+    @property
+    def bulk(self):
+        return self.nets["bulk"]
 
 
 @dataclass(frozen=True)
@@ -70,13 +96,25 @@ def _number(text, where):
         raise LayoutError(f"{where}: {text!r} is not a number") from None
 
 
-def _instance(number, fields, where):
-    """One MOS instance: XNAME D G S B model w=W l=L [m=M], sizes in um."""
+def _passives(kit):
+    """Kind and terminals of each capacitor and resistor model of the kit."""
+    found = {}
+    for body in (*kit.capacitors, *kit.resistors):
+        terminals = TERMINALS[body.kind]
+        # A resistor body without a substrate terminal, such as the generic poly, has two ends only.
+        found[body.model] = (body.kind, terminals if "{body}" in body.line or body.kind == "capacitor" else terminals[:2])
+    return found
+
+
+def _instance(number, fields, where, passives):
+    """One kit device: XNAME nets model w=W l=L [m=M], sizes in um; a fixed-width resistor gives only l."""
     name = fields[0]
     nodes = [field for field in fields[1:] if "=" not in field]
     parameters = [field for field in fields[1:] if "=" in field]
-    if len(nodes) != 5:
-        raise LayoutError(f"{where}: {name} needs drain, gate, source, bulk and a model before its sizes, "
+    kind, terminals = passives.get(nodes[-1] if nodes else "", ("mos", TERMINALS["mos"]))
+    if len(nodes) != len(terminals) + 1:
+        spoken = ", ".join(SPOKEN[terminal] for terminal in terminals)
+        raise LayoutError(f"{where}: {name} needs {spoken} and a model before its sizes, "
                           f"found {len(nodes)} fields: {' '.join(nodes)}")
     values = {}
     for parameter in parameters:
@@ -84,7 +122,8 @@ def _instance(number, fields, where):
         if not key or not value:
             raise LayoutError(f"{where}: {name} has a broken parameter {parameter!r}")
         values[key.lower()] = value
-    for key in ("w", "l"):
+    needed = ("l",) if kind == "resistor" else ("w", "l")
+    for key in needed:
         if key not in values:
             raise LayoutError(f"{where}: {name} has no {key}=")
     unknown = set(values) - {"w", "l", "m", "nf", "mult"}
@@ -97,15 +136,17 @@ def _instance(number, fields, where):
         raise LayoutError(f"{where}: {name} has m={units}, not a whole number") from None
     if values.get("nf", "1") not in ("1", "1.0"):
         raise LayoutError(f"{where}: {name} has nf={values['nf']}; give units as m=")
-    drain, gate, source, bulk, model = nodes
+    if kind != "mos" and units != 1:
+        raise LayoutError(f"{where}: {name} has m={units}; draw each parallel {kind} as its own instance")
     device = name[1:] if name[0] in "xX" else name
-    return Instance(device, drain, gate, source, bulk, model, _number(values["w"], where), _number(values["l"], where),
-                    units, number)
+    w = _number(values["w"], where) if "w" in values else 0.0
+    return Instance(device, tuple(nodes[:-1]), nodes[-1], w, _number(values["l"], where), units, number, kind)
 
 
-def read(path, cell):
-    """The subcircuit `cell` of a SPICE file, its ports and MOS instances in file order."""
+def read(path, cell, kit=kits.SKY130):
+    """The subcircuit `cell` of a SPICE file, its ports and its transistors, capacitors and resistors in file order."""
     path = Path(path)
+    passives = _passives(kit)
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -125,11 +166,11 @@ def read(path, cell):
         if head == ".ends":
             break
         if head[0] in "xm":
-            instances.append(_instance(number, fields, where))
+            instances.append(_instance(number, fields, where, passives))
         elif head.startswith("."):
             continue
         else:
-            raise LayoutError(f"{where}: the layout draws only MOS instances, not {fields[0]!r}")
+            raise LayoutError(f"{where}: the layout draws only kit devices, as X lines, not {fields[0]!r}")
     else:
         if ports is None:
             raise LayoutError(f"{path}: no .subckt {cell}")

@@ -20,6 +20,11 @@ proc place {cell name x y} {
     identify $name
 }
 
+proc place_turned {cell name orientation x y} {
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    identify $name
+}
+
 proc pin {name index use x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint m2

@@ -40,14 +40,58 @@ M1 turns off and M3 takes all of I_in2.
 | MVB | VBN, a diode at IBN |
 | MRC, MRL | VBC, a replica stack at IBC: a diode copy of the loop cascodes over a diode copy of M2 |
 | MNB, MPB | VBP, a copy of the IBN current into a long low-threshold PMOS diode |
+| CC, RZ | the VB loop's compensation: a 0.98 pF MIM capacitor (22 um by 22 um) from IN1 to VB through a 50.7 kOhm poly resistor (res_high_po_0p35, L 50 um) |
 
 The cascodes on all four loop drains are what make the loop exact. Each pair of loop devices whose gate-source
 voltages must match carries the same current through cascodes with one gate, so their drains sit at the same
 voltage at the balance point. The mirror needs its own cascodes for the same reason, because its diode sits near
 VDD - 0.6 V while the gate of M4 sits near 1 V.
 
+The VB loop is a two-stage loop. M2, a common-gate stage, turns a change of VB into a current at IN1, and M7 turns
+the voltage at IN1 back into a current at VB. The section "Loop stability" explains why CC and RZ close it.
+
 Sizes live in `blocks/r2r_opamp.toml`, and `wingspan netlist` renders `cells/sky130/minsel.spice` from
 `templates/minsel.spice.j2`.
+
+## Loop stability
+
+The cell holds its operating point only if its loops are stable. Two loops meet at VB. The VB loop runs from VB
+through M2 and MC2 to IN1 and through M7 back to VB. The G1 loop runs from G1 through M1, the M5 and M6 mirror and
+back to G1, a positive path, and through M4 into VB, the negative path that balances it. IN1 is a high-impedance node
+with little capacitance, and VB carries the sources of M2 and M4, so without compensation the VB loop's second pole
+sits below its crossover, and VB's impedance rises with frequency until M4's negative path loses to the mirror's.
+
+CC splits the VB loop's poles as a Miller capacitor does in a two-stage amplifier. It slows IN1 and holds VB low in
+impedance at high frequency, because across M7's gate and drain it makes M7 act as a diode there. RZ moves the zero
+that CC's feedforward would put in the right half-plane. M7's transconductance follows the bias code, so no single
+resistor cancels that zero at every code. Single exploratory runs on the schematic, not kept, broke each loop with a
+Tian probe, at the gate of M7 and at the gates of M1 and M4, over the seven corners, codes 0, 8 and 15, and IN1 at 10
+%, 50 % and 90 % against IN2 at 100 % and at 100 % against 50 %, with the neighbours of the benches below. The VB
+loop kept at least 46 degrees of phase margin and the G1 loop at least 66 degrees.
+
+The `minsel_kick` bench (guide "Benches", section "minsel_kick") starts the extracted cell from its operating point
+with its neighbours in the input stage and kicks IN1 by 0.01 % of the tail. `stage_kick` gives the input stage the
+same kick at three common modes. Run: `signoff sim signoff/r2r_opamp.toml minsel_kick stage_kick -j 6` on the
+extracted layout of the working tree that added CC and RZ, at code 8.
+
+| corner | avg_err_pct | peak_err_pct | supply_dev_pct | p_pair_dev_pct |
+|---|---|---|---|---|
+| tt | 0.14 | 0.15 | 0.0002 | 0.0004 |
+| ss_hot | 0.15 | 0.16 | 0.0003 | 0.0005 |
+| ss_cold | 0.49 | 0.49 | 0.0002 | 0.0003 |
+| ff_hot | 0.14 | 0.15 | 0.0007 | 0.0007 |
+| ff_cold | 0.20 | 0.21 | 0.0001 | 0.0003 |
+| sf | 0.15 | 0.15 | 0.0003 | 0.0004 |
+| fs | 0.14 | 0.14 | 0.0007 | 0.0007 |
+
+The average and the peak errors of `minsel_kick` equal the cell's static error at its operating point, so the kick
+has died out before the window starts at 2 us. Every figure is the same at half the time step. The rows
+minsel_kick_avg, minsel_kick_peak, stage_kick_supply and stage_kick_p_pair hold them to 5 %, 5 %, 1 % and 1 %.
+
+CC and RZ lie in a band of their own below the NMOS tap ring (the guide to the layouts, section "Design of minsel"),
+which makes the cell 61.56 um by 140.53 um instead of 108.31 um tall. They change no operating point. The runs of
+`minsel_dc`, `make margin` and `wingspan study-input-stage` on the working tree that added them read every figure of
+the sections below to the digits they give.
 
 ## Bias over the codes
 
@@ -285,20 +329,22 @@ kept minsel_err at or under 5% in 298 of 300 samples. Samples 1 to 120 read as t
 cell changed with the move to a fifth of the tail current.
 
 Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --corner slow_1v62 --samples 300` on the extracted layout of
-commit 080d461, at code 8.
+commit 080d461, at code 8, and the same command on the extracted layout of the working tree that added CC and RZ.
 
-| figure | whole tail current, the issue's run on commit e7b5ecd | a fifth of it, commit 080d461 |
-|---|---|---|
-| samples with minsel_err at or under 5% | 298 of 300 | 291 of 300 |
-| samples 1 to 120 at or under 5% | 120 of 120 | 118 of 120 |
-| median minsel_err | 1.71%, the 120 samples above | 1.86% |
-| worst minsel_err | 5.26%, sample 185 | 6.02%, sample 154 |
-| samples past 5% | 133 (5.08%), 185 (5.26%) | 240 (5.12%), 135 (5.18%), 95 (5.28%), 213 (5.49%), 74 (5.49%), 292 (5.67%), 277 (5.69%), 230 (5.75%), 154 (6.02%) |
-| worst minsel_cross | 4.15%, the 120 samples above | 5.84%, sample 98 |
-| samples that fell back to a transient operating point | 0, the 120 samples above | 0 |
+| figure | whole tail current, the issue's run on commit e7b5ecd | a fifth of it, commit 080d461 | with CC and RZ |
+|---|---|---|---|
+| samples with minsel_err at or under 5% | 298 of 300 | 291 of 300 | 294 of 300 |
+| samples 1 to 120 at or under 5% | 120 of 120 | 118 of 120 | 119 of 120 |
+| median minsel_err | 1.71%, the 120 samples above | 1.86% | 1.87% |
+| worst minsel_err | 5.26%, sample 185 | 6.02%, sample 154 | 6.09%, sample 263 |
+| samples past 5% | 133 (5.08%), 185 (5.26%) | 240 (5.12%), 135 (5.18%), 95 (5.28%), 213 (5.49%), 74 (5.49%), 292 (5.67%), 277 (5.69%), 230 (5.75%), 154 (6.02%) | 141 (5.002%), 82 (5.36%), 281 (5.40%), 259 (5.43%), 299 (5.66%), 263 (6.09%) |
+| worst minsel_cross | 4.15%, the 120 samples above | 5.84%, sample 98 | 5.64%, sample 197 |
+| samples that fell back to a transient operating point | 0, the 120 samples above | 0 | 0 |
 
-The figures of commit 080d461 come from each sample's `post.log` in the run's folder. The same seed draws the
-same samples, and samples 133 and 185 read 0.69% and 1.74% on the new cell. Each of the nine samples past 5% is a
+The figures come from each sample's `post.log` in the run's folder. The same seed draws the same samples only on
+the same devices. Samples 133 and 185 read 0.69% and 1.74% on the cell of commit 080d461. CC and RZ add devices to
+the draw, so the samples of the last column differ from those of commit 080d461 even though CC and RZ change no
+operating point, and the nine samples past 5% there read 0.95% to 4.99% here. Each of the six samples past 5% is a
 miss row in `signoff/pending`. At a fifth of the current the loop and the mirror sit deeper in weak inversion, so
 their gm/ID, which multiplies each threshold shift in the equation above, is larger, and the spread widens. This
 reasoning was not checked against the sample's devices as sample 76 was.
