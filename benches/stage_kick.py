@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-# Find the shared reader beside this script, however the script is started or imported
+# Find the shared modules beside this script, however the script is started or imported
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stage_command  # noqa: E402
 import wrdata  # noqa: E402
 
 COLUMNS = ("time", "supply", "p_pair", "tail", "start", "stop")
@@ -16,8 +16,6 @@ TENTHS = (1, 5, 9)
 DIVIDES = (1, 2)
 LOG = "run.log"
 DECK = Path(__file__).resolve().parent / "stage_kick.spice"
-STAGE = Path(__file__).resolve().parents[1] / "cells/sky130/input_stage.spice"
-CODE = re.compile(r"(?m)^\.param code=\S+$")
 FALLBACK = "Transient op started"
 ECHO = re.compile(r"stage_kick: common mode (\S+) tenths of the supply at step (\S+)")
 ESCAPE = re.compile(r"\x1b(?:\[[0-?]*[ -/]*[@-~]|[@-Z\\-_])")
@@ -128,34 +126,6 @@ def measure(folder):
             "p_pair_dev_pct": max(fine[tenths][1] for tenths in TENTHS), "step_change_pct": change}, fine
 
 
-def deck(header, netlist, code=None):
-    """The bench around the extracted selector: signoff's header and cells, the stage's schematic, the deck's body."""
-    body = DECK.read_text().split("\n", 1)[1]
-    if code is not None:
-        body, count = CODE.subn(f".param code={code}", body)
-        if count != 1:
-            raise MeasurementError(f"{DECK.name} must set .param code once")
-    return "\n".join(["* stage_kick around the extracted selector", f".include {header}", f".include {netlist}",
-                      f".include {STAGE}", body])
-
-
-def simulate(folder):
-    """Write the deck into the run folder from signoff's header and cells, and run ngspice there."""
-    environment = os.environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environment.get(name)]
-    if missing:
-        raise MeasurementError(f"{', '.join(missing)} not set, so signoff did not start this run")
-    (Path(folder) / "run.sp").write_text(deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                              environment.get("SIGNOFF_CODE")))
-    with open(Path(folder) / LOG, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise MeasurementError("ngspice is not on PATH") from None
-    if done.returncode:
-        raise MeasurementError(f"ngspice exited with {done.returncode}; see {Path(folder) / LOG}")
-
-
 def main(argv):
     run = "--run" in argv[1:]
     arguments = [argument for argument in argv[1:] if argument != "--run"]
@@ -165,7 +135,7 @@ def main(argv):
         return 1
     try:
         if run:
-            simulate(folder)
+            stage_command.simulate(folder, DECK, LOG, MeasurementError)
         worst, cases = measure(folder)
     except MeasurementError as error:
         print(f"stage_kick: {error}", file=sys.stderr)

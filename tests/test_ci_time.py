@@ -11,9 +11,9 @@ from wingspan import ROOT, ci_time
 CASES = ROOT / "tests" / "cases" / "ci_time"
 REPORT = CASES / "report.json"
 OUTPUT = CASES / "ci_output.txt"
-BENCHES = ["minsel_dc", "minsel_kick", "stage_kick"]
+BENCHES = ["minsel_dc", "minsel_kick", "stage_kick", "minsel_power_up", "stage_power_up"]
 # Summed run seconds of each bench, which share the spec check's time
-RUNS = {"minsel_dc": 300.0, "minsel_kick": 60.0, "stage_kick": 90.0}
+RUNS = {"minsel_dc": 300.0, "minsel_kick": 60.0, "stage_kick": 90.0, "minsel_power_up": 40.0, "stage_power_up": 120.0}
 FAULTS = ["selector_mirror_1to2"]
 PENDING = {"release:bench:loop", "release:fault:cc_halved", "release:bench:gm_cm", "release:fault:selector_mirror_1to2_gm",
            "release:bench:codes", "release:fault:bias_bit_stuck", "release:bench:mc", "release:bench:offset",
@@ -159,7 +159,7 @@ def test_spec_time_is_shared_by_run_time(first, second):
     assert split["minsel_kick"] == pytest.approx(147.2 * second / 120.0)
     stages = ci_time.parse_stages(OUTPUT.read_text())
     rows = rows_by_part(ci_time.share_rows(stages, ci_time.read_checks(REPORT), BENCHES, FAULTS, PENDING,
-                                           {"minsel_dc": first, "minsel_kick": second, "stage_kick": 10.0}))
+                                           {**RUNS, "minsel_dc": first, "minsel_kick": second}))
     # the whole spec check and the fault still land in the selector's part: 147.2 + 112.3 s
     assert rows[ci_time.PARTS[2].name][1] == pytest.approx(259.5)
 

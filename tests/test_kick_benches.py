@@ -308,9 +308,12 @@ def test_stage_run_needs_signoff(tmp_path, monkeypatch, capsys):
 
 
 def test_stage_deck_takes_the_code():
-    text = stage.deck("header.spice", "cells.spice", code="0")
+    text = stage.stage_command.deck(stage.DECK, "header.spice", "cells.spice", stage.MeasurementError, code="0")
     assert ".param code=0" in text and ".param code=8" not in text
-    assert f".include {stage.STAGE}" in text
+    assert f".include {stage.stage_command.STAGE}" in text
+    with pytest.raises(stage.MeasurementError, match="must set .param code once"):
+        stage.stage_command.deck(ROOT / "benches/minsel_dc.py", "header.spice", "cells.spice", stage.MeasurementError,
+                                 code="0")
 
 
 # Both decks on behavioural cells, worked out by hand
@@ -376,12 +379,12 @@ def test_stage_kick_deck_on_a_behavioural_stage(tmp_path, monkeypatch):
     run_deck(folder, "")
     (folder / "cells.spice").write_text("* no cells\n")
     (folder / "stage.spice").write_text(STAGE)
-    monkeypatch.setattr(stage, "STAGE", folder / "stage.spice")
+    monkeypatch.setattr(stage.stage_command, "STAGE", folder / "stage.spice")
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.delenv("SIGNOFF_CODE", raising=False)
     (folder / ".spiceinit").write_text("\n".join(kits.SKY130.spiceinit()) + "\n")
-    stage.simulate(folder)
+    stage.stage_command.simulate(folder, stage.DECK, stage.LOG, stage.MeasurementError)
     worst, _ = stage.measure(folder)
     print(f"figures {worst}")
     assert worst["supply_dev_pct"] == pytest.approx(100 * 0.4 / 28, abs=0.02)

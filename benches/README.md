@@ -11,6 +11,8 @@ layout. A deck instantiates its cell by name, reads the supply from `{vdd}`, and
 | `minsel_dc` | `minsel` | `err_pct`, `cross_pct` | minsel_err, minsel_cross |
 | `minsel_kick` | `minsel` | `avg_err_pct`, `peak_err_pct`, `step_change_pct` | minsel_kick_avg, minsel_kick_peak, minsel_kick_step, rows of the project's own |
 | `stage_kick` | `minsel` in the schematic `input_stage`, through a command | `supply_dev_pct`, `p_pair_dev_pct`, `step_change_pct` | stage_kick_supply, stage_kick_p_pair, stage_kick_step, rows of the project's own |
+| `minsel_power_up` | `minsel` | `floor_err_pct`, `half_err_pct` | minsel_power_up_floor, minsel_power_up_half, rows of the project's own |
+| `stage_power_up` | `minsel` in the schematic `input_stage`, through a command | `gm_dev_pct`, `p_pair_dev_pct` | stage_power_up_gm, stage_power_up_p_pair, rows of the project's own |
 | `gm_stage` | `input_stage` | `gm_dev_pct` | none; the study "Rail-to-rail input stage" and the stage's sizing record |
 | `gm_stage_op` | `input_stage` | `gm_op_us` at five common modes | none; the second reading of `gm_stage` in `tests/test_input_stage.py` |
 | `stage_op` | `input_stage` | `iq_ua` and the branch currents at three common modes | none; the stage's supply current and its trace in the study "Rail-to-rail input stage" |
@@ -317,7 +319,7 @@ ngspice found an operating point only through its transient fallback.
 The bench gives the input stage the same kind of kick. A command, `stage_kick.py --run`, writes the deck into the
 run folder from signoff's header, the extracted selector and the stage's schematic `cells/sky130/input_stage.spice`,
 because a signoff deck must place the signed-off cell itself, and the stage holds it. It runs ngspice there and then
-measures. The deck holds the summing nodes 0.2 V from their rails, as `stage_op` does, and adds 0.01 % to ITAIL for
+measures. `stage_command.py` holds the deck's assembly and the run, which `stage_power_up.py` shares. The deck holds the summing nodes 0.2 V from their rails, as `stage_op` does, and adds 0.01 % to ITAIL for
 200 ns at 1 us, at common modes of 0.1, 0.5 and 0.9 of the supply. The window, the stretch below the mid code and
 the two steps are those of `minsel_kick`. A row's `at` code reaches the deck through `SIGNOFF_CODE`.
 
@@ -329,6 +331,43 @@ the two steps are those of `minsel_kick`. A row's `at` code reaches the deck thr
 
 The script refuses the same faults as `minsel_kick.py`, and a run whose first row is not at 0 s, where the
 operating point stands.
+
+### minsel_power_up
+
+The deck powers the selector up from zero with the neighbours of `minsel_dc`. Every node starts at 0 V. The
+supply, the bias currents and the inputs rise together in a straight line, over 1 us and again over 10 us, and the
+deck reads the output's average over a window from 45 us to 50 us after the start. Below the mid code every time
+stretches by 8.25 / (code + 1/4). The deck solves with KLU.
+
+| case | IN1 | IN2 | figure |
+|---|---|---|---|
+| the input stage's floor | 3 % | 100 % | `floor_err_pct` |
+| half | 50 % | 100 % | `half_err_pct` |
+
+Each figure is the worse of its two ramps: the output's average over the window against the smaller source, in
+percent of it. `minsel_power_up.py` reads the four files `power_up_in1_3_ramp_1.txt` to
+`power_up_in1_50_ramp_10.txt`, with the columns of `minsel_kick`, and refuses a run for the same faults as
+`minsel_kick.py`, with at least 20 solved points in the window.
+
+### stage_power_up
+
+The bench powers up the input stage around the extracted selector, as a command like `stage_kick`. One source,
+VRAMP, rises from 0 to 1 in 1 us and scales the supply, the three bias currents, the common mode and the summing
+nodes' levels, and its DC value of 1 gives the settled levels to an operating point. For common modes of 0.02 and
+0.1 of the supply, the deck first solves the operating point and reads gm from a second one with the differential
+input at 10 mV. Then it powers the stage up from zero and steps the differential input by the same 10 mV at 60 us
+(60 us times 8.25 / (code + 1/4) below the mid code), and reads gm from the summing nodes' currents 1 us after the
+step against those just before it. The rows run it at codes 0, 8 and 15.
+
+| figure | what it is |
+|---|---|
+| `gm_dev_pct` | the larger, over the two common modes, of gm after power-up against the operating point's, in percent of it |
+| `p_pair_dev_pct` | the larger of the P pair's current just before the step against the operating point's, in percent of the tail |
+
+Both gm readings are differences of the same 10 mV step, so the pairs' curvature over the step cancels between them.
+`stage_power_up.py` refuses a run whose constant columns move, whose reads fall outside the run or out of order,
+whose operating-point gm or tail is not positive, whose log lacks a common mode, or whose log shows a transient
+fallback.
 
 ### gm_stage
 
