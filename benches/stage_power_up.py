@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stage_command  # noqa: E402
 import wrdata  # noqa: E402
 
-COLUMNS = ("time", "g", "p_pair", "gm_operating", "p_operating", "tail", "read", "after", "step_size")
+COLUMNS = ("time", "g", "p_pair", "tail", "read", "after", "step_size")
+# The run from the operating point and the run that powers up
 # Common modes in hundredths of the supply, in the order the deck runs them
 HUNDREDTHS = (2, 10)
 LOG = "run.log"
@@ -28,8 +29,11 @@ class MeasurementError(Exception):
     pass
 
 
-def case_file(hundredths):
-    return f"power_up_cm_{hundredths}.txt"
+STARTS = ("operating", "power_up")
+
+
+def case_file(start, hundredths):
+    return f"{start}_cm_{hundredths}.txt"
 
 
 def close(value, expected, tolerance):
@@ -48,17 +52,17 @@ def at(times, values, time, name):
     return values[after - 1] + weight * (values[after] - values[after - 1])
 
 
-def deviations(columns, name):
-    """gm after power-up against the operating point's, in percent of it, and the P pair's current against the
-    operating point's, in percent of the tail."""
+def reading(columns, name):
+    """gm from the differential step at the read time and the P pair's current just before it, from one run, with
+    its tail, read time and step."""
     lines, times = columns["line"], columns["time"]
-    constants = {key: columns[key][0] for key in ("gm_operating", "p_operating", "tail", "read", "after", "step_size")}
+    constants = {key: columns[key][0] for key in ("tail", "read", "after", "step_size")}
     for key, first in constants.items():
         for number, value in zip(lines, columns[key]):
             if not close(value, first, EXACT_TOLERANCE):
                 raise MeasurementError(f"{name} line {number}: {key} {value:.10g} differs from {first:.10g} of the "
                                        "first row")
-    for key in ("gm_operating", "tail", "step_size"):
+    for key in ("tail", "step_size"):
         if constants[key] <= 0:
             raise MeasurementError(f"{name} line {lines[0]}: {key} {constants[key]:.10g} is not positive")
     # Allow equal times, because wrdata prints 11 digits and ngspice steps a few picoseconds near a breakpoint
@@ -73,10 +77,19 @@ def deviations(columns, name):
     g_before = at(times, columns["g"], before_step, name)
     g_after = at(times, columns["g"], after, name)
     pair = at(times, columns["p_pair"], before_step, name)
-    gm = (g_after - g_before) / constants["step_size"]
-    gm_dev = 100 * abs(gm - constants["gm_operating"]) / constants["gm_operating"]
-    pair_dev = 100 * abs(pair - constants["p_operating"]) / constants["tail"]
-    return gm_dev, pair_dev, gm
+    return (g_after - g_before) / constants["step_size"], pair, constants
+
+
+def deviations(operating, powered, names):
+    """gm after power-up against the operating point's, in percent of it, and the P pair's current against the
+    operating point's, in percent of the tail, from the two runs of one common mode."""
+    gm_op, pair_op, constants_op = reading(operating, names[0])
+    gm, pair, constants = reading(powered, names[1])
+    if constants != constants_op:
+        raise MeasurementError(f"{names[1]}: tail, read time or step differ from those of {names[0]}")
+    if gm_op <= 0:
+        raise MeasurementError(f"{names[0]}: gm {gm_op:.6g} S at the operating point is not positive")
+    return 100 * abs(gm - gm_op) / gm_op, 100 * abs(pair - pair_op) / constants["tail"], gm, gm_op
 
 
 def read_log(folder):
@@ -106,8 +119,9 @@ def measure(folder):
     read_log(folder)
     cases = {}
     for hundredths in HUNDREDTHS:
-        name = case_file(hundredths)
-        cases[hundredths] = deviations(wrdata.read_columns(Path(folder) / name, COLUMNS, MeasurementError), name)
+        names = [case_file(start, hundredths) for start in STARTS]
+        runs = [wrdata.read_columns(Path(folder) / name, COLUMNS, MeasurementError) for name in names]
+        cases[hundredths] = deviations(*runs, names)
     return {"gm_dev_pct": max(case[0] for case in cases.values()),
             "p_pair_dev_pct": max(case[1] for case in cases.values())}, cases
 
@@ -126,9 +140,9 @@ def main(argv):
     except MeasurementError as error:
         print(f"stage_power_up: {error}", file=sys.stderr)
         return 1
-    for hundredths, (gm_dev, pair_dev, gm) in cases.items():
-        print(f"stage_power_up: common mode at {hundredths} hundredths of the supply: gm {gm * 1e6:.3f} uS, "
-              f"{gm_dev:.4f} % off its operating point, P pair {pair_dev:.4f} % of the tail off", file=sys.stderr)
+    for hundredths, (gm_dev, pair_dev, gm, gm_op) in cases.items():
+        print(f"stage_power_up: common mode at {hundredths} hundredths of the supply: gm {gm * 1e6:.3f} uS against "
+              f"{gm_op * 1e6:.3f} uS, {gm_dev:.4f} % off, P pair {pair_dev:.4f} % of the tail off", file=sys.stderr)
     for name, value in worst.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -23,9 +23,14 @@ stage_power_up: the rail-to-rail input stage after its supply ramps up from zero
 .option itl1=500
 * Solve with KLU, which runs this deck several times faster than Sparse on the extracted selector
 .options klu
+* Tie every node to VSS through 1 TOhm, because the replica's sense diode RN carries almost no current near VSS
+* and floats. Without it Newton, gmin stepping and source stepping failed at ss_cold and fs at code 0, and where
+* they converged RN's level, and with it the P pair's current, depended on the solver's path. At 1 pA a volt the
+* shunts take under 0.05 % of the smallest input current at code 0.
+.option rshunt=1e12
 
-* VRAMP rises from 0 to 1 in 1 us and multiplies every supply, bias, input and summing level. Its DC value is 1, so
-* an operating point sees the settled levels.
+* VRAMP multiplies every supply, bias, input and summing level. It rises from 0 to 1 in 1 us in the run that powers
+* up, and stays at 1 in the run that starts from the operating point.
 VRAMP ramp 0 dc 1 PWL(0 0 1u 1)
 EVDD vdd 0 ramp 0 {vdd}
 
@@ -65,35 +70,31 @@ XDUT inp inn vdd_stage 0 ns1 ns2 ps1 ps2 itail ibn ibc input_stage
 .control
 set wr_singlescale
 set wr_vecnames
-* Each common mode in hundredths of the supply. First the operating point and its gm from a second operating
-* point with the differential input at delta, then the power-up from zero.
+* Each common mode in hundredths of the supply. Run the stage twice with the same differential step at the read
+* time: once from its operating point, and once powered up from zero.
 foreach hundredths 2 10
   let level = $hundredths / 100
   alter VFRACTION dc = level
   echo stage_power_up: common mode $hundredths hundredths of the supply
-  op
-  let g_zero = i(VNS2) - i(VNS1) + i(VPS2) - i(VPS1)
-  let p_zero = i(VPS1) + i(VPS2)
-  * Keep the operating point's figures as variables, which outlive the plot they came from
-  set g_zero_value = $&g_zero
-  set p_op_value = $&p_zero
-  destroy
-  alter VDIFF dc = delta
-  op
-  let gm_zero = (i(VNS2) - i(VNS1) + i(VPS2) - i(VPS1) - $g_zero_value) / delta
-  set gm_op_value = $&gm_zero
-  destroy
-  alter VDIFF dc = 0
-  tran $&step $&stop_time 0 $&step uic
+  alter @VRAMP[pwl] = [ 0 1 1u 1 ]
+  tran $&step $&stop_time 0 $&step
   let g = i(VNS2) - i(VNS1) + i(VPS2) - i(VPS1)
   let p_pair = i(VPS1) + i(VPS2)
-  let gm_operating = $gm_op_value + 0 * time
-  let p_operating = $p_op_value + 0 * time
   let tail = tail_current + 0 * time
   let read = read_time + 0 * time
   let after = read_time + settle + 0 * time
   let step_size = delta + 0 * time
-  wrdata power_up_cm_{$hundredths}.txt g p_pair gm_operating p_operating tail read after step_size
+  wrdata operating_cm_{$hundredths}.txt g p_pair tail read after step_size
+  destroy
+  alter @VRAMP[pwl] = [ 0 0 1u 1 ]
+  tran $&step $&stop_time 0 $&step uic
+  let g = i(VNS2) - i(VNS1) + i(VPS2) - i(VPS1)
+  let p_pair = i(VPS1) + i(VPS2)
+  let tail = tail_current + 0 * time
+  let read = read_time + 0 * time
+  let after = read_time + settle + 0 * time
+  let step_size = delta + 0 * time
+  wrdata power_up_cm_{$hundredths}.txt g p_pair tail read after step_size
   destroy
 end
 .endc

@@ -5,7 +5,7 @@ This table lists every finding of the design review of the first-release plan (R
 second review of the plan (C1 and C2), of the review of the changed plan (T1 to T4), findings U3
 and U5 of the third review ("Design review of the first-release plan", section "Turn 3"), and the
 findings of the fourth review (V1 to V5, section "Turn 4"), and the faults of the built cells that issues
-reported (S1). The other findings of the third review are not in this table yet. Each row
+reported (S1 and S2). The other findings of the third review are not in this table yet. Each row
 gives the case that would fail, how much it would cost, the fix, and the test or run that covers
 it. Where the part that a finding concerns is not built yet, the row names the line of
 ``signoff/pending`` that holds it open. You can look up a row there by its key.
@@ -299,3 +299,8 @@ it. Where the part that a finding concerns is not built yet, the row names the l
      - A Miller capacitor CC with a nulling resistor RZ across M7.
      - The rows minsel_kick_avg, minsel_kick_peak, stage_kick_supply and stage_kick_p_pair on the
        extracted cell.
+   * - S2
+     - After power-up the selector rests with OUT at the larger input, so the P pair stays off.
+     - high
+     - A start-up comparator of VB and IN2 that pulls G1 up.
+     - The rows minsel_power_up_floor, minsel_power_up_half and stage_power_up_gm.

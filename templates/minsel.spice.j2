@@ -30,4 +30,15 @@ XM8 VDD IBN G1 VSS {{ d.M8 }}
 * loop compensation: Miller capacitor across M7 with its nulling resistor
 XCC IN1 CX {{ d.CC }}
 XRZ CX VB VSS {{ d.RZ }}
+* start-up: MSB, whose gate is on IN2, beats 4/3 of MSA, whose gate is on VB, only while M3 carries 4/3 of M2's
+* current or more, the state with M1 and M4 off that power-up can leave. N then rises, MSI pulls N2 down, and MSU
+* pulls G1 up until M1 conducts.
+XMST SS VBP VDD VDD {{ d.MST }}
+XMSA SA VB SS VDD {{ d.MSA }}
+XMSB N IN2 SS VDD {{ d.MSB }}
+XMSD SA SA VSS VSS {{ d.MSD }}
+XMSM N SA VSS VSS {{ d.MSM }}
+XMSI N2 N VSS VSS {{ d.MSI }}
+XMSL N2 VBP VDD VDD {{ d.MSL }}
+XMSU G1 N2 VDD VDD {{ d.MSU }}
 .ends minsel

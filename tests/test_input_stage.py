@@ -213,9 +213,18 @@ def test_supply_by_hand(sized, tables):
     out = min(in1, in2)
     p_tail = max(0.0, choice.clearance * in2 - out) / fraction
     expected = (tail + 0.4 * fraction * tail + fraction * tail + fraction * rail_n + in1 + fraction * rail_p
-                + 2 * (in2 - out) + 0.2 * fraction * tail + 2 * out + fraction * p_tail + p_tail)
+                + 2 * (in2 - out) + 0.2 * fraction * tail + 0.21 * 0.2 * fraction * tail + 2 * out + fraction * p_tail
+                + p_tail)
     print(f"rails {rail_n * 1e6:.3f} and {rail_p * 1e6:.3f} uA, by hand {expected * 1e6:.3f} uA")
     assert r2r.supply(sized, tables, "tt", 8) == pytest.approx(expected, rel=1e-9)
+
+
+def test_start_up_tail_follows_the_block_file():
+    # MST copies MPB's current at the ratio of their W/L
+    sized = sizing.devices(sizing.load(), "minsel")
+    ratio = (sized["MST"].w / sized["MST"].l) / (sized["MPB"].w / sized["MPB"].l)
+    print(f"MST against MPB: {ratio:.4f}")
+    assert r2r.STARTUP_TAIL == pytest.approx(ratio, rel=1e-9)
 
 
 def test_supply_agrees_with_the_operating_point_bench(sized, tables, tmp_path):

@@ -146,18 +146,20 @@ GM = 90e-6
 DELTA = 10e-3
 
 
-def stage_rows(gm=GM, pair=4e-6, pair_op=4e-6, read=60e-6, after=61e-6, points=400):
+def stage_rows(gm=GM, pair=4e-6, read=60e-6, after=61e-6, points=400, step=DELTA):
     times = [index * 62e-6 / (points - 1) for index in range(points)]
     # g steps by gm x delta at the read time
-    return [[time, 1e-6 + (gm * DELTA if time > read else 0.0), pair, GM, pair_op, 9.9e-6, read, after, DELTA]
-            for time in times]
+    return [[time, 1e-6 + (gm * step if time > read else 0.0), pair, 9.9e-6, read, after, step] for time in times]
 
 
-def stage_run(folder, runs=None, log=None):
+def stage_run(folder, powered=None, log=None):
+    """A run folder whose operating-point runs read GM and 4 uA, and whose power-up runs are `powered`."""
     folder.mkdir(exist_ok=True)
-    runs = runs or {}
+    powered = powered or {}
     for hundredths in stage.HUNDREDTHS:
-        write_rows(folder / stage.case_file(hundredths), stage.COLUMNS, runs.get(hundredths, stage_rows()))
+        write_rows(folder / stage.case_file("operating", hundredths), stage.COLUMNS, stage_rows())
+        write_rows(folder / stage.case_file("power_up", hundredths), stage.COLUMNS,
+                   powered.get(hundredths, stage_rows()))
     if log is None:
         log = "".join(f"stage_power_up: common mode {hundredths} hundredths of the supply\n"
                       for hundredths in stage.HUNDREDTHS)
@@ -172,6 +174,8 @@ def test_stage_deviations_by_hand(tmp_path):
     worst, cases = stage.measure(folder)
     assert cases[2][0] == pytest.approx(95.0, rel=1e-3)
     assert cases[2][1] == pytest.approx(10.0, rel=1e-3)
+    assert cases[2][2] == pytest.approx(0.05 * GM, rel=1e-6)
+    assert cases[2][3] == pytest.approx(GM, rel=1e-6)
     assert worst["gm_dev_pct"] == pytest.approx(95.0, rel=1e-3)
     assert worst["p_pair_dev_pct"] == pytest.approx(10.0, rel=1e-3)
 
@@ -188,15 +192,16 @@ def test_stage_worst_common_mode_in_either_order(tmp_path, order):
     ("missing", "cannot read"),
     ("short", "does not reach"),
     ("order", "not in order"),
-    ("no gm", "gm_operating 0 is not positive"),
+    ("no gm", "is not positive"),
     ("moving constant", "differs from"),
+    ("other step", "differ from those of operating_cm_10.txt"),
     ("log", "holds 1 of the 2 common modes"),
     ("fallback", "transient fallback"),
 ])
 def test_stage_refusals(tmp_path, damage, message):
     print(f"damage: {damage}")
     folder = stage_run(tmp_path / "run")
-    path = folder / stage.case_file(10)
+    path = folder / stage.case_file("power_up", 10)
     rows = stage_rows()
     if damage == "missing":
         path.unlink()
@@ -205,12 +210,12 @@ def test_stage_refusals(tmp_path, damage, message):
     elif damage == "order":
         write_rows(path, stage.COLUMNS, stage_rows(read=61e-6, after=60e-6))
     elif damage == "no gm":
-        for row in rows:
-            row[3] = 0.0
-        write_rows(path, stage.COLUMNS, rows)
+        write_rows(folder / stage.case_file("operating", 10), stage.COLUMNS, stage_rows(gm=0.0))
     elif damage == "moving constant":
-        rows[50][8] *= 1.01
+        rows[50][6] *= 1.01
         write_rows(path, stage.COLUMNS, rows)
+    elif damage == "other step":
+        write_rows(path, stage.COLUMNS, stage_rows(step=2 * DELTA))
     elif damage == "log":
         (folder / "run.log").write_text("stage_power_up: common mode 2 hundredths of the supply\n")
     elif damage == "fallback":

@@ -514,6 +514,9 @@ def deviation(gm):
 
 # The selector's bias inputs per ampere of its full-scale input, as the converter feeds them
 SELECTOR_BIAS = 0.2
+# The selector's start-up comparator draws its tail MST from VDD, a copy of IBN through MPB at the ratio of their
+# W/L in blocks/r2r_opamp.toml
+STARTUP_TAIL = (0.42 / 8) / (1 / 4)
 
 
 def supply(sizing, tables, corner, code=None, fraction_of_vdd=0.5):
@@ -521,7 +524,8 @@ def supply(sizing, tables, corner, code=None, fraction_of_vdd=0.5):
 
     It counts ITAIL, IBN and IBC and every branch from VDD: the bias diode MBP, the N replica's sense diode and
     its copy into IN1 with the floor, the P replica, the selector's mirror M5 and M6 (each the part of IN2 that
-    OUT does not take) and its bias diode MPB, the copies of OUT, the diode at X and the P tail. The N pair's
+    OUT does not take), its bias diode MPB and its start-up comparator's tail MST, the copies of OUT, the diode at X
+    and the P tail. The N pair's
     current comes from the summing stage and is not counted.
     """
     choice = sizing.choice
@@ -531,7 +535,7 @@ def supply(sizing, tables, corner, code=None, fraction_of_vdd=0.5):
     fraction = choice.sense_fraction
     bias = current + 2 * SELECTOR_BIAS * fraction * current
     replicas = fraction * current + fraction * found.rail_n + found.in1 + fraction * found.rail_p
-    selector = 2 * (found.in2 - found.out) + SELECTOR_BIAS * fraction * current
+    selector = 2 * (found.in2 - found.out) + (1 + STARTUP_TAIL) * SELECTOR_BIAS * fraction * current
     copies = 2 * found.out + fraction * found.p_tail + found.p_tail
     return float((bias + replicas + selector + copies)[0])
 

@@ -352,22 +352,27 @@ percent of it. `minsel_power_up.py` reads the four files `power_up_in1_3_ramp_1.
 ### stage_power_up
 
 The bench powers up the input stage around the extracted selector, as a command like `stage_kick`. One source,
-VRAMP, rises from 0 to 1 in 1 us and scales the supply, the three bias currents, the common mode and the summing
-nodes' levels, and its DC value of 1 gives the settled levels to an operating point. For common modes of 0.02 and
-0.1 of the supply, the deck first solves the operating point and reads gm from a second one with the differential
-input at 10 mV. Then it powers the stage up from zero and steps the differential input by the same 10 mV at 60 us
-(60 us times 8.25 / (code + 1/4) below the mid code), and reads gm from the summing nodes' currents 1 us after the
-step against those just before it. The rows run it at codes 0, 8 and 15.
+VRAMP, scales the supply, the three bias currents, the common mode and the summing nodes' levels. For common modes
+of 0.02 and 0.1 of the supply the deck runs the stage twice. The first run starts from the operating point with
+VRAMP held at 1. The second starts from zero with every node at 0 V and VRAMP rising from 0 to 1 in 1 us. Both
+step the differential input by 10 mV at 60 us (60 us times 8.25 / (code + 1/4) below the mid code), and the script
+reads gm from the summing nodes' currents 1 us after the step against those just before it, and the P pair's
+current just before it. The rows run it at codes 0, 8 and 15.
 
 | figure | what it is |
 |---|---|
-| `gm_dev_pct` | the larger, over the two common modes, of gm after power-up against the operating point's, in percent of it |
-| `p_pair_dev_pct` | the larger of the P pair's current just before the step against the operating point's, in percent of the tail |
+| `gm_dev_pct` | the larger, over the two common modes, of gm after power-up against gm from the operating point, in percent of the latter |
+| `p_pair_dev_pct` | the larger of the P pair's current after power-up against that from the operating point, in percent of the tail |
 
-Both gm readings are differences of the same 10 mV step, so the pairs' curvature over the step cancels between them.
-`stage_power_up.py` refuses a run whose constant columns move, whose reads fall outside the run or out of order,
-whose operating-point gm or tail is not positive, whose log lacks a common mode, or whose log shows a transient
-fallback.
+Both readings come from the same step in runs of the same length and time step, so the pairs' curvature over the
+step and most of the integration error cancel between them. The deck ties every node to VSS through 1 TOhm
+(`rshunt`), because the N replica's sense diode RN carries almost no current with the common mode near VSS. Without
+the shunts the operating point needed ngspice's transient fallback at ss_cold and fs at code 0, and RN's level, with
+it the P pair's current, depended on the solver's path. At 1 pA a volt the shunts take under 0.05 % of the
+selector's smallest input current at code 0. The deck writes `operating_cm_2.txt`, `power_up_cm_2.txt` and the same
+pair for 10. `stage_power_up.py` refuses a run whose constant columns move or differ between its two runs, whose
+reads fall outside the run or out of order, whose gm from the operating point or tail is not positive, whose log
+lacks a common mode, or whose log shows a transient fallback.
 
 ### gm_stage
 

@@ -13,8 +13,9 @@ the well to VDD. A tap bar runs between every two rows, so that no diffusion is 
 Each ring and bar is contacted in short groups, one contact 0.5 um long every 5 um or less, rather than along its
 whole length. The diffusion, local interconnect and metal1 of the tap stay unbroken. Every contact cut becomes a
 node of the RC-extracted netlist. With contacts along the whole length, the supply nets held 7587 of the
-selector's 7847 wiring resistors. With the groups the extracted selector has 3277 wiring resistors, and its bench
-runs about three times faster (guide "Benches", section "Run time").
+selector's 7847 wiring resistors. With the groups the cell of that time had 2838, and its bench ran about three
+times faster (guide "Benches", section "Run time"). The cell with the compensation and the start-up comparator has
+4075.
 
 | Group | Devices | Arrangement |
 |---|---|---|
@@ -24,6 +25,7 @@ runs about three times faster (guide "Benches", section "Run time").
 | mirror | M5, M6 | as the quad, ABBA, with MPB beside its first row |
 | mirror cascodes | M5C, M6C | as the quad, ABBA |
 | passives | CC, RZ | band below the NMOS ring, resistors on the upper shelves and capacitors below them |
+| start-up | MSD, MSM, MSI and MST, MSA, MSB, MSL, MSU | not named by the floor plan, so they join the last row of their region, the n bias row and the mirror cascodes' row |
 
 The groups of transistors follow each other from the bottom up in this order. Each row of a matched group has a
 dummy at both ends. The generator tries every split of each matched group into rows that keeps its centroids
@@ -92,7 +94,7 @@ You build the layout from the project's root:
 
 This writes `layout/minsel.tcl` and runs Magic in `build/layout/`, which gives `build/layout/minsel.mag`, the
 generated device cells beside it, and `build/layout/minsel.gds`. Magic's log is `build/layout/minsel.log`. The
-command prints the cell's size, today 61.56 x 140.53 um. Magic checks its full DRC rules after it writes, and the
+command prints the cell's size, today 106.68 x 100.61 um. Magic checks its full DRC rules after it writes, and the
 command fails on any error. Add `--tcl-only` to write the script and stop.
 
 Magic writes the GDS before its DRC check, because after the first time a session computes the GDS layers it

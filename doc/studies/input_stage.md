@@ -96,7 +96,7 @@ Run: `wingspan netlist --cell input_stage` on commit 080d461. It printed these f
 | headroom | sf | N pair VGS 517 mV, P pair VSG 459 mV, tails' VDSAT 96 and 65 mV, 432 mV to spare |
 | headroom | fs | N pair VGS 579 mV, P pair VSG 166 mV, tails' VDSAT 96 and 65 mV, 664 mV to spare |
 | leakage, worst output | ff_hot | MSNO, 0.19 nA against 60 nA, 0.32% |
-| supply current, predicted | tt, code 8, half the supply | 22.74 µA |
+| supply current, predicted | tt, code 8, half the supply | 22.82 µA |
 
 The leakage figure comes from the table, which is drawn at W 5 µm. A single `.op` of MSNO at ff_hot in the
 tests reads 0.24 nA, a quarter more, because its 0.66 µm units leak more a micrometre than the table's.
@@ -120,26 +120,26 @@ Run: `wingspan study-input-stage --trace` on the cell of commit f10b424 with `--
 and half the supply. It read 73.9 µA, 60.1 µA from VDD and 13.8 µA in the bias inputs.
 
 The sizer predicts the supply current from the tables, as the sum of ITAIL, IBN and IBC, the bias diode MBP, the
-N replica's sense diode and its copy into IN1 with the floor, the P replica, the selector's mirror M5 and M6 and
-its bias diode MPB, the copies of the output, the diode at X and the P tail. It takes the selector's output as
+N replica's sense diode and its copy into IN1 with the floor, the P replica, the selector's mirror M5 and M6, its
+bias diode MPB and its start-up comparator's tail MST, the copies of the output, the diode at X and the P tail. It takes the selector's output as
 the exact minimum of its inputs.
 
-Run: `wingspan study-input-stage --supply` on commit 080d461, which writes `reports/studies/input_stage_supply.csv`
+Run: `wingspan study-input-stage --supply` on the working tree that added the selector's start-up comparator, which writes `reports/studies/input_stage_supply.csv`
 and `reports/studies/input_stage_branches.csv`. Each cell gives the simulated current in µA with the prediction
 beside it.
 
 | corner | code 0 | code 8 | code 15 |
 |---|---|---|---|
-| tt | 0.77 (0.69) | 22.88 (22.74) | 41.82 (42.03) |
-| ss_hot | 0.78 (0.69) | 23.16 (22.78) | 42.25 (42.06) |
-| ss_cold | 0.74 (0.69) | 22.48 (22.68) | 41.19 (41.92) |
-| ff_hot | 0.80 (0.69) | 23.35 (22.80) | 42.60 (42.10) |
-| ff_cold | 0.76 (0.69) | 22.81 (22.70) | 41.72 (42.00) |
-| sf | 0.77 (0.69) | 22.96 (22.74) | 41.96 (42.04) |
-| fs | 0.77 (0.69) | 22.89 (22.73) | 41.85 (42.04) |
-| slow_1v62 | 0.72 (0.69) | 22.09 (22.62) | 40.58 (41.78) |
+| tt | 0.77 (0.69) | 22.96 (22.82) | 41.97 (42.19) |
+| ss_hot | 0.79 (0.70) | 23.24 (22.86) | 42.39 (42.22) |
+| ss_cold | 0.75 (0.69) | 22.55 (22.76) | 41.32 (42.07) |
+| ff_hot | 0.80 (0.70) | 23.44 (22.88) | 42.76 (42.25) |
+| ff_cold | 0.76 (0.69) | 22.90 (22.78) | 41.87 (42.16) |
+| sf | 0.77 (0.69) | 23.04 (22.83) | 42.10 (42.20) |
+| fs | 0.77 (0.69) | 22.98 (22.81) | 42.00 (42.19) |
+| slow_1v62 | 0.72 (0.69) | 22.16 (22.71) | 40.71 (41.93) |
 
-At tt and code 8 the stage draws 22.9 µA against the aim of 35 µA, 12.0 µA of it in ITAIL, IBN and IBC. The
+At tt and code 8 the stage draws 23.0 µA against the aim of 35 µA, 12.0 µA of it in ITAIL, IBN and IBC. The
 prediction is within 3% at codes 8 and 15 at every corner. At code 0 it reads 4% to 13% low, because the P tail
 keeps some current in the middle of the range (see "Code 0 at 125 °C") and the prediction, which takes the
 selector and the mirrors as exact, gives it none. The test `test_supply_agrees_with_the_operating_point_bench`

@@ -41,6 +41,8 @@ M1 turns off and M3 takes all of I_in2.
 | MRC, MRL | VBC, a replica stack at IBC: a diode copy of the loop cascodes over a diode copy of M2 |
 | MNB, MPB | VBP, a copy of the IBN current into a long low-threshold PMOS diode |
 | CC, RZ | the VB loop's compensation: a 0.98 pF MIM capacitor (22 um by 22 um) from IN1 to VB through a 50.7 kOhm poly resistor (res_high_po_0p35, L 50 um) |
+| MST, MSA, MSB, MSD, MSM | the start-up comparator: a low-threshold PMOS pair, W 16 L 4 each, with its gates on VB (MSA) and IN2 (MSB), its tail MST a copy of IBN at 0.21, and an NMOS mirror that sinks 4/3 of MSA's current from MSB's drain N |
+| MSI, MSL, MSU | the start-up's output: MSI inverts N onto N2 against the weak pull-up MSL, and the PMOS MSU pulls G1 up while N2 is low |
 
 The cascodes on all four loop drains are what make the loop exact. Each pair of loop devices whose gate-source
 voltages must match carries the same current through cascodes with one gate, so their drains sit at the same
@@ -49,6 +51,11 @@ VDD - 0.6 V while the gate of M4 sits near 1 V.
 
 The VB loop is a two-stage loop. M2, a common-gate stage, turns a change of VB into a current at IN1, and M7 turns
 the voltage at IN1 back into a current at VB. The section "Loop stability" explains why CC and RZ close it.
+
+The loop has a second state, in which M1 and M4 are off, G1 sits low and M3 carries the whole of IN2. While I_in1 >
+I_in2 that state is the right one. While I_in1 < I_in2 it is wrong, and the cell leaves it only as fast as M8's
+trickle into G1 allows, which takes milliseconds. The start-up comparator watches for it. The section "Start-up"
+describes it.
 
 Sizes live in `blocks/r2r_opamp.toml`, and `wingspan netlist` renders `cells/sky130/minsel.spice` from
 `templates/minsel.spice.j2`.
@@ -88,10 +95,66 @@ The average and the peak errors of `minsel_kick` equal the cell's static error a
 has died out before the window starts at 2 us. Every figure is the same at half the time step. The rows
 minsel_kick_avg, minsel_kick_peak, stage_kick_supply and stage_kick_p_pair hold them to 5 %, 5 %, 1 % and 1 %.
 
-CC and RZ lie in a band of their own below the NMOS tap ring (the guide to the layouts, section "Design of minsel"),
-which makes the cell 61.56 um by 140.53 um instead of 108.31 um tall. They change no operating point. The runs of
-`minsel_dc`, `make margin` and `wingspan study-input-stage` on the working tree that added them read every figure of
-the sections below to the digits they give.
+CC and RZ lie in a band of their own below the NMOS tap ring (the guide to the layouts, section "Design of minsel").
+They change no operating point. The runs of `minsel_dc`, `make margin` and `wingspan study-input-stage` on the
+working tree that added them read every figure of the sections below to the digits they give.
+
+## Start-up
+
+After the supply ramps up, the selector can come to rest in its second state with OUT carrying the larger input.
+M8 is a follower from VBN and can lift G1 only to about VBN less its threshold, where M1 is still off, and M6 copies
+M1's current, which is then subthreshold. In the input stage, with the common mode near VSS, the P pair then stays
+off for milliseconds. A step of the inputs from I_in1 > I_in2 to I_in1 far below I_in2 leaves the cell in the same
+state with the supply up.
+
+The state shows in the loop's own devices. M2 and M3 share their gate at VBN, M2 carries I_in1 and M3 carries
+I_in2, so VB - IN2 = n UT ln(I_in2 / I_in1) > 0. At the operating point M3 carries I_in1 too and VB equals IN2, and
+while I_in1 > I_in2 VB lies below IN2. The comparator's PMOS pair compares VB with IN2, and its NMOS mirror gives
+MSB's drain N 4/3 of MSA's current to beat, so N rises only where I_in2 / I_in1 exceeds 4/3, about 10 mV of VB -
+IN2 at 27 C. N then turns MSI on, N2 falls and MSU pulls G1 up until M1 conducts and VB comes back to IN2. At the
+operating point N sits near VSS and N2 at VDD, so MSU is off and the comparator adds nothing to the loop's
+currents. The input pair's offset is about 1.9 mV at one sigma (10.89 mV um over the root of 64 um2, for each of
+two devices), a fifth of the threshold. The comparator draws 0.21 times IBN from VDD, 0.08 uA at code 8.
+
+The `minsel_power_up` bench powers the cell up from zero with IN1 at the stage's floor of 3 % and at 50 % against
+IN2 at 100 %, and `stage_power_up` powers the input stage up around the extracted cell (guide "Benches", sections
+"minsel_power_up" and "stage_power_up"). Runs: `signoff sim signoff/r2r_opamp.toml minsel_dc stage_power_up
+minsel_power_up --at code=0,8,15 -j 7` and, after the bench's shunts were added, `signoff sim signoff/r2r_opamp.toml
+stage_power_up -j 7`, on the extracted layout of the working tree that added the comparator.
+
+| corner | floor_err_pct, code 8 | half_err_pct, code 8 | gm_dev_pct, codes 0, 8, 15 | p_pair_dev_pct, codes 0, 8, 15 |
+|---|---|---|---|---|
+| tt | 0.38 | 0.01 | 0.009, 0.011, 0.006 | 0.010, 0.73, 0.003 |
+| ss_hot | 0.44 | 0.01 | 0.009, 0.18, 0.10 | 0.13, 0.17, 1.09 |
+| ss_cold | 0.78 | 0.15 | 0.003, 0.000, 0.000 | 0.004, 0.32, 0.09 |
+| ff_hot | 0.45 | 0.02 | 0.000, 0.025, 0.014 | 0.000, 0.09, 0.38 |
+| ff_cold | 0.49 | 0.04 | 0.017, 0.001, 0.000 | 0.10, 0.007, 1.29 |
+| sf | 0.43 | 0.003 | 0.016, 0.029, 0.016 | 0.020, 0.023, 0.64 |
+| fs | 0.37 | 0.01 | 0.13, 0.004, 0.002 | 0.14, 0.71, 0.48 |
+
+At codes 0 and 15 the same run read floor_err_pct at most 2.56 %, at ff_hot and code 0, and half_err_pct at most
+0.25 %. The cell comes to its operating point at every corner, and the stage's gm is within 0.18 % of its operating point's
+60 us after the ramp (2 ms at code 0). The P pair's current at code 15 stays 1.09 % and 1.29 % of the tail off at
+ss_hot and ff_cold, over the 1 % of the stretch row stage_power_up_p_pair. The difference lies in the input stage,
+not in the selector. The N replica's sense diode RN carries almost no current with the common mode near VSS and
+keeps its power-up level near VDD. In one exploratory run of the bench at ff_cold and code 15 with its read moved to
+300 us, not kept, RN stayed 0.6 V above its operating point's level for the whole run, while G1 and VB matched
+theirs to 0.1 mV. Each of the two is a miss row in `signoff/pending`.
+
+The comparator leaves the wrong state alone where I_in2 / I_in1 stays under 4/3. There M8's trickle still takes
+milliseconds. After a ramp of 10 us the cell alone rested at OUT = IN2, 25 %, 11 % and 5.2 % off the smaller input,
+with IN1 at 80 %, 90 % and 95 % of IN2 at most corners, and the input stage at 0.35 of the supply read its gm 4.4 %
+short at ff_cold and 2.1 % at tt at 0.4 of the supply. These were single runs of exploratory decks on the extracted
+layout of the working tree that added the comparator, not kept, and `miss:minsel:power_up:near_equal` lists them.
+A lower threshold would bring the comparator's offset close to it.
+
+The comparator makes the cell 106.68 um by 100.61 um (10734 um2), against 61.56 um by 140.53 um (8651 um2) with CC and
+RZ alone, because its devices join the last row of each region and the generator chose another split of the
+matched groups. It changes none of the rows: `minsel_dc` at codes 0, 8 and 15 reads every err_pct within 0.02 points
+of the table in "At a fifth of the tail current", cross_pct up to 0.19 points higher at code 0 and within 0.03
+points at codes 8 and 15, and `minsel_kick` and `stage_kick` read as in "Loop stability" within 0.01 points. The margin check finds the
+same eight points, within 0.1 mV, and 294 of 300 mismatch samples hold minsel_err (section "300 samples"). The stage's supply current at tt and code 8 is 22.96 uA, 0.08 uA more than
+before, and `wingspan study-input-stage` predicts the comparator's tail with the rest.
 
 ## Bias over the codes
 
@@ -329,23 +392,26 @@ kept minsel_err at or under 5% in 298 of 300 samples. Samples 1 to 120 read as t
 cell changed with the move to a fifth of the tail current.
 
 Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --corner slow_1v62 --samples 300` on the extracted layout of
-commit 080d461, at code 8, and the same command on the extracted layout of the working tree that added CC and RZ.
+commit 080d461, at code 8, and the same command on the extracted layouts of the working trees that added CC and
+RZ and then the start-up comparator.
 
-| figure | whole tail current, the issue's run on commit e7b5ecd | a fifth of it, commit 080d461 | with CC and RZ |
-|---|---|---|---|
-| samples with minsel_err at or under 5% | 298 of 300 | 291 of 300 | 294 of 300 |
-| samples 1 to 120 at or under 5% | 120 of 120 | 118 of 120 | 119 of 120 |
-| median minsel_err | 1.71%, the 120 samples above | 1.86% | 1.87% |
-| worst minsel_err | 5.26%, sample 185 | 6.02%, sample 154 | 6.09%, sample 263 |
-| samples past 5% | 133 (5.08%), 185 (5.26%) | 240 (5.12%), 135 (5.18%), 95 (5.28%), 213 (5.49%), 74 (5.49%), 292 (5.67%), 277 (5.69%), 230 (5.75%), 154 (6.02%) | 141 (5.002%), 82 (5.36%), 281 (5.40%), 259 (5.43%), 299 (5.66%), 263 (6.09%) |
-| worst minsel_cross | 4.15%, the 120 samples above | 5.84%, sample 98 | 5.64%, sample 197 |
-| samples that fell back to a transient operating point | 0, the 120 samples above | 0 | 0 |
+| figure | whole tail current, the issue's run on commit e7b5ecd | a fifth of it, commit 080d461 | with CC and RZ | with the start-up comparator |
+|---|---|---|---|---|
+| samples with minsel_err at or under 5% | 298 of 300 | 291 of 300 | 294 of 300 | 294 of 300 |
+| samples 1 to 120 at or under 5% | 120 of 120 | 118 of 120 | 119 of 120 | 119 of 120 |
+| median minsel_err | 1.71%, the 120 samples above | 1.86% | 1.87% | 1.72% |
+| worst minsel_err | 5.26%, sample 185 | 6.02%, sample 154 | 6.09%, sample 263 | 7.70%, sample 163 |
+| samples past 5% | 133 (5.08%), 185 (5.26%) | 240 (5.12%), 135 (5.18%), 95 (5.28%), 213 (5.49%), 74 (5.49%), 292 (5.67%), 277 (5.69%), 230 (5.75%), 154 (6.02%) | 141 (5.002%), 82 (5.36%), 281 (5.40%), 259 (5.43%), 299 (5.66%), 263 (6.09%) | 198 (5.27%), 124 (5.39%), 281 (5.70%), 68 (6.67%), 290 (7.09%), 163 (7.70%) |
+| worst minsel_cross | 4.15%, the 120 samples above | 5.84%, sample 98 | 5.64%, sample 197 | 6.77%, sample 281 |
+| samples that fell back to a transient operating point | 0, the 120 samples above | 0 | 0 | 0 |
 
 The figures come from each sample's `post.log` in the run's folder. The same seed draws the same samples only on
-the same devices. Samples 133 and 185 read 0.69% and 1.74% on the cell of commit 080d461. CC and RZ add devices to
-the draw, so the samples of the last column differ from those of commit 080d461 even though CC and RZ change no
-operating point, and the nine samples past 5% there read 0.95% to 4.99% here. Each of the six samples past 5% is a
-miss row in `signoff/pending`. At a fifth of the current the loop and the mirror sit deeper in weak inversion, so
+the same devices. Samples 133 and 185 read 0.69% and 1.74% on the cell of commit 080d461. CC and RZ, and then the
+comparator, add devices to the draw, so each of the last two columns draws other samples, although neither change
+moves the operating point. Each of the six samples past 5% of the last column is a miss row in `signoff/pending`.
+Sample 163, the worst, was run again with its run folder's deck and the comparator's nodes written out: N stayed
+within 36 mV of VSS and N2 at VDD through all six sweeps, so the comparator was off and the error is the loop's
+own, at IN1 = 10%, where the loop's devices sit deepest in weak inversion. At a fifth of the current the loop and the mirror sit deeper in weak inversion, so
 their gm/ID, which multiplies each threshold shift in the equation above, is larger, and the spread widens. This
 reasoning was not checked against the sample's devices as sample 76 was.
 
