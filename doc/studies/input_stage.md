@@ -33,7 +33,10 @@ With I the tail current and f the fraction, the selector sees these currents.
 The factor 0.9 keeps the selector's inputs 7% apart where both pairs could conduct, so the selector works off its
 crossing point, where its output lies a few percent under both inputs. The floor keeps IN1 from carrying no
 current at all near VSS. With no current into IN1 the selector has a second state, in which M3 carries the whole
-of IN2, and a trial run without the floor settled there at one common-mode point.
+of IN2, and a trial run without the floor settled there at one common-mode point. The floor does not keep the
+selector out of that state after power-up. The selector's start-up comparator brings it out (study
+"Minimum-current selector", section "Start-up"), and 60 us after power-up the stage's gm lies within 0.2 % of its
+operating point's with the common mode at 0.02 and 0.1 of the supply.
 
 | port | direction | what it carries |
 |---|---|---|

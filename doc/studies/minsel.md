@@ -237,8 +237,10 @@ Run: `signoff sim signoff/r2r_opamp.toml minsel_dc --at code=0,8,15 -j 3` on the
 | fs | 0.66 | 0.61 | 0.65 | 2.82 | 1.70 | 1.55 |
 | slow_1v62 | 0.62 | 1.16 | 1.15 | 2.38 | 2.25 | 2.02 |
 
-The rows minsel_err and minsel_cross hold at code 8 at the seven corners, at most 0.84% and 2.23%. The stretch row
-minsel_err_codes holds at codes 0 and 15 at ss_cold and slow_1v62 and at code 15 at ff_hot, and misses at ff_hot
+The rows minsel_err and minsel_cross hold at code 8 at the seven corners, at most 0.84% and 2.23%. These figures
+are those of the operating point. The cell holds that point after a disturbance since CC and RZ close its VB loop
+(section "Loop stability"), and the start-up comparator brings it there after power-up (section "Start-up").
+The stretch row minsel_err_codes holds at codes 0 and 15 at ss_cold and slow_1v62 and at code 15 at ff_hot, and misses at ff_hot
 and code 0 with 27.88%. ss_hot at code 0, which the row does not name, reads 28.36%. Both come from the junctions
 of the layout (see below). At slow_1v62 and code 15 the row reads 1.15%, against 4.46% at the whole tail current
 with the low-threshold mirror.
@@ -301,7 +303,9 @@ row minsel_err_codes. The figures are judged against the sources of the inputs (
 | fs | 0.93 | 0.57 | 0.59 | 4.07 | 2.28 | 1.85 |
 | slow_1v62 | 0.44 | 1.19 | 4.46 | 2.02 | 1.02 | 0.70 |
 
-The rows minsel_err (at most 5%) and minsel_cross (at most 15%) hold at code 8 at the seven corners. The run of
+The rows minsel_err (at most 5%) and minsel_cross (at most 15%) hold at code 8 at the seven corners. These figures
+are those of the operating point. The cell of that commit had neither CC nor RZ, and no run checked whether its
+loop held that point. The run of
 `make ci-time` on commit 4c25661, which runs `signoff run signoff/r2r_opamp.toml` inside CI, gave the same code-8
 figures and planted the fault `selector_mirror_1to2` (M6 at twice the width of M5). minsel_err then read 62.6% to
 65.6% at the seven corners, and the fault was caught. The stretch row minsel_err_codes holds at codes 0 and 15 at
