@@ -12,6 +12,10 @@ minsel_dc: DC transfer of the minimum-current selector
 * and source stepping, because a fallback that ends in its transient operating point can land on a dead
 * selector.
 .option itl1=500
+* Solve with KLU, which runs the deck four times faster than Sparse on the extracted cell with its compensation and
+* start-up comparator. KLU stalled on the planted fault with the deck of six transients on earlier layouts; the guide
+* "Benches", section "Run time" of minsel_dc, records where it was tried again.
+.options klu
 
 VDD vdd 0 {vdd}
 * Carry the tail current in VTAIL, so that every sweep file records the current it was judged at

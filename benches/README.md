@@ -170,8 +170,16 @@ the script refuses it as a log that was cut short.
 
 #### Run time
 
-The bench runs with ngspice's default solver, Sparse 1.3. Do not use `.options klu`, because it stalled on the
-extracted cell of the planted fault, as the attempts below record.
+The bench runs with KLU (`.options klu`). With the compensation and the start-up comparator the extracted cell
+has 1045 circuit equations, and Sparse spent most of each run factoring them: the deck of the CI run of commit
+b85b668 at tt took 39.5 s on one idle core, 28.9 s of it in factoring, and 9.5 s with KLU, over the same 2963 time
+points and with the same figures. KLU stalled on the planted fault with the deck of six transients on earlier
+layouts, as the attempts below record. It was tried again with the deck of one transient on the cell of commit
+b85b668, in single runs on the extracted layout, eight at once, not kept. At every corner and at codes 0, 8 and 15,
+slow_1v62 included, it read `err_pct` and `cross_pct` equal to Sparse's to the fourth decimal, in 9 to 13 s a run.
+On two extractions of the faulted layout whose nodes Magic named in different orders, it ran each of the seven
+corners to the end in 13 to 30 s and read 51.8 % to 53.6 %, as Sparse does. A run that stalls still fails the row,
+since signoff ends it at its time limit.
 
 Until the change to one transient, the deck ran each sweep as a transient of its own and solved six operating
 points. On the extracted cell at tt, five of the six needed dynamic gmin stepping at code 8 and all six at code 0,
