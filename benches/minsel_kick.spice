@@ -15,7 +15,7 @@ minsel_kick: the minimum-current selector after a small kick from its operating 
 * Pass the run's times to the control section
 .csparam window_start={2u*timescale}
 .csparam window_stop={22u*timescale}
-.csparam step={20n*timescale}
+.csparam step={40n*timescale}
 * Solve with KLU, which runs this deck about three times faster than Sparse on the extracted cell
 .options klu
 

@@ -16,7 +16,7 @@ stage_kick: the rail-to-rail input stage after a small kick of its tail current,
 * Pass the run's times to the control section
 .csparam window_start={2u*timescale}
 .csparam window_stop={22u*timescale}
-.csparam step={20n*timescale}
+.csparam step={40n*timescale}
 .csparam tail_current={tail}
 .option itl1=500
 * Solve with KLU, which runs this deck about three times faster than Sparse on the extracted selector

@@ -302,19 +302,22 @@ window from 2 us to 22 us is the one judged. Below the mid code every time of th
 | 2 | 50 % | 100 % |
 | 3 | 100 % | 50 % |
 
-Each case runs twice, with a largest time step of 20 ns and of 10 ns. The deck writes one file a run,
+Each case runs twice, with a largest time step of 40 ns and of 20 ns. The deck writes one file a run,
 `kick_in1_10_step_1.txt` to `kick_in1_100_step_2.txt`, whose columns are `time`, `source1`, `source2`, `iout`,
-`start` and `stop`, the last two the window's bounds on every row. The deck solves with KLU, which ran it about
-three times faster than Sparse on the extracted cell. KLU stalled on the planted fault's extracted cell in
-`minsel_dc`, and no planted fault runs this bench.
+`start` and `stop`, the last two the window's bounds on every row. Steps of 40 ns and 20 ns read the cell of commit
+6b573be, which oscillated, 14 % to 38 % off on average at tt, ss_cold, ff_hot and sf, and the compensated cell of
+commit 5dc6763 at the figures of steps of 20 ns and 10 ns to the fourth decimal (single runs on the extracted
+layouts, not kept). The trapezoidal rule keeps a growing oscillation growing at any step, and ngspice shortens its
+steps where the waveform moves. The deck solves with KLU, which ran it about three times faster than Sparse on the
+extracted cell.
 
 `minsel_kick.py` reads the six files and prints these figures.
 
 | figure | what it is |
 |---|---|
-| `avg_err_pct` | the largest, over the cases, of the output's average over the window against the smaller source, in percent of it, from the runs at 10 ns |
+| `avg_err_pct` | the largest, over the cases, of the output's average over the window against the smaller source, in percent of it, from the runs at 20 ns |
 | `peak_err_pct` | the largest excursion of the output from the smaller source inside the window, in percent of it, from the same runs |
-| `step_change_pct` | the largest change of either figure between the runs at 20 ns and at 10 ns, in points of percent |
+| `step_change_pct` | the largest change of either figure between the runs at 40 ns and at 20 ns, in points of percent |
 
 The average uses the trapezoid rule over the solved points, with points interpolated at the window's edges. The
 script fails the run, and prints no figure, when a file is missing, cut short or garbled, when times run backwards,
