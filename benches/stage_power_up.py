@@ -8,19 +8,15 @@ from pathlib import Path
 # Find the shared modules beside this script, however the script is started or imported
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stage_command  # noqa: E402
+import transient  # noqa: E402
 import wrdata  # noqa: E402
 
 COLUMNS = ("time", "g", "p_pair", "tail", "read", "after", "step_size")
-# The run from the operating point and the run that powers up
 # Common modes in hundredths of the supply, in the order the deck runs them
 HUNDREDTHS = (2, 10)
 LOG = "run.log"
 DECK = Path(__file__).resolve().parent / "stage_power_up.spice"
 ECHO = re.compile(r"stage_power_up: common mode (\S+) hundredths of the supply")
-ESCAPE = re.compile(r"\x1b(?:\[[0-?]*[ -/]*[@-~]|[@-Z\\-_])")
-FALLBACK = "Transient op started"
-# The constant columns are set exactly, so they hold to rounding
-EXACT_TOLERANCE = 1e-9
 # Each read lands this close to a solved point, which the deck's breakpoints at the step give
 TIME_TOLERANCE = 1e-3
 
@@ -29,6 +25,7 @@ class MeasurementError(Exception):
     pass
 
 
+# The run from the operating point and the run that powers up
 STARTS = ("operating", "power_up")
 
 
@@ -36,48 +33,23 @@ def case_file(start, hundredths):
     return f"{start}_cm_{hundredths}.txt"
 
 
-def close(value, expected, tolerance):
-    return abs(value - expected) <= tolerance * abs(expected)
-
-
-def at(times, values, time, name):
-    """The value at `time`, interpolated between the solved points on either side of it."""
-    if not times[0] <= time <= times[-1]:
-        raise MeasurementError(f"{name}: the run from {times[0]:.6g} s to {times[-1]:.6g} s does not reach "
-                               f"{time:.6g} s")
-    after = next(index for index, value in enumerate(times) if value >= time)
-    if times[after] == time or after == 0:
-        return values[after]
-    weight = (time - times[after - 1]) / (times[after] - times[after - 1])
-    return values[after - 1] + weight * (values[after] - values[after - 1])
-
-
 def reading(columns, name):
     """gm from the differential step at the read time and the P pair's current just before it, from one run, with
     its tail, read time and step."""
-    lines, times = columns["line"], columns["time"]
-    constants = {key: columns[key][0] for key in ("tail", "read", "after", "step_size")}
-    for key, first in constants.items():
-        for number, value in zip(lines, columns[key]):
-            if not close(value, first, EXACT_TOLERANCE):
-                raise MeasurementError(f"{name} line {number}: {key} {value:.10g} differs from {first:.10g} of the "
-                                       "first row")
+    found = transient.constants(columns, ("tail", "read", "after", "step_size"), name, MeasurementError)
     for key in ("tail", "step_size"):
-        if constants[key] <= 0:
-            raise MeasurementError(f"{name} line {lines[0]}: {key} {constants[key]:.10g} is not positive")
-    # Allow equal times, because wrdata prints 11 digits and ngspice steps a few picoseconds near a breakpoint
-    for number, before, after in zip(lines[1:], times, times[1:]):
-        if after < before:
-            raise MeasurementError(f"{name} line {number}: time {after:.10g} s comes before {before:.10g} s")
-    read, after = constants["read"], constants["after"]
+        if found[key] <= 0:
+            raise MeasurementError(f"{name} line {columns['line'][0]}: {key} {found[key]:.10g} is not positive")
+    transient.in_order(columns, name, MeasurementError)
+    read, after = found["read"], found["after"]
     if not 0 < read < after:
         raise MeasurementError(f"{name}: read at {read:.6g} s and again at {after:.6g} s is not in order")
     # Read just before the step, which the deck puts at the read time
     before_step = read * (1 - TIME_TOLERANCE)
-    g_before = at(times, columns["g"], before_step, name)
-    g_after = at(times, columns["g"], after, name)
-    pair = at(times, columns["p_pair"], before_step, name)
-    return (g_after - g_before) / constants["step_size"], pair, constants
+    g_before = transient.at(columns, "g", before_step, name, MeasurementError)
+    g_after = transient.at(columns, "g", after, name, MeasurementError)
+    pair = transient.at(columns, "p_pair", before_step, name, MeasurementError)
+    return (g_after - g_before) / found["step_size"], pair, found
 
 
 def deviations(operating, powered, names):
@@ -94,24 +66,7 @@ def deviations(operating, powered, names):
 
 def read_log(folder):
     """Check that the log holds each common mode once, in order, and no transient fallback."""
-    path = Path(folder) / LOG
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    seen = []
-    for number, line in enumerate(ESCAPE.sub("", text).splitlines(), 1):
-        echo = ECHO.fullmatch(line.strip())
-        if echo:
-            if len(seen) == len(HUNDREDTHS) or echo[1] != str(HUNDREDTHS[len(seen)]):
-                raise MeasurementError(f"{LOG} line {number}: common mode {echo[1]!r} out of the deck's order")
-            seen.append(echo[1])
-        elif FALLBACK in line:
-            raise MeasurementError(f"{LOG} line {number}: ngspice solved an operating point only through its "
-                                   "transient fallback")
-    if len(seen) != len(HUNDREDTHS):
-        raise MeasurementError(f"{LOG} holds {len(seen)} of the {len(HUNDREDTHS)} common modes, so ngspice stopped "
-                               "early or the log was cut short")
+    transient.read_log(folder, LOG, ECHO, list(HUNDREDTHS), lambda match: int(match[1]), MeasurementError)
 
 
 def measure(folder):
@@ -127,9 +82,7 @@ def measure(folder):
 
 
 def main(argv):
-    run = "--run" in argv[1:]
-    arguments = [argument for argument in argv[1:] if argument != "--run"]
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    folder, run = transient.folder_of(argv, os.environ)
     if not folder:
         print("stage_power_up: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
         return 1

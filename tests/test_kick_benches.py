@@ -206,10 +206,10 @@ def test_a_damaged_case_file_fails(tmp_path, damage, message):
     ("missing", "cannot read"),
     ("cut", "holds 5 of the 6 runs"),
     ("order", "where the deck runs"),
-    ("extra", "a case more than the deck runs"),
+    ("extra", "a run more than the deck makes"),
     ("garbled", "is garbled"),
     ("fallback", "transient fallback"),
-    ("early fallback", "comes before the first case"),
+    ("early fallback", "comes before the first run"),
 ])
 def test_a_damaged_log_fails(tmp_path, damage, message):
     print(f"log damage: {damage}")

@@ -93,7 +93,7 @@ def test_worst_ramp_in_either_order(tmp_path, order):
     ("wrong source", "are not at 3 % and 100 %"),
     ("moving source", "a source moves inside the window"),
     ("log cut", "holds 3 of the 4 runs"),
-    ("log order", "out of the deck's order"),
+    ("log order", "where the deck runs"),
 ])
 def test_a_damaged_cell_run_fails(tmp_path, damage, message):
     print(f"damage: {damage}")
@@ -195,7 +195,7 @@ def test_stage_worst_common_mode_in_either_order(tmp_path, order):
     ("no gm", "is not positive"),
     ("moving constant", "differs from"),
     ("other step", "differ from those of operating_cm_10.txt"),
-    ("log", "holds 1 of the 2 common modes"),
+    ("log", "holds 1 of the 2 runs"),
     ("fallback", "transient fallback"),
 ])
 def test_stage_refusals(tmp_path, damage, message):

@@ -394,14 +394,7 @@ class Floorplan:
                         script.square("m2", tap_x, track, RAIL_PAD)
                         script.square("via2", tap_x, track, sky130.VIA2_HALF)
                         xs = xs + [tap_x]
-                    # join the trunk
-                    if net in self.trunks:
-                        script.square("via3", self.trunks[net], track, sky130.VIA3_HALF)
-                        xs = xs + [self.trunks[net]]
-                    x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
-                    if x2 - x1 < TRACK_LEAST:
-                        x2 = x1 + TRACK_LEAST
-                    script.rect("m3", x1, track - TRACK_WIDTH // 2, x2, track + TRACK_WIDTH // 2)
+                    self._track(net, track, xs)
                 script.add()
 
     def _draw_band(self):
@@ -418,16 +411,19 @@ class Floorplan:
                     self._pin(pin, x, y, track)
                     reach.setdefault(net, []).append(x)
             for net, track in shelf.tracks.items():
-                xs = reach[net]
-                # join the trunk
-                if net in self.trunks:
-                    script.square("via3", self.trunks[net], track, sky130.VIA3_HALF)
-                    xs = xs + [self.trunks[net]]
-                x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
-                if x2 - x1 < TRACK_LEAST:
-                    x2 = x1 + TRACK_LEAST
-                script.rect("m3", x1, track - TRACK_WIDTH // 2, x2, track + TRACK_WIDTH // 2)
+                self._track(net, track, reach[net])
             script.add()
+
+    def _track(self, net, track, xs):
+        """A metal3 track over the points it must reach, joined by via3 to the net's trunk where it has one."""
+        script = self.script
+        if net in self.trunks:
+            script.square("via3", self.trunks[net], track, sky130.VIA3_HALF)
+            xs = xs + [self.trunks[net]]
+        x1, x2 = min(xs) - TRACK_END, max(xs) + TRACK_END
+        if x2 - x1 < TRACK_LEAST:
+            x2 = x1 + TRACK_LEAST
+        script.rect("m3", x1, track - TRACK_WIDTH // 2, x2, track + TRACK_WIDTH // 2)
 
     def _pin(self, pin, x, y, track):
         """A passive's pin brought down or up to metal2, then a metal2 stripe to its track and via2 onto it."""

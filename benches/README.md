@@ -311,7 +311,9 @@ layouts, not kept). The trapezoidal rule keeps a growing oscillation growing at 
 steps where the waveform moves. The deck solves with KLU, which ran it about three times faster than Sparse on the
 extracted cell.
 
-`minsel_kick.py` reads the six files and prints these figures.
+`minsel_kick.py` reads the six files and prints these figures. It and the post scripts of `stage_kick`,
+`minsel_power_up` and `stage_power_up` share their reading of windows, constant columns and logs in
+`transient.py`.
 
 | figure | what it is |
 |---|---|
