@@ -381,7 +381,8 @@ Both readings come from the same step in runs of the same length and time step, 
 step and most of the integration error cancel between them. The deck ties every node to VSS through 1 TOhm
 (`rshunt`), because the N replica's sense diode RN carries almost no current with the common mode near VSS. Without
 the shunts the operating point needed ngspice's transient fallback at ss_cold and fs at code 0, and RN's level, with
-it the P pair's current, depended on the solver's path. At 1 pA a volt the shunts take under 0.05 % of the
+it the P pair's current, depended on the solver's path (runs of `signoff sim signoff/r2r_opamp.toml stage_power_up`
+on the working tree that added the start-up comparator, not kept). At 1 pA a volt the shunts take under 0.05 % of the
 selector's smallest input current at code 0. The deck writes `operating_cm_2.txt`, `power_up_cm_2.txt` and the same
 pair for 10. `stage_power_up.py` refuses a run whose constant columns move or differ between its two runs, whose
 reads fall outside the run or out of order, whose gm from the operating point or tail is not positive, whose log

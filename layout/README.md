@@ -15,7 +15,7 @@ whole length. The diffusion, local interconnect and metal1 of the tap stay unbro
 node of the RC-extracted netlist. With contacts along the whole length, the supply nets held 7587 of the
 selector's 7847 wiring resistors. With the groups the cell of that time had 2838, and its bench ran about three
 times faster (guide "Benches", section "Run time"). The cell with the compensation and the start-up comparator has
-4075.
+4075, in `signoff extract signoff/r2r_opamp.toml minsel` of commit c68add4.
 
 | Group | Devices | Arrangement |
 |---|---|---|

@@ -149,7 +149,7 @@ layout of the working tree that added the comparator, not kept, and `miss:minsel
 A lower threshold would bring the comparator's offset close to it.
 
 The comparator makes the cell 106.68 um by 100.61 um (10734 um2), against 61.56 um by 140.53 um (8651 um2) with CC and
-RZ alone, because its devices join the last row of each region and the generator chose another split of the
+RZ alone, as `wingspan layout` and the sign-off's area figure gave them on the two working trees, because its devices join the last row of each region and the generator chose another split of the
 matched groups. It changes none of the rows: `minsel_dc` at codes 0, 8 and 15 reads every err_pct within 0.02 points
 of the table in "At a fifth of the tail current", cross_pct up to 0.19 points higher at code 0 and within 0.03
 points at codes 8 and 15, and `minsel_kick` and `stage_kick` read as in "Loop stability" within 0.01 points. The margin check finds the
